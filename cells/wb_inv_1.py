@@ -1,0 +1,28 @@
+"""wb_inv_1 layout"""
+
+from wanderbits import tech
+from wanderbits.draw import Cell
+
+WN, WP = 0.65, 1.0
+
+
+def draw():
+    cell = Cell("wb_inv_1", 3)
+    cell.frame()
+
+    # devices
+    (n_source, n_drain), [(gate, length)], (n_bottom, n_top) = cell.devices("n", 0.36, ["c", tech.L_MIN, "c"], WN)
+    (p_source, p_drain), _, (p_bottom, p_top) = cell.devices("p", 0.36, ["c", tech.L_MIN, "c"], WP)
+    cell.gate(gate, n_bottom - 0.13, p_top + 0.13, length)
+
+    # sources to rails
+    cell.to_rail(n_source, "VGND")
+    cell.to_rail(p_source, "VPWR")
+
+    # input on the source side of the gate
+    cell.poly_contact(0.38, tech.POLY_CONTACT_Y, pad=(0.05, 0.06))
+    cell.pin("A", "li1", 0.155, 1.2, 0.465, 1.76)
+
+    # output joins both drains over track 0.72
+    cell.pin("Y", "li1", 0.635, n_drain[1], 0.925, p_drain[3], direction="OUTPUT")
+    return cell

@@ -1,0 +1,224 @@
+"""Drawing helpers for row cells"""
+
+import math
+from pathlib import Path
+
+import gdstk
+
+from . import tech
+from .tech import RULES
+
+R = RULES
+
+
+class DrawError(ValueError):
+    pass
+
+
+def on_grid(value):
+    steps = value / tech.GRID
+    return abs(steps - round(steps)) < 1e-6
+
+
+def snap(value):
+    """Round to the manufacturing grid, for values computed from rules."""
+    return round(round(value / tech.GRID) * tech.GRID, 3)
+
+
+class Cell:
+    """A row cell drawn in um, one gdstk cell in the kit's layers."""
+
+    def __init__(self, name, sites):
+        if sites < 1 or int(sites) != sites:
+            raise DrawError(f"{name}: a cell is a whole number of sites, not {sites}")
+        self.name = name
+        self.sites = int(sites)
+        self.width = snap(self.sites * tech.SITE_WIDTH)
+        self.height = tech.ROW_HEIGHT
+        self.gds = gdstk.Cell(name)
+        self.pins = {}
+
+    # Shapes
+
+    def rect(self, layer, x0, y0, x1, y1):
+        if layer not in tech.LAYERS:
+            raise DrawError(f"{self.name}: unknown layer {layer}")
+        for value in (x0, y0, x1, y1):
+            if not on_grid(value):
+                raise DrawError(f"{self.name}: {layer} coordinate {value:g} is off the {tech.GRID} um grid")
+        x0, x1 = sorted((x0, x1))
+        y0, y1 = sorted((y0, y1))
+        least = tech.MIN_WIDTH.get(layer.split(".")[0], 0) if "." not in layer else 0
+        if min(x1 - x0, y1 - y0) < least - 1e-9:
+            raise DrawError(f"{self.name}: {layer} shape {x1 - x0:.3f} x {y1 - y0:.3f} at ({x0:g}, {y0:g}) is narrower than {least}")
+        number, datatype = tech.LAYERS[layer]
+        self.gds.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
+        return (x0, y0, x1, y1)
+
+    def label(self, layer, text, x, y):
+        number, datatype = tech.LAYERS[layer]
+        self.gds.add(gdstk.Label(text, (x, y), layer=number, texttype=datatype))
+
+    def pin(self, name, layer, x0, y0, x1, y1, use="SIGNAL", direction="INPUT"):
+        """A pin shape on li1 or met1 over drawn metal of the same extent, with its label."""
+        self.rect(layer, x0, y0, x1, y1)
+        self.rect(f"{layer}.pin", x0, y0, x1, y1)
+        self.label(f"{layer}.label", name, snap((x0 + x1) / 2), snap((y0 + y1) / 2))
+        self.pins.setdefault(name, {"use": use, "direction": direction})
+
+    # Row template
+
+    def frame(self, wells=True):
+        """Rails, N-well, implants, threshold implant and boundary of the row template."""
+        width, height = self.width, self.height
+        half = tech.RAIL_WIDTH / 2
+        li_half = tech.RAIL_LI1_WIDTH / 2
+        for name, y in (("VGND", 0.0), ("VPWR", height)):
+            self.rect("met1", 0, y - half, width, y + half)
+            self.rect("met1.pin", 0, y - half, width, y + half)
+            self.rect("li1", 0, y - li_half, width, y + li_half)
+            for x in tech.li1_tracks(width):
+                self.square("mcon", x, y)
+            self.label("met1.label", name, snap(width / 2), y)
+            self.pins[name] = {"use": "GROUND" if name == "VGND" else "POWER", "direction": "INOUT"}
+        if wells:
+            self.rect("nwell", -tech.WELL_OVERHANG, tech.WELL_SPLIT, width + tech.WELL_OVERHANG, height + tech.WELL_OVERHANG)
+            self.rect("nsdm", 0, -tech.IMPLANT_OVERHANG, width, tech.WELL_SPLIT)
+            self.rect("psdm", 0, tech.WELL_SPLIT, width, height + tech.IMPLANT_OVERHANG)
+            self.rect("hvtp", 0, tech.WELL_SPLIT, width, height)
+            self.body_labels()
+        self.rect("prBoundary", 0, 0, width, height)
+
+    def body_labels(self):
+        self.label("nwell.label", "VPB", snap(self.width / 2), snap(self.height - 0.2))
+        self.label("pwell.label", "VNB", snap(self.width / 2), 0.2)
+        self.pins["VPB"] = {"use": "POWER", "direction": "INOUT", "well": True}
+        self.pins["VNB"] = {"use": "GROUND", "direction": "INOUT", "well": True}
+
+    # Contacts
+
+    def square(self, layer, x, y):
+        """A contact cut of the rule's size centred at (x, y)."""
+        half = R["licon.size"] / 2 if layer == "licon1" else R["mcon.size"] / 2
+        return self.rect(layer, snap(x - half), snap(y - half), snap(x + half), snap(y + half))
+
+    def contact_column(self, x, y0, y1, end=None):
+        """Licons up a diffusion from y0 to y1, and the li1 strip over them: (li1 box, centres)."""
+        size, space = R["licon.size"], R["licon.space"]
+        end = R["licon.diff_enclosure_end"] if end is None else end
+        room = y1 - y0 - 2 * end
+        if room < size - 1e-9:
+            raise DrawError(f"{self.name}: diffusion from {y0:g} to {y1:g} is too short for a contact at x {x:g}")
+        count = int(math.floor((room - size) / (size + space) + 1e-9)) + 1
+        span = count * size + (count - 1) * space
+        start = snap(y0 + (y1 - y0 - span) / 2)
+        centres = [snap(start + size / 2 + index * (size + space)) for index in range(count)]
+        for y in centres:
+            self.square("licon1", x, y)
+        over = R["li1.licon_enclosure_end"]
+        box = self.rect("li1", snap(x - size / 2), snap(centres[0] - size / 2 - over), snap(x + size / 2), snap(centres[-1] + size / 2 + over))
+        return box, centres
+
+    def poly_contact(self, x, y, pad=None):
+        """A licon on poly with npc, a poly pad and li1 over it. pad widens the poly in x: (left, right)."""
+        half = R["licon.size"] / 2
+        side, end = R["licon.poly_enclosure"], R["licon.poly_enclosure_end"]
+        self.square("licon1", x, y)
+        left, right = pad or (side, side)
+        self.rect("poly", snap(x - half - left), snap(y - half - end), snap(x + half + right), snap(y + half + end))
+        grow = R["npc.licon_enclosure"]
+        self.rect("npc", snap(x - half - grow), snap(y - half - grow), snap(x + half + grow), snap(y + half + grow))
+        over = R["li1.licon_enclosure_end"]
+        return self.rect("li1", snap(x - half), snap(y - half - over), snap(x + half), snap(y + half + over))
+
+    def mcon(self, x, y, horizontal=True):
+        """An mcon with li1 under it and a met1 landing long in one direction."""
+        half = R["mcon.size"] / 2
+        self.square("mcon", x, y)
+        side, end = R["met1.mcon_enclosure"], R["met1.mcon_enclosure_end"]
+        if horizontal:
+            self.rect("met1", snap(x - half - end), snap(y - half - side), snap(x + half + end), snap(y + half + side))
+        else:
+            self.rect("met1", snap(x - half - side), snap(y - half - end), snap(x + half + side), snap(y + half + end))
+
+    # Devices
+
+    def diffusion(self, x0, y0, x1, y1):
+        return self.rect("diff", x0, y0, x1, y1)
+
+    def gate(self, x, y0, y1, length=tech.L_MIN):
+        """Vertical poly centred at x from y0 to y1."""
+        return self.rect("poly", snap(x - length / 2), y0, snap(x + length / 2), y1)
+
+    def devices(self, kind, x, pattern, width):
+        """One diffusion of N or P devices from a stripe pattern, with its contact columns.
+
+        Returns (contact li1 boxes, gates as (x, length), (bottom, top) of the diffusion).
+        """
+        items, left, right = stripe(x, pattern)
+        if kind == "n":
+            bottom, top = tech.NDIFF_BOTTOM, snap(tech.NDIFF_BOTTOM + width)
+        elif kind == "p":
+            bottom, top = snap(tech.PDIFF_TOP - width), tech.PDIFF_TOP
+        else:
+            raise DrawError(f"{self.name}: a device is n or p, not {kind}")
+        self.diffusion(left, bottom, right, top)
+        contacts = [self.contact_column(item[1], bottom, top)[0] for item in items if item[0] == "c"]
+        gates = [(item[1], item[2]) for item in items if item[0] == "g"]
+        return contacts, gates, (bottom, top)
+
+    def to_rail(self, box, rail):
+        """Join an li1 strip to the li1 of VGND or VPWR."""
+        x0, y0, x1, y1 = box
+        if rail == "VGND":
+            return self.rect("li1", x0, 0, x1, y0)
+        return self.rect("li1", x0, y1, x1, self.height)
+
+    # Output
+
+    def library(self):
+        lib = gdstk.Library(unit=1e-6, precision=1e-9)
+        lib.add(self.gds)
+        return lib
+
+    def write(self, folder):
+        path = Path(folder) / f"{self.name}.gds"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        self.library().write_gds(str(path))
+        return path
+
+
+def stripe(x, length_pattern):
+    """x centres along a diffusion: a pattern of 'c' (contact column) and gate lengths.
+
+    Returns (items, left edge, right edge) where items are ('c', x) or ('g', x, length).
+    A contact and a gate are spaced by the licon-to-gate rule plus margin to keep a 0.48 um
+    pitch at minimum length; two gates with no contact between them are spaced by the poly rule.
+    """
+    size = R["licon.size"]
+    to_gate = R["licon.gate_space"] + 0.025
+    items, position, previous = [], x, None
+    for entry in length_pattern:
+        if entry == "c":
+            if previous is None:
+                position = x
+            elif previous[0] == "g":
+                position = snap(previous[1] + previous[2] / 2 + to_gate + size / 2)
+            else:
+                raise DrawError("two contact columns in a row share one diffusion")
+            previous = ("c", position)
+        else:
+            length = float(entry)
+            if previous is None:
+                raise DrawError("a diffusion starts with a contact column")
+            if previous[0] == "c":
+                position = snap(previous[1] + size / 2 + to_gate + length / 2)
+            else:
+                position = snap(previous[1] + previous[2] / 2 + R["poly.space"] + length / 2)
+            previous = ("g", position, length)
+        items.append(previous)
+    if items[-1][0] != "c":
+        raise DrawError("a diffusion ends with a contact column")
+    left = snap(items[0][1] - size / 2 - R["licon.diff_enclosure"])
+    right = snap(items[-1][1] + size / 2 + R["licon.diff_enclosure"])
+    return items, left, right
