@@ -1,18 +1,17 @@
 """wb_inv_1 layout"""
 
 from wanderbits import tech
-from wanderbits.draw import Cell
-
-WN, WP = 0.65, 1.0
+from wanderbits.draw import Cell, sizes
 
 
 def draw():
+    size = sizes("wb_inv_1")
     cell = Cell("wb_inv_1", 3)
     cell.frame()
 
     # devices
-    (n_source, n_drain), [(gate, length)], (n_bottom, n_top) = cell.devices("n", 0.36, ["c", tech.L_MIN, "c"], WN)
-    (p_source, p_drain), _, (p_bottom, p_top) = cell.devices("p", 0.36, ["c", tech.L_MIN, "c"], WP)
+    (n_source, n_drain), [(gate, length)], (n_bottom, n_top) = cell.devices("n", 0.36, ["c", size["XMN"][1], "c"], size["XMN"][0])
+    (p_source, p_drain), _, (p_bottom, p_top) = cell.devices("p", 0.36, ["c", size["XMP"][1], "c"], size["XMP"][0])
     cell.gate(gate, n_bottom - 0.13, p_top + 0.13, length)
 
     # sources to rails

@@ -1,5 +1,6 @@
 """Drawing helpers for row cells"""
 
+import contextlib
 import math
 from pathlib import Path
 
@@ -37,6 +38,18 @@ class Cell:
         self.height = tech.ROW_HEIGHT
         self.gds = gdstk.Cell(name)
         self.pins = {}
+        self.shift = 0.0
+        self.internal = set()
+
+    @contextlib.contextmanager
+    def part(self, x, internal=()):
+        """Draw a part of a larger cell from x on; the pins named in internal become plain metal."""
+        saved = self.shift, self.internal
+        self.shift, self.internal = snap(self.shift + x), set(internal)
+        try:
+            yield self
+        finally:
+            self.shift, self.internal = saved
 
     # Shapes
 
@@ -46,22 +59,24 @@ class Cell:
         for value in (x0, y0, x1, y1):
             if not on_grid(value):
                 raise DrawError(f"{self.name}: {layer} coordinate {value:g} is off the {tech.GRID} um grid")
-        x0, x1 = sorted((x0, x1))
+        x0, x1 = sorted((snap(x0 + self.shift), snap(x1 + self.shift)))
         y0, y1 = sorted((y0, y1))
         least = tech.MIN_WIDTH.get(layer.split(".")[0], 0) if "." not in layer else 0
         if min(x1 - x0, y1 - y0) < least - 1e-9:
             raise DrawError(f"{self.name}: {layer} shape {x1 - x0:.3f} x {y1 - y0:.3f} at ({x0:g}, {y0:g}) is narrower than {least}")
         number, datatype = tech.LAYERS[layer]
         self.gds.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
-        return (x0, y0, x1, y1)
+        return (snap(x0 - self.shift), y0, snap(x1 - self.shift), y1)
 
     def label(self, layer, text, x, y):
         number, datatype = tech.LAYERS[layer]
-        self.gds.add(gdstk.Label(text, (x, y), layer=number, texttype=datatype))
+        self.gds.add(gdstk.Label(text, (snap(x + self.shift), y), layer=number, texttype=datatype))
 
     def pin(self, name, layer, x0, y0, x1, y1, use="SIGNAL", direction="INPUT"):
         """A pin shape on li1 or met1 over drawn metal of the same extent, with its label."""
         self.rect(layer, x0, y0, x1, y1)
+        if name in self.internal:
+            return
         self.rect(f"{layer}.pin", x0, y0, x1, y1)
         self.label(f"{layer}.label", name, snap((x0 + x1) / 2), snap((y0 + y1) / 2))
         self.pins.setdefault(name, {"use": use, "direction": direction})
@@ -222,3 +237,32 @@ def stripe(x, length_pattern):
     left = snap(items[0][1] - size / 2 - R["licon.diff_enclosure"])
     right = snap(items[-1][1] + size / 2 + R["licon.diff_enclosure"])
     return items, left, right
+
+
+def sizes(name, folder=None):
+    """{device: (w, l)} of the MOS devices in the hand-written schematic cells/NAME.spice."""
+    folder = Path(folder) if folder else Path(__file__).resolve().parent.parent / "cells"
+    path = folder / f"{name}.spice"
+    if not path.is_file():
+        raise DrawError(f"no schematic of {name} at {path}")
+    found, inside = {}, False
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == name
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+            continue
+        if not inside or not words[0].upper().startswith("XM"):
+            continue
+        values = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+        try:
+            found[words[0]] = (float(values["w"]), float(values["l"]))
+        except (KeyError, ValueError):
+            raise DrawError(f"{path}:{number}: a device needs numeric w and l: {line.strip()}") from None
+    if not found:
+        raise DrawError(f"{path} has no device of {name}")
+    return found
