@@ -35,10 +35,13 @@ def tech_lef(kit_text):
             f"  SIZE {number(tech.SITE_WIDTH)} BY {number(tech.ROW_HEIGHT)} ;\nEND {tech.SITE}\n")
     wells = "".join(f"LAYER {name}\n  TYPE MASTERSLICE ;\nEND {name}\n\n" for name in ("nwell", "pwell")
                     if not re.search(rf"^LAYER {name}\s*$", kit_text, re.M))
-    text = kit_text[:sites[0].start()] + site + "\n" + wells + kit_text[sites[-1].end():]
-    for extra in sites[1:-1]:
-        text = text.replace(extra[0], "")
-    return text
+    pieces, start = [], 0
+    for index, found in enumerate(sites):
+        pieces.append(kit_text[start:found.start()])
+        if index == 0:
+            pieces.append(site + "\n" + wells)
+        start = found.end()
+    return "".join(pieces) + kit_text[start:]
 
 
 def write_tech_lef(kit_path, out_path):
@@ -54,7 +57,8 @@ def write_tech_lef(kit_path, out_path):
 
 def directions(verilog_text, module):
     """{port: LEF direction} from the cell's Verilog model."""
-    body = re.search(rf"\bmodule\s+{re.escape(module)}\b(.*?)\bendmodule\b", verilog_text, re.S)
+    text = re.sub(r"/\*.*?\*/", " ", re.sub(r"//[^\n]*", " ", verilog_text), flags=re.S)
+    body = re.search(rf"\bmodule\s+{re.escape(module)}\b(.*?)\bendmodule\b", text, re.S)
     if not body:
         raise LefError(f"the Verilog model has no module {module}")
     found = {}

@@ -1,0 +1,5 @@
+* draw_sizes_no_l schematic
+.subckt draw_sizes_no_l A VGND VNB VPB VPWR Y
+XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65
+XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+.ends
