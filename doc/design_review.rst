@@ -1,0 +1,161 @@
+Design review table
+===================
+
+This table holds every failing case found in the design review of the first architecture (R1 to R14) and in the
+second review's cases of issue 6 (S1 to S4), with its severity, its fix and the test or run that covers it. A row
+that is not covered yet reads "open" with the stage that builds its cover, numbered as in the section "Order of
+work" of the wander-bits architecture.
+
+The first stage contains the row template, the cells wb_tap_1, wb_fill_1, wb_fill_2, wb_fill_4, wb_fill_8,
+wb_inv_1, wb_pulsegen_1, wb_pulselatch_1 and wb_detff_1, drawn and passed by ``signoff run`` in its checks drc,
+abutment, lvs, pex, lef and original, and a pulse study on the schematics (``python3 -m wanderbits.pulse``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 32 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Every ngspice process spends seconds loading the kit's combined models, and the extracted macro simulates
+       slowly. Characterisation with one process a point and full races for every chip, corner, challenge and
+       noise repeat would take hours against a CI budget of minutes.
+     - high
+     - One ngspice process serves one cell at one corner and steps through its grid with ``alterparam`` and
+       ``reset``, on 3 x 3 constraint grids. The macro defaults to K = 4. The study takes each stage's delays from
+       two launches a chip and corner, races in full only the bits near a tie and checks the sum with one full race
+       a chip. CI runs 8 chips, and a run of 200 is recorded. The first issue of each stage measures its time.
+     - CI prints each stage's time, and the study compares its check race with the summed delays. Open, the
+       characterisation part with stage 2 and the study part with stage 7.
+   * - R2
+     - A pulse generator sized for one latch cannot drive the macro's eight latches and their P and PB wires. At ss,
+       P stays well short of the supply and the storage node is only partly written after an edge.
+     - high
+     - The macro gets its own generator, wb_pulsegen_4, and a pulse bench on the extracted macro measures the peak
+       of P, the write margin and the written storage node at tt, ss and ff.
+     - Locked rows macro_pulse_peak, macro_pulse_margin and macro_storage_written. Open, stage 7 (wb_pulsegen_4 is
+       drawn in stage 5).
+   * - R3
+     - The pulse is shortest against the latch's write time at the fast corner, because the long-L devices that
+       set its width speed up most there. The plan ran no fast corner.
+     - high
+     - The cells are characterised and benched at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95.
+     - Locked row pulse_write_margin at all three corners. Open, stage 2.
+   * - R4
+     - A via1 landing is wider than a met1 wire, so two nets that drop vias onto neighbouring met1 tracks break the
+       met1 spacing. A via1 and another net's via2 on the same met2 track can overlap.
+     - high
+     - In the routing model a via site excludes the via sites and wire ends of other nets on the neighbouring nodes
+       of its layers. The router's unit tests hold every pair of shapes of different nets to the spacing in the
+       technology module.
+     - Router unit tests and signoff drc on the macro. Open, stage 6.
+   * - R5
+     - CP-SAT searches on every core by default, so a 2-core CI and an 8-core build find different solutions. A
+       conflict limit applies to each inner solve, and a minimisation stopped by a limit returns FEASIBLE, which
+       the plan treated as a failure.
+     - high
+     - Both models run with one worker, a fixed seed, a deterministic-time limit and a pinned ortools. FEASIBLE is
+       taken with its gap printed. INFEASIBLE or UNKNOWN stops the build and is solved again with slack to name the
+       racing pairs at fault. One bit row is routed as a tile, with the shared nets on reserved tracks.
+     - A test that two builds give identical macro LEF, and ``[[rebuilt]]`` on the macro views. Open, stage 6.
+   * - R6
+     - Yosys's dfflibmap maps an ordinary rising-edge register onto wb_detff_1, so a synthesised counter would
+       count on both clock edges.
+     - medium
+     - The platform lists wb_detff_1 and wb_pulselatch_1 in DONT_USE_CELLS, and designs instantiate them by name.
+       A single-edge flip-flop comes with the later cells.
+     - A unit test that synthesises a one-register module and expects Yosys to refuse it. Open, stage 3.
+   * - R7
+     - The build wrote its views straight into their committed paths, so ``[[rebuilt]]`` compared each view with
+       itself and a change could land without its new views.
+     - medium
+     - Views are built under build/views and copied to their committed paths by ``make views``.
+     - ``[[rebuilt]]`` of signoff compares the committed LEF views with build/views (built). Open for Liberty with
+       stage 2 and for the macro SPICE with stage 6.
+   * - R8
+     - With one data sequence for both cells, changes at 25% of the dual-edge cell's edges are a different activity
+       at the kit flip-flop's sampling edges, so the two energies are not compared at equal work.
+     - medium
+     - Each cell has its own drivers and its own sequence, with changes at 25% of its own sampling edges, and the
+       bench prints each measured activity beside its energy.
+     - Bench ``paper`` prints both activities. Open, stage 4.
+   * - R9
+     - ngspice's ``trnoise`` gives different values at the same instant with the same seed, so a noise repeat does
+       not repeat, and a single repeat seldom catches a bit that flips now and then.
+     - medium
+     - A bit is judged unstable from its margin against a noise margin measured with seeded ``trrandom`` sources,
+       and two runs must print the same list.
+     - A study test that two runs give identical unstable-bit lists. Open, stage 7.
+   * - R10
+     - A balance tolerance in capacitance lets many racing pairs each sit just inside it and add up to several
+       picoseconds at ss, and one micron of coupling to a neighbour alone fills it.
+     - medium
+     - The balance check requires exactly equal wire length on each layer and equal via counts on the written GDS.
+       The nets of a racing pair get equal neighbours or VGND shields. The arm delay difference without mismatch is
+       bounded at 2 ps on the RC-extracted macro at every corner.
+     - Balance check with the fault lengthen_arm, and locked row macro_nominal_skew. Open, stage 6 (the locked row
+       is judged with the macro's sign-off in stage 7).
+   * - R11
+     - A bias limit on single bits over a few samples passes a strongly biased bit much of the time.
+     - medium
+     - Bias is bounded on the share of ones over every bit and challenge of a chip.
+     - Locked row macro_ones. Open, stage 7.
+   * - R12
+     - The launch was one net feeding both arms, so a detour on one of its branches was invisible to the balance
+       check.
+     - low
+     - A mirror-symmetric launch splitter, wb_launch_1, drives two nets that form the first racing pair.
+     - The balance check on the splitter's pair. Open, stage 5 for wb_launch_1 and stage 6 for the check.
+   * - R13
+     - With P and PB both low the pulse latch conducts through its PMOS, and the logic check would drive that
+       state.
+     - low
+     - wb_pulselatch_1 declares ``legal = "P ^ PB"``.
+     - signoff logic on the latch. Open, stage 2.
+   * - R14
+     - Retention was planned at ss, where leakage is small. At ff, 1.95 V and 100 C a written node loses its level
+       far sooner.
+     - low
+     - Retention is measured at ff, 1.95 V and 100 C, and the datasheet states it as a minimum clock frequency.
+     - The project's own retention bench, compared once with a hand calculation from the leakage current. Open,
+       stage 2.
+   * - S1
+     - The capture latches are dynamic, so CLK keeps running while R is read and every edge captures again. When
+       LAUNCH falls after capture to prepare the next challenge, both NAND outputs return high and the next edge
+       writes that reset state into every latch, so R reads the same constant on every chip. A change of C while
+       LAUNCH is high can also pull an arm low and run the race again. macro.capture_errors misses both, because R
+       matches the bit cell at each capture.
+     - high
+     - The macro's port table states that LAUNCH stays high and C stays stable until R has been read. The bench
+       ``macro`` reads R after several further clock edges.
+     - Bench ``macro`` with R read after several further edges, judged by macro_capture_errors. Open, stage 7.
+   * - S2
+     - The study sums the stages' delay differences but leaves out the arbiter's own offset, which mismatch in its
+       NANDs moves away from zero, and the launch splitter's difference. A bit whose arms differ by more than the tie
+       margin, but by less than an offset that favours the other arm, is recorded with the opposite of the macro's
+       decision.
+     - high
+     - For each chip, bit and corner the study measures the input skew at which the arbiter flips. It subtracts
+       that skew from the arm difference, the launch splitter's difference included, before it takes decisions,
+       tie margins and noise margins.
+     - The study's check race of each chip, compared with the corrected sum. Open, stage 7.
+   * - S3
+     - With LAUNCH low both NAND outputs sit at VPWR. If the capture edge comes before either arm reaches the
+       arbiter (at ss_100C_1v60, for instance), macro.unresolved and macro.capture_errors both read zero although
+       no race was decided.
+     - medium
+     - A bit counts as resolved only when its two NAND outputs are within 10% of opposite rails at the capture
+       edge, at every corner.
+     - Locked row macro_unresolved at every corner. Open, stage 7.
+   * - S4
+     - If a pulse "writes" as soon as Q flips, a pulse only a little longer than the shortest such pulse leaves
+       the storage node near the output inverter's threshold. wb_detff_1 then passes its pulse margin with little
+       retention or noise margin.
+     - high
+     - A pulse writes when the storage node comes within 10% of its target rail, taken as the worst of both data
+       values and both clock edges. Retention is measured from that written level.
+     - The pulse study on the schematics, ``python3 -m wanderbits.pulse``, uses this definition (built). Open,
+       stage 2, for the locked row pulse_write_margin on the extracted netlists and for the retention bench.
