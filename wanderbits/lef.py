@@ -151,7 +151,7 @@ def abstract(gds_path, verilog_text, name):
              "  SYMMETRY X Y ;", f"  SITE {tech.SITE} ;"]
     if _on(cell, "tap") and not _on(cell, "poly"):
         lines[1] = "  CLASS CORE WELLTAP ;"
-    for pin in sorted(set(pins) | set(well_labels)):
+    for pin in [port for port in ports if port in pins or port in well_labels]:
         use = {"VGND": "GROUND", "VNB": "GROUND", "VPWR": "POWER", "VPB": "POWER"}.get(pin, "SIGNAL")
         lines += [f"  PIN {pin}", f"    DIRECTION {ports[pin]} ;", f"    USE {use} ;"]
         if pin in ("VGND", "VPWR"):
