@@ -6,20 +6,20 @@
 XMN0 CKB CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMP0 CKB CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 * delay inverters
-XMN1 A CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
-XMP1 A CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
-XMN2 C CKB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
-XMP2 C CKB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XMN1 A CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.75
+XMP1 A CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMN2 C CKB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.75
+XMP2 C CKB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 * AOI22 onto PB
-XMN3 PB CLK N1 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMN4 N1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMN5 PB CKB N2 VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMN6 N2 C VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMP3 N3 CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
-XMP4 N3 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
-XMP5 PB CKB N3 VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
-XMP6 PB C N3 VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+XMN3 PB CLK N1 VNB sky130_fd_pr__nfet_01v8 w=0.9 l=0.15
+XMN4 N1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.9 l=0.15
+XMN5 PB CKB N2 VNB sky130_fd_pr__nfet_01v8 w=0.9 l=0.15
+XMN6 N2 C VGND VNB sky130_fd_pr__nfet_01v8 w=0.9 l=0.15
+XMP3 N3 CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMP4 N3 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMP5 PB CKB N3 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+XMP6 PB C N3 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 * output inverter
-XMN7 P PB VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMP7 P PB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+XMN7 P PB VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP7 P PB VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 .ends
