@@ -41,6 +41,7 @@ MCON_REACH = R["mcon.size"] / 2
 
 # Met1 tracks: P lands on P_TRACK and PB on PB_TRACK, D's pin spans D_TRACKS
 P_TRACK, PB_TRACK = 2.405, 0.925
+LANDINGS = {"P": (PIN_X, P_TRACK), "PB": (PIN_X, PB_TRACK)}
 D_TRACKS = (1.295, 1.665)
 PITCH = tech.MET1_PITCH
 

@@ -147,7 +147,7 @@ class Cell:
         return self.rect("li1", snap(x - half), snap(y - half - over), snap(x + half), snap(y + half + over))
 
     def mcon(self, x, y, horizontal=True):
-        """An mcon with li1 under it and a met1 landing long in one direction."""
+        """An mcon and a met1 landing long in one direction; the li1 under it is the caller's."""
         half = R["mcon.size"] / 2
         self.square("mcon", x, y)
         side, end = R["met1.mcon_enclosure"], R["met1.mcon_enclosure_end"]
