@@ -8,7 +8,8 @@ work" of the wander-bits architecture.
 
 The first stage contains the row template, the cells wb_tap_1, wb_fill_1, wb_fill_2, wb_fill_4, wb_fill_8,
 wb_inv_1, wb_pulsegen_1, wb_pulselatch_1 and wb_detff_1, drawn and passed by ``signoff run`` in its checks drc,
-abutment, lvs, pex, lef and original, and a pulse study on the schematics (``python3 -m wanderbits.pulse``).
+abutment, lvs, pex, lef, original and logic (the pulse generator's logic aside), and a pulse study on the
+schematics (``python3 -m wanderbits.pulse``).
 
 .. list-table::
    :header-rows: 1
@@ -157,5 +158,8 @@ abutment, lvs, pex, lef and original, and a pulse study on the schematics (``pyt
      - high
      - A pulse writes when the storage node comes within 10% of its target rail, taken as the worst of both data
        values and both clock edges. Retention is measured from that written level.
-     - The pulse study on the schematics, ``python3 -m wanderbits.pulse``, uses this definition (built). Open,
-       stage 2, for the locked row pulse_write_margin on the extracted netlists and for the retention bench.
+     - The pulse study on the schematics, ``python3 -m wanderbits.pulse``, uses this definition (built). The case
+       holds: at ff_n40C_1v95, ``python3 -m wanderbits.pulse --corners ff_n40C_1v95 --written 0.5`` finds the
+       shortest pulse that takes S past half the supply at 48.6 ps, a ratio of 3.21, against 109.0 ps and 1.43
+       when S must come within 10% of its rail. Open, stage 2, for the locked row pulse_write_margin on the
+       extracted netlists and for the retention bench.

@@ -230,6 +230,12 @@ its output for the sizes above.
 At every corner the narrower pulse is that of the falling clock edge, and the longest write is S high with the
 edges of the rising-edge pulse. The figures are at schematic level and are expected to change after extraction.
 
+The definition of a write matters. A node that has only crossed half the supply turns Q over but is left near the
+output inverter's threshold, with little retention or noise margin. With ``--written 0.5`` the study takes that
+crossing as a write instead. At ff_n40C_1v95 the shortest such pulse is 48.6 ps and the ratio 3.21, against 109.0 ps
+and 1.434 above (``python3 -m wanderbits.pulse --corners ff_n40C_1v95 --written 0.5``), so the looser definition
+would claim more than twice the margin that the storage node has.
+
 Hand check
 ----------
 

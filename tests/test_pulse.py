@@ -261,3 +261,9 @@ def test_main_prints_every_corner(monkeypatch, capsys):
     output = capsys.readouterr().out
     for name in CORNERS:
         assert f"{name}  250.0" in output
+
+
+def test_written_share_outside_its_range_is_refused():
+    for share in ("0.495", "1.0"):
+        with pytest.raises(SystemExit):
+            pulse.main(["--written", share])

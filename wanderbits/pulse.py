@@ -326,13 +326,21 @@ def table(results):
 
 
 def main(argv=None):
+    global WRITTEN
     parser = argparse.ArgumentParser(prog="python3 -m wanderbits.pulse")
     parser.add_argument("--corners", nargs="+", default=list(spice.CORNERS), choices=list(spice.CORNERS))
     parser.add_argument("--cells", default=str(CELLS), help="folder of the schematics")
     parser.add_argument("--runs", default=str(RUNS), help="folder that holds the run folders")
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--hand", action="store_true", help="print the inputs of the hand check instead")
+    parser.add_argument("--written", type=float, default=WRITTEN,
+                        help="share of the swing that S must reach to count as written (default %(default)s; lower only to compare)")
     args = parser.parse_args(argv)
+    if not 0.5 <= args.written < 1:
+        parser.error("--written lies from 0.5 to below 1")
+
+    # a lower share shows how much margin a loose definition of writing would claim
+    WRITTEN = args.written
 
     # print the hand check inputs
     if args.hand:
