@@ -115,7 +115,8 @@ schematics (``python3 -m wanderbits.pulse``).
        state.
      - low
      - wb_pulselatch_1 declares ``legal = "P ^ PB"``.
-     - signoff logic on the latch. Open, stage 2.
+     - signoff logic on the latch, which passes with ``legal = "P ^ PB"`` at the three corners (built). Its
+       Liberty latch group comes with stage 2.
    * - R14
      - Retention was planned at ss, where leakage is small. At ff, 1.95 V and 100 C a written node loses its level
        far sooner.
@@ -132,7 +133,7 @@ schematics (``python3 -m wanderbits.pulse``).
      - high
      - The macro's port table states that LAUNCH stays high and C stays stable until R has been read. The bench
        ``macro`` reads R after several further clock edges.
-     - Bench ``macro`` with R read after several further edges, judged by macro_capture_errors. Open, stage 7.
+     - Bench ``macro`` with R read after several further edges, judged by macro_capture_errors. Open, stage 7, and on the pending list.
    * - S2
      - The study sums the stages' delay differences but leaves out the arbiter's own offset, which mismatch in its
        NANDs moves away from zero, and the launch splitter's difference. A bit whose arms differ by more than the tie
@@ -142,7 +143,7 @@ schematics (``python3 -m wanderbits.pulse``).
      - For each chip, bit and corner the study measures the input skew at which the arbiter flips. It subtracts
        that skew from the arm difference, the launch splitter's difference included, before it takes decisions,
        tie margins and noise margins.
-     - The study's check race of each chip, compared with the corrected sum. Open, stage 7.
+     - The study's check race of each chip, compared with the corrected sum. Open, stage 7, and on the pending list.
    * - S3
      - With LAUNCH low both NAND outputs sit at VPWR. If the capture edge comes before either arm reaches the
        arbiter (at ss_100C_1v60, for instance), macro.unresolved and macro.capture_errors both read zero although
@@ -150,7 +151,7 @@ schematics (``python3 -m wanderbits.pulse``).
      - medium
      - A bit counts as resolved only when its two NAND outputs are within 10% of opposite rails at the capture
        edge, at every corner.
-     - Locked row macro_unresolved at every corner. Open, stage 7.
+     - Locked row macro_unresolved at every corner. Open, stage 7, and on the pending list.
    * - S4
      - If a pulse "writes" as soon as Q flips, a pulse only a little longer than the shortest such pulse leaves
        the storage node near the output inverter's threshold. wb_detff_1 then passes its pulse margin with little
