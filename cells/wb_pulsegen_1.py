@@ -3,7 +3,7 @@
 import math
 
 from wanderbits import tech
-from wanderbits.draw import Cell, DrawError, sizes, snap
+from wanderbits.draw import Cell, DrawError, check_band, sizes, snap
 from wanderbits.tech import RULES as R
 
 HALF = R["licon.size"] / 2
@@ -29,12 +29,12 @@ LANDING_X = snap(MCON + R["met1.mcon_enclosure_end"])
 LANDING_Y = snap(MCON + R["met1.mcon_enclosure"])
 N_BOTTOM = tech.NDIFF_BOTTOM
 P_TOP = tech.PDIFF_TOP
-N_TOP_LIMIT = 1.205
-P_BOTTOM_LIMIT = 1.84
+N_TOP_LIMIT = tech.NDIFF_TOP_MAX
+P_BOTTOM_LIMIT = tech.PDIFF_BOTTOM_MIN
 TRACKS = tech.met1_tracks()[1:-1]
 
 # The latch beside this generator lands on these met1 tracks
-P_TRACK, PB_TRACK = 2.405, 0.925
+P_TRACK, PB_TRACK = tech.PULSE_TRACKS["P"], tech.PULSE_TRACKS["PB"]
 
 NMOS = ("XMN0", "XMN1", "XMN2", "XMN3", "XMN4", "XMN5", "XMN6", "XMN7")
 PMOS = ("XMP0", "XMP1", "XMP2", "XMP3", "XMP4", "XMP5", "XMP6", "XMP7")
@@ -55,10 +55,7 @@ def read_sizes():
                                 "that the CKB poly contact on the long gate needs")
         elif abs(length - tech.L_MIN) > 1e-9:
             raise DrawError(f"wb_pulsegen_1: {name} has l={length:g}; the layout draws l={tech.L_MIN} there")
-        if name.startswith("XMN") and N_BOTTOM + width > N_TOP_LIMIT + 1e-9:
-            raise DrawError(f"wb_pulsegen_1: {name} w={width:g} passes the N band limit of {N_TOP_LIMIT - N_BOTTOM:g} um")
-        if name.startswith("XMP") and P_TOP - width < P_BOTTOM_LIMIT - 1e-9:
-            raise DrawError(f"wb_pulsegen_1: {name} w={width:g} passes the P band limit of {P_TOP - P_BOTTOM_LIMIT:g} um")
+        check_band("wb_pulsegen_1", name, width)
     for first, second in (("XMN3", "XMN4"), ("XMN5", "XMN6")):
         if size[first][0] != size[second][0]:
             raise DrawError(f"wb_pulsegen_1: {first} and {second} share an uncontacted diffusion, so they need one width")

@@ -3,7 +3,7 @@
 import math
 
 from wanderbits import tech
-from wanderbits.draw import Cell, DrawError, sizes, snap
+from wanderbits.draw import Cell, DrawError, check_band, sizes, snap
 from wanderbits.tech import RULES as R
 
 SITES = 6
@@ -35,12 +35,12 @@ POLY_SPACE = R["poly.space"]
 POLY_TO_DIFF = R["poly.diff_space"]
 N_BOTTOM = tech.NDIFF_BOTTOM
 P_TOP = tech.PDIFF_TOP
-N_TOP_LIMIT = 1.205
-P_BOTTOM_LIMIT = 1.84
+N_TOP_LIMIT = tech.NDIFF_TOP_MAX
+P_BOTTOM_LIMIT = tech.PDIFF_BOTTOM_MIN
 MCON_REACH = R["mcon.size"] / 2
 
 # Met1 tracks: P lands on P_TRACK and PB on PB_TRACK, D's pin spans D_TRACKS
-P_TRACK, PB_TRACK = 2.405, 0.925
+P_TRACK, PB_TRACK = tech.PULSE_TRACKS["P"], tech.PULSE_TRACKS["PB"]
 LANDINGS = {"P": (PIN_X, P_TRACK), "PB": (PIN_X, PB_TRACK)}
 D_TRACKS = (1.295, 1.665)
 PITCH = tech.MET1_PITCH
@@ -91,10 +91,7 @@ def place(cell):
         widths[name] = snap(width)
         if abs(length - tech.L_MIN) > 1e-9:
             raise DrawError(f"{cell.name}: {name} has l={length:g}; the layout draws l={tech.L_MIN} only")
-        if name.startswith("XMN") and N_BOTTOM + width > N_TOP_LIMIT + 1e-9:
-            raise DrawError(f"{cell.name}: {name} w={width:g} passes the N band limit of {N_TOP_LIMIT - N_BOTTOM:g} um")
-        if name.startswith("XMP") and P_TOP - width < P_BOTTOM_LIMIT - 1e-9:
-            raise DrawError(f"{cell.name}: {name} w={width:g} passes the P band limit of {P_TOP - P_BOTTOM_LIMIT:g} um")
+        check_band(cell.name, name, width)
 
     n_top = {index: snap(N_BOTTOM + widths[f"XMN{index}"]) for index in (1, 2, 3)}
     p_bottom = {index: snap(P_TOP - widths[f"XMP{index}"]) for index in (1, 2, 3)}

@@ -6,7 +6,7 @@ import gdstk
 import pytest
 
 from wanderbits import tech
-from wanderbits.draw import Cell, DrawError, sizes, stripe
+from wanderbits.draw import Cell, DrawError, check_band, sizes, stripe
 
 CASES = Path(__file__).resolve().parent / "cases"
 LAYER_NAMES = {number: name for name, number in tech.LAYERS.items()}
@@ -238,3 +238,12 @@ def test_frame_without_wells(tmp_path):
     assert shapes["prBoundary"] == [(0.0, 0.0, 0.48, 3.33)]
     assert set(labels) == {"met1.label"}
     assert set(cell.pins) == {"VGND", "VPWR"}
+
+
+def test_check_band_limits():
+    check_band("t", "XMN1", 0.915)
+    check_band("t", "XMP1", 1.2)
+    with pytest.raises(DrawError):
+        check_band("t", "XMN1", 0.92)
+    with pytest.raises(DrawError):
+        check_band("t", "XMP1", 1.195 + 0.01)

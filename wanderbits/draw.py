@@ -203,6 +203,14 @@ class Cell:
         return path
 
 
+def check_band(owner, device, width):
+    """Raise unless an N (XMN...) or P (XMP...) device of this width fits its band of the row."""
+    if device.startswith("XMN") and tech.NDIFF_BOTTOM + width > tech.NDIFF_TOP_MAX + 1e-9:
+        raise DrawError(f"{owner}: {device} w={width:g} passes the N band limit of {tech.NDIFF_TOP_MAX - tech.NDIFF_BOTTOM:g} um")
+    if device.startswith("XMP") and tech.PDIFF_TOP - width < tech.PDIFF_BOTTOM_MIN - 1e-9:
+        raise DrawError(f"{owner}: {device} w={width:g} passes the P band limit of {tech.PDIFF_TOP - tech.PDIFF_BOTTOM_MIN:g} um")
+
+
 def stripe(x, length_pattern):
     """x centres along a diffusion: a pattern of 'c' (contact column) and gate lengths.
 

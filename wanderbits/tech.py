@@ -59,6 +59,11 @@ TRACKS = {
 NDIFF_BOTTOM = 0.29
 PDIFF_TOP = 3.04
 POLY_CONTACT_Y = 1.48
+NDIFF_TOP_MAX = 1.205  # poly licon to diffusion 0.19 below the middle row
+PDIFF_BOTTOM_MIN = 1.84  # N-well enclosure 0.18 above the well's edge
+
+# met1 tracks on which a pulse generator and its latches join P and PB
+PULSE_TRACKS = {"P": 2.405, "PB": 0.925}
 
 # Devices
 NFET = "sky130_fd_pr__nfet_01v8"
