@@ -47,4 +47,5 @@ the sign-off compares the two. Run it after a change to a drawing, and commit le
 | `doc/` | row template, flip-flop, budget and design review |
 | `tests/` | pytest; `tests/cases/` holds inputs the project writes |
 
-The packages that the architecture names are all served; gdstk, numpy and pytest are pinned in pyproject.toml.
+The packages that the architecture names are all served. Those the code imports so far, gdstk and pytest, are
+pinned in pyproject.toml; numpy and ortools come with the stages that use them.
