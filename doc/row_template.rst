@@ -140,6 +140,17 @@ Devices
    * - Centre of every poly contact
      - y = 1.48 um
      - ``POLY_CONTACT_Y``
+   * - Highest top of an N diffusion beside the poly contact row (poly licon to diffusion 0.19 um)
+     - y = 1.205 um
+     - ``NDIFF_TOP_MAX``
+   * - Lowest bottom of a P diffusion (N-well enclosure 0.18 um)
+     - y = 1.84 um
+     - ``PDIFF_BOTTOM_MIN``
+   * - met1 tracks on which a pulse generator and its latches join P and PB
+     - P at y = 2.405 um, PB at y = 0.925 um
+     - ``PULSE_TRACKS``
+
+So an N device is at most 0.915 um wide and a P device at most 1.2 um; ``draw.check_band`` refuses a wider one.
 
 Write the schematic first. ``draw.sizes`` reads W and L of every device from the cell's hand-written SPICE, and
 ``Cell.devices`` draws an N diffusion up from its bottom line or a P diffusion down from its top line, so the width
