@@ -271,3 +271,36 @@ simulation is 1.33 times the estimate. The estimate is expected to fall short, b
 of XMN1 while CLK is still rising, and it leaves out the delay of the output inverter and the first part of the rise
 of PB, while XMN4 still conducts. A factor of 2 in either direction would stand out. The check also shows that the
 pull-up of PB, not the long NMOS, gives most of the width.
+
+Layout
+------
+
+The flip-flop is the pulse generator and the latch side by side in one cell, the generator at the left. P and PB
+pass from one part to the other on met1, on the tracks at y = 2.405 um and y = 0.925 um. The generator carries three
+internal met1 wires (CLK, PB and the AOI22's node N3), which its LEF declares as obstructions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Sites
+     - Size (um)
+     - Area (um2)
+   * - wb_pulsegen_1
+     - 13
+     - 6.24 x 3.33
+     - 20.78
+   * - wb_pulselatch_1
+     - 6
+     - 2.88 x 3.33
+     - 9.59
+   * - wb_detff_1
+     - 19
+     - 9.12 x 3.33
+     - 30.37
+
+The areas are those that ``signoff run signoff/wb_cells.toml`` reports from the LEF size. The flip-flop is larger
+than the kit's sky130_fd_sc_hd__dfxtp_1 (20.02 um2) and than the high-speed library's dfxtp_1 on the same row height
+(27.17 um2), so both stretch rows of area are missed. The generator's width is set mostly by its two long NMOS
+devices. The specification rows read 36.195 um2, because they take the bounding box of every drawn layer, which holds
+the N-well's overhang and the outer halves of the rails.
