@@ -1,8 +1,6 @@
 # wander-bits
 
 PYTHON ?= python3
-CELLS := wb_tap_1 wb_fill_1 wb_fill_2 wb_fill_4 wb_fill_8 wb_inv_1 wb_pulsegen_1 wb_pulselatch_1 wb_detff_1
-BUILT_LEF := $(foreach cell,$(CELLS),build/views/lef/$(cell).lef)
 
 # run a step and print its time; the step's exit status is kept
 define stage
@@ -13,13 +11,13 @@ endef
 
 all: layouts
 
-# draw every cell and write its abstract under build/
+# draw every cell of wanderbits.build and write its abstract under build/
 layouts:
-	@$(call stage,draw and abstract,$(PYTHON) -m wanderbits.build all $(CELLS))
+	@$(call stage,draw and abstract,$(PYTHON) -m wanderbits.build all)
 
-# copy the built views to their committed paths
+# copy the built cell views, not the tech LEF, to their committed paths
 views: layouts
-	cp $(BUILT_LEF) lef/
+	cp build/views/lef/wb_*_[0-9].lef lef/
 
 test:
 	@$(call stage,unit tests,$(PYTHON) -m pytest -q)

@@ -89,8 +89,8 @@ capacitance that the schematics lack. The worst corner is ff_n40C_1v95, where th
 write time does. Within that aim the pulse is kept short, because a long pulse costs hold time and energy, and the
 clocked devices are kept small.
 
-The row sets the limits: every device at least 0.42 um wide, NMOS at most 0.90 um and PMOS at most 1.20 um wide
-(one diffusion each in the 3.33 um row), and the long NMOS at most 1.0 um long. All other lengths are 0.15 um.
+The row sets the limits: every device at least 0.42 um wide, NMOS at most 0.90 um (the band allows 0.915 um) and
+PMOS at most 1.20 um wide (one diffusion each in the 3.33 um row), and the long NMOS at most 1.0 um long. All other lengths are 0.15 um.
 
 .. list-table:: wb_pulsegen_1
    :header-rows: 1

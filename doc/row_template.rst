@@ -176,8 +176,8 @@ run`` compares the port order with the LEF's pins.
 Taps
 ----
 
-Leaf cells contain no taps. wb_tap_1 ties the N-well to VPWR and the substrate to VGND, and the flow's tapcell and the macro placer put
-it into the rows. No point of any diffusion may lie farther from a tap of its well than the kit's latch-up distance. The
+Leaf cells contain no taps. wb_tap_1 ties the N-well to VPWR and the substrate to VGND. The flow's tapcell and the macro placer, which come
+in later stages, will put it into the rows. No point of any diffusion may lie farther from a tap of its well than the kit's latch-up distance. The
 flow's tapcell is given a shorter distance to leave room for rounding.
 
 .. list-table::
