@@ -3,7 +3,7 @@
 import math
 
 from wanderbits import tech
-from wanderbits.draw import Cell, DrawError, check_band, sizes, snap
+from wanderbits.draw import Cell, DrawError, check_band, licon_centres, sizes, snap
 from wanderbits.tech import RULES as R
 
 HALF = R["licon.size"] / 2
@@ -118,13 +118,9 @@ def columns(size):
 
 def rows(low, high):
     """Licon centres up a diffusion contact whose licons stay between low and high, and the li1 (bottom, top)."""
-    size, space = R["licon.size"], R["licon.space"]
-    room = high - low
-    if room < size - 1e-9:
+    centres = licon_centres(low, high)
+    if not centres:
         return [], None
-    count = int(math.floor((room - size) / (size + space) + 1e-9)) + 1
-    start = snap(low + (room - count * size - (count - 1) * space) / 2)
-    centres = [snap(start + HALF + index * (size + space)) for index in range(count)]
     return centres, (snap(centres[0] - LICON_LI1), snap(centres[-1] + LICON_LI1))
 
 

@@ -3,7 +3,7 @@
 import math
 
 from wanderbits import tech
-from wanderbits.draw import Cell, DrawError, check_band, sizes, snap
+from wanderbits.draw import Cell, DrawError, check_band, licon_centres, sizes, snap
 from wanderbits.tech import RULES as R
 
 SITES = 6
@@ -48,17 +48,9 @@ PITCH = tech.MET1_PITCH
 
 def column(cell, x, low, high, name):
     """Licons up x between low and high (licon edges), centred, with li1 over them: the li1 box."""
-    size, space = R["licon.size"], R["licon.space"]
-    room = high - low
-    if room < size - 1e-9:
+    if not licon_centres(low, high):
         raise DrawError(f"{cell.name}: no room for the {name} contact at x {x:g} (licons from {low:g} to {high:g})")
-    count = int(math.floor((room - size) / (size + space) + 1e-9)) + 1
-    span = count * size + (count - 1) * space
-    start = snap(low + (room - span) / 2)
-    centres = [snap(start + HALF + index * (size + space)) for index in range(count)]
-    for y in centres:
-        cell.square("licon1", x, y)
-    return cell.rect("li1", snap(x - HALF), snap(centres[0] - HALF - LI1_OVER), snap(x + HALF), snap(centres[-1] + HALF + LI1_OVER))
+    return cell.contact_column(x, low, high, end=0)[0]
 
 
 def licon_range(cell, name, devices, low, high):

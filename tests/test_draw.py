@@ -6,7 +6,7 @@ import gdstk
 import pytest
 
 from wanderbits import tech
-from wanderbits.draw import Cell, DrawError, check_band, sizes, stripe
+from wanderbits.draw import Cell, DrawError, check_band, licon_centres, sizes, stripe
 
 CASES = Path(__file__).resolve().parent / "cases"
 LAYER_NAMES = {number: name for name, number in tech.LAYERS.items()}
@@ -247,3 +247,11 @@ def test_check_band_limits():
         check_band("t", "XMN1", 0.92)
     with pytest.raises(DrawError):
         check_band("t", "XMP1", 1.195 + 0.01)
+
+
+def test_licon_centres_counts_and_centres():
+    # one licon needs 0.17; a second needs 0.17 + 0.17 + 0.17
+    assert licon_centres(0.0, 0.165) == []
+    assert licon_centres(0.0, 0.17) == [0.085]
+    assert len(licon_centres(0.0, 0.505)) == 1
+    assert licon_centres(0.0, 0.51) == [0.085, 0.425]

@@ -119,15 +119,11 @@ class Cell:
 
     def contact_column(self, x, y0, y1, end=None):
         """Licons up a diffusion from y0 to y1, and the li1 strip over them: (li1 box, centres)."""
-        size, space = R["licon.size"], R["licon.space"]
+        size = R["licon.size"]
         end = R["licon.diff_enclosure_end"] if end is None else end
-        room = y1 - y0 - 2 * end
-        if room < size - 1e-9:
+        centres = licon_centres(y0 + end, y1 - end)
+        if not centres:
             raise DrawError(f"{self.name}: diffusion from {y0:g} to {y1:g} is too short for a contact at x {x:g}")
-        count = int(math.floor((room - size) / (size + space) + 1e-9)) + 1
-        span = count * size + (count - 1) * space
-        start = snap(y0 + (y1 - y0 - span) / 2)
-        centres = [snap(start + size / 2 + index * (size + space)) for index in range(count)]
         for y in centres:
             self.square("licon1", x, y)
         over = R["li1.licon_enclosure_end"]
@@ -201,6 +197,17 @@ class Cell:
         path.parent.mkdir(parents=True, exist_ok=True)
         self.library().write_gds(str(path))
         return path
+
+
+def licon_centres(low, high):
+    """Centres of as many licons as fit, at the least spacing, centred between low and high; [] where none fits."""
+    size, space = R["licon.size"], R["licon.space"]
+    room = high - low
+    if room < size - 1e-9:
+        return []
+    count = int(math.floor((room - size) / (size + space) + 1e-9)) + 1
+    start = snap(low + (room - count * size - (count - 1) * space) / 2)
+    return [snap(start + size / 2 + index * (size + space)) for index in range(count)]
 
 
 def check_band(owner, device, width):
