@@ -1,6 +1,9 @@
 """Pulse study tests"""
 
+import os
 import random
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -267,3 +270,157 @@ def test_written_share_outside_its_range_is_refused():
     for share in ("0.495", "1.0"):
         with pytest.raises(SystemExit):
             pulse.main(["--written", share])
+
+
+# signoff bench
+
+def signoff_environment(tmp_path, header="pulse_signoff_header.spice", cells="pulse_signoff_cells.spice"):
+    """The settings that signoff gives a command bench, with copies of the header and cells in tmp_path."""
+    (tmp_path / "header.spice").write_text((CASES / header).read_text())
+    (tmp_path / "cells.spice").write_text((CASES / cells).read_text())
+    return {
+        "SIGNOFF_CORNER": "tt_025C_1v80",
+        "SIGNOFF_PROCESS": "tt",
+        "SIGNOFF_VDD": "1.8",
+        "SIGNOFF_TEMP": "25",
+        "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+        "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+        "SIGNOFF_DIR": str(tmp_path),
+        "SIGNOFF_SEED": "",
+    }
+
+
+def test_signoff_setup_reads_the_environment(tmp_path):
+    setup = pulse.signoff_setup(signoff_environment(tmp_path))
+    assert setup.corner == TT
+    assert setup.header == (tmp_path / "header.spice").resolve()
+    assert setup.netlist == (tmp_path / "cells.spice").resolve()
+    assert setup.folder == tmp_path
+
+
+@pytest.mark.parametrize("name", ["SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_VDD", "SIGNOFF_DIR"])
+def test_signoff_setup_fails_on_a_missing_setting(tmp_path, name):
+    environment = signoff_environment(tmp_path)
+    del environment[name]
+    with pytest.raises(SpiceError, match=rf"\${name} not set"):
+        pulse.signoff_setup(environment)
+    environment[name] = " "
+    with pytest.raises(SpiceError, match=rf"\${name} not set"):
+        pulse.signoff_setup(environment)
+
+
+def test_signoff_setup_fails_on_a_missing_netlist_file(tmp_path):
+    environment = signoff_environment(tmp_path)
+    (tmp_path / "cells.spice").unlink()
+    with pytest.raises(SpiceError, match=r"no file at \$SIGNOFF_NETLIST"):
+        pulse.signoff_setup(environment)
+
+
+@pytest.mark.parametrize("cell", pulse.SCHEMATICS)
+def test_signoff_setup_fails_when_a_cell_is_not_extracted(tmp_path, cell):
+    environment = signoff_environment(tmp_path)
+    text = (tmp_path / "cells.spice").read_text()
+    (tmp_path / "cells.spice").write_text(text.replace(f".subckt {cell} ", f".subckt other_{cell} "))
+    with pytest.raises(SpiceError, match=f"holds no {cell};"):
+        pulse.signoff_setup(environment)
+
+
+@pytest.mark.parametrize("name, value", [
+    ("SIGNOFF_VDD", "1.8V"), ("SIGNOFF_VDD", "0"), ("SIGNOFF_VDD", "nan"), ("SIGNOFF_TEMP", "hot"),
+])
+def test_signoff_setup_fails_on_a_garbled_number(tmp_path, name, value):
+    environment = signoff_environment(tmp_path)
+    environment[name] = value
+    with pytest.raises(SpiceError, match="unreadable"):
+        pulse.signoff_setup(environment)
+
+
+def test_signoff_setup_fails_just_past_the_header_supply(tmp_path):
+    environment = signoff_environment(tmp_path)
+    environment["SIGNOFF_VDD"] = "1.8000001"
+    with pytest.raises(SpiceError, match=r"sets vdd=1.8, but \$SIGNOFF_VDD is 1.8"):
+        pulse.signoff_setup(environment)
+    environment["SIGNOFF_VDD"] = "1.80"
+    assert pulse.signoff_setup(environment).corner.vdd == 1.8
+
+
+def test_signoff_setup_fails_on_a_header_without_a_supply(tmp_path):
+    environment = signoff_environment(tmp_path)
+    text = (tmp_path / "header.spice").read_text()
+    (tmp_path / "header.spice").write_text(text.replace(".param vdd=1.8", ".param vdd=one"))
+    with pytest.raises(SpiceError, match="sets no readable vdd"):
+        pulse.signoff_setup(environment)
+    (tmp_path / "header.spice").write_text(text.replace(".param vdd=1.8", ""))
+    with pytest.raises(SpiceError, match="sets no readable vdd"):
+        pulse.signoff_setup(environment)
+
+
+def test_signoff_deck_takes_header_and_cells_from_signoff(tmp_path):
+    setup = pulse.signoff_setup(signoff_environment(tmp_path))
+    text = pulse.signoff_deck(setup)
+    assert text.startswith("* wb_pulsegen_1 pulse against the write time of wb_pulselatch_1, tt_025C_1v80\n")
+    assert f'.include "{setup.header}"\n.include "{setup.netlist}"\n' in text
+    assert ".lib" not in text and ".temp" not in text and ".param vdd" not in text
+    assert "/cells/" not in text
+    assert text.count("if level_rise_high ge 1.62\n") == 1
+    assert pulse.bench(TT).split(".param vdd=1.8\n", 1)[1] == text.split(".options itl1=200 itl2=100 itl4=20\n", 1)[1]
+
+
+def test_signoff_main_prints_the_figures(tmp_path, monkeypatch, capsys):
+    # trimmed from the run of the bench at tt_025C_1v80 on the extracted cells
+    log = (CASES / "pulse_extracted_tt_stdout.txt").read_text()
+    runs = []
+    monkeypatch.setattr(spice, "run", lambda text, folder: runs.append(folder) or log)
+    assert pulse.signoff_main(signoff_environment(tmp_path)) == 0
+    captured = capsys.readouterr()
+    assert runs == [tmp_path]
+    assert captured.out.splitlines() == [
+        "width_rise_ps = 359.53",
+        "width_fall_ps = 365.05",
+        "write_rise_high_ps = 254.88",
+        "write_rise_low_ps = 116.60",
+        "write_fall_high_ps = 249.61",
+        "write_fall_low_ps = 111.91",
+        "shortest_write_ps = 254.88",
+        "write_margin = 1.4106",
+    ]
+    assert "the longest write is S high with the edges of the CLK rise pulse" in captured.err
+
+
+def test_signoff_main_fails_without_the_netlist(tmp_path, monkeypatch, capsys):
+    environment = signoff_environment(tmp_path)
+    del environment["SIGNOFF_NETLIST"]
+    monkeypatch.setattr(spice, "run", lambda text, folder: pytest.fail("ngspice must not run"))
+    assert pulse.signoff_main(environment) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "$SIGNOFF_NETLIST not set" in captured.err
+
+
+@pytest.mark.parametrize("name", ["pulse_garbled_stdout.txt", "pulse_failed_measure.txt", "pulse_no_rise_pulse.txt"])
+def test_signoff_main_fails_on_a_bad_log(tmp_path, monkeypatch, capsys, name):
+    monkeypatch.setattr(spice, "run", lambda text, folder: (CASES / name).read_text())
+    assert pulse.signoff_main(signoff_environment(tmp_path)) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "pulse bench failed" in captured.err
+
+
+def test_signoff_main_fails_when_ngspice_fails(tmp_path, monkeypatch, capsys):
+    def run(text, folder):
+        raise SpiceError("ngspice exited with 1")
+
+    monkeypatch.setattr(spice, "run", run)
+    assert pulse.signoff_main(signoff_environment(tmp_path)) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_bench_script_exits_non_zero_outside_signoff(tmp_path):
+    root = Path(__file__).resolve().parent.parent
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    environment["PYTHONPATH"] = str(root)
+    script = root / "benches" / "pulse.py"
+    done = subprocess.run([sys.executable, str(script)], cwd=tmp_path, env=environment, capture_output=True, text=True)
+    assert done.returncode == 1
+    assert done.stdout == ""
+    assert "$SIGNOFF_CORNER" in done.stderr

@@ -1,6 +1,9 @@
 """Pulse width against the latch's write time"""
 
 import argparse
+import math
+import os
+import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -156,7 +159,8 @@ def includes(cells):
     return [Path(cells) / f"{name}.spice" for name in SCHEMATICS]
 
 
-def bench(corner, cells=CELLS):
+def bench_parts(corner):
+    """Title, circuit and control lines of the pulse bench, without models or cells."""
     vdd = corner.vdd
     instances = []
     for case in CASES:
@@ -221,7 +225,12 @@ def bench(corner, cells=CELLS):
     control += ["let next = $step + 1", "set step = \"$&next\"", "destroy all", "end"]
 
     title = f"wb_pulsegen_1 pulse against the write time of wb_pulselatch_1, {corner.name}"
-    return spice.deck(title, corner, body, "\n".join(control), includes(cells))
+    return title, body, "\n".join(control)
+
+
+def bench(corner, cells=CELLS):
+    title, body, control = bench_parts(corner)
+    return spice.deck(title, corner, body, control, includes(cells))
 
 
 def edge_figures(values, edge):
@@ -272,6 +281,106 @@ def figures(values, corner):
 def study(corner, cells=CELLS, runs=RUNS):
     output = spice.run(bench(corner, cells), Path(runs) / corner.name)
     return figures(spice.read(output), corner)
+
+
+SIGNOFF_SETTINGS = ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP",
+                    "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+SUPPLY = re.compile(r"^\s*\.param\b.*?\bvdd\s*=\s*(\S+)", re.IGNORECASE | re.MULTILINE)
+
+
+@dataclass(frozen=True)
+class Setup:
+    corner: spice.Corner
+    header: Path
+    netlist: Path
+    folder: Path
+
+
+def signoff_setup(environment):
+    """Corner, header, extracted cells and run folder that signoff hands to a command bench."""
+    missing = [name for name in SIGNOFF_SETTINGS if not environment.get(name, "").strip()]
+    if missing:
+        raise spice.SpiceError(f"${', $'.join(missing)} not set; the pulse bench runs under signoff")
+    try:
+        vdd = float(environment["SIGNOFF_VDD"])
+        temp = float(environment["SIGNOFF_TEMP"])
+    except ValueError:
+        vdd = temp = math.nan
+    if not (vdd > 0 and math.isfinite(vdd) and math.isfinite(temp)):
+        raise spice.SpiceError(
+            f"unreadable $SIGNOFF_VDD ({environment['SIGNOFF_VDD']!r}) or $SIGNOFF_TEMP ({environment['SIGNOFF_TEMP']!r})"
+        )
+    corner = spice.Corner(environment["SIGNOFF_CORNER"], environment["SIGNOFF_PROCESS"], vdd, temp)
+    header = Path(environment["SIGNOFF_HEADER"]).resolve()
+    netlist = Path(environment["SIGNOFF_NETLIST"]).resolve()
+    for name, path in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist)):
+        if not path.is_file():
+            raise spice.SpiceError(f"no file at ${name} ({path})")
+
+    # check that every cell of the bench comes extracted
+    defined = {name.lower() for name in SUBCKT.findall(netlist.read_text())}
+    absent = [name for name in SCHEMATICS if name not in defined]
+    if absent:
+        raise spice.SpiceError(f"{netlist} holds no {', '.join(absent)}; the bench's cell list must name it")
+
+    # The deck's write limits are worked out from $SIGNOFF_VDD, so the header must feed the same supply.
+    supplies = SUPPLY.findall(header.read_text())
+    try:
+        supply = float(supplies[-1])
+    except (IndexError, ValueError):
+        raise spice.SpiceError(f"{header} sets no readable vdd") from None
+    if not math.isclose(supply, vdd, rel_tol=1e-9):
+        raise spice.SpiceError(f"{header} sets vdd={supply:g}, but $SIGNOFF_VDD is {vdd:g}")
+    return Setup(corner, header, netlist, Path(environment["SIGNOFF_DIR"]))
+
+
+def signoff_deck(setup):
+    title, body, control = bench_parts(setup.corner)
+    options = " ".join(f"{key}={value}" for key, value in spice.ITERATION_LIMITS.items())
+    lines = [
+        f"* {title}",
+        f'.include "{setup.header}"',
+        f'.include "{setup.netlist}"',
+        f".options {options}",
+        "",
+        body.strip(),
+        "",
+        ".control",
+        "set num_threads=1",
+        control,
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def signoff_lines(result):
+    lines = [f"width_{edge}_ps = {result.width[edge] * 1e12:.2f}" for edge in EDGES]
+    lines += [f"write_{case}_ps = {result.write[case] * 1e12:.2f}" for case in CASES]
+    lines += [f"shortest_write_ps = {result.shortest_write * 1e12:.2f}", f"write_margin = {result.ratio:.4f}"]
+    return lines
+
+
+def signoff_main(environment=None):
+    environment = os.environ if environment is None else environment
+    try:
+        setup = signoff_setup(environment)
+        print(f"{setup.corner.name}: pulse bench running in {setup.folder}", file=sys.stderr, flush=True)
+        output = spice.run(signoff_deck(setup), setup.folder)
+        result = figures(spice.read(output), setup.corner)
+    except spice.SpiceError as error:
+        print(f"pulse bench failed: {error}", file=sys.stderr, flush=True)
+        return 1
+
+    # print the figures on stdout and notes on stderr
+    for line in signoff_lines(result):
+        print(line, flush=True)
+    edge, target = result.worst_case.split("_")
+    print(f"{setup.corner.name}: the longest write is S {target} with the edges of the CLK {edge} pulse",
+          file=sys.stderr, flush=True)
+    return 0
 
 
 def hand_deck(corner, cells=CELLS):
