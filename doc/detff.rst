@@ -236,6 +236,59 @@ crossing as a write instead. At ff_n40C_1v95 the shortest such pulse is 48.6 ps 
 and 1.434 above (``python3 -m wanderbits.pulse --corners ff_n40C_1v95 --written 0.5``), so the looser definition
 would claim more than twice the margin that the storage node has.
 
+Pulse bench on extracted cells
+------------------------------
+
+Sign-off judges the locked row pulse_write_margin on the netlists that ``signoff extract`` writes, with the bench
+``pulse`` of the cell library's configuration. The bench runs the deck of the pulse study, with the same write
+definition, search and checks, once for each corner. ``signoff`` hands it the corner's models and the extracted
+wb_inv_1, wb_pulsegen_1 and wb_pulselatch_1, which the bench lists as its cells. It prints ``write_margin`` and, for
+the datasheet, the pulse widths and shortest writes in ps (``width_rise_ps``, ``width_fall_ps``,
+``write_rise_high_ps`` and the three other cases, ``shortest_write_ps``). It exits with a non-zero code, and ``signoff``
+then takes no figure from it, when a setting or one of the three cells is missing, when the supply in the models'
+header differs from the corner's, or when one of the study's checks fails. The same bench stands in for the logic
+and arcs of wb_pulsegen_1, which has no static function.
+
+You run the bench alone with::
+
+    signoff sim signoff/wb_cells.toml pulse
+
+With ``-j 2`` it takes about 30 s. The table below is its output. With ``--schematic`` the same command runs the
+schematics and gives the ratios of the pulse study to the fourth digit (1.676, 1.976 and 1.434).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - P width, CLK rise (ps)
+     - P width, CLK fall (ps)
+     - Shortest write (ps)
+     - Ratio
+     - Ratio on the schematics
+   * - tt_025C_1v80
+     - 359.5
+     - 365.1
+     - 254.9
+     - 1.411
+     - 1.676
+   * - ss_100C_1v60
+     - 627.4
+     - 656.1
+     - 396.7
+     - 1.582
+     - 1.976
+   * - ff_n40C_1v95
+     - 236.5
+     - 232.0
+     - 184.0
+     - 1.261
+     - 1.434
+
+Extraction lengthens the write more than the pulse. At ff_n40C_1v95 the shortest write grows by 69% and the
+narrower pulse by 48%, so the ratio falls from 1.434 to 1.261. That meets the row's 1.2, with 5% to spare. The
+longest write is still S high with the edges of the rising-edge pulse at every corner. The narrower pulse is now
+that of the rising edge at tt_025C_1v80 and ss_100C_1v60, and still that of the falling edge at ff_n40C_1v95.
+
 Hand check
 ----------
 
@@ -271,6 +324,110 @@ simulation is 1.33 times the estimate. The estimate is expected to fall short, b
 of XMN1 while CLK is still rising, and it leaves out the delay of the output inverter and the first part of the rise
 of PB, while XMN4 still conducts. A factor of 2 in either direction would stand out. The check also shows that the
 pull-up of PB, not the long NMOS, gives most of the width.
+
+Retention
+---------
+
+Between pulses the transmission gate is off and S drifts with the leakage of the gate and of its own junctions.
+The worst case is a data input that has moved to the opposite value after the write, because DB then sits at the
+opposite rail and the off gate leaks S towards it. The retention time is the time from the end of the last pulse
+(P falling through half the supply) until S reaches half the supply. Every clock edge rewrites S, so the retention
+time sets the slowest clock.
+
+The bench runs the extracted wb_detff_1 at ff process, 1.95 V and 100 C (ff_100C_1v95), where leakage is worst.
+This is not a library corner, so the bench defines it itself. One ngspice run holds four flip-flops, with the clock
+stopped high and stopped low, each storing a one (Q high, S low) and a zero (Q low, S high). Each flip-flop is
+written with the opposite value at a first clock edge and with its own value at the last edge, at 5 ns. D moves to
+the opposite value at 7 ns and stays there. The clock ramps take 100 ps, the data ramps 50 ps, and Q is unloaded.
+The run lasts 2 ms with a largest time step of 1 us. A case fails if P makes no whole pulse after the last edge,
+if P rises above 10% of the supply afterwards, if the last pulse leaves S further than 10% from its rail, or if S
+or Q has not passed half the supply by the end of the run.
+
+You run the bench with::
+
+    python3 -m wanderbits.retention
+
+It reads build/extracted/wb_detff_1.spice, which ``signoff extract signoff/wb_cells.toml wb_detff_1`` rewrites,
+and takes about 20 s on one core. It exits with a non-zero code if any figure is missing. The table below is its
+output. The last column is the time from the end of the pulse until Q passes half the supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock stopped
+     - Stored bit
+     - S after the last pulse (V)
+     - S after D has moved (V)
+     - Retention (us)
+     - Q turns over (us)
+   * - high
+     - one
+     - -0.038
+     - -0.016
+     - 74.81
+     - 59.78
+   * - high
+     - zero
+     - 1.885
+     - 1.863
+     - 191.38
+     - 254.84
+   * - low
+     - one
+     - 0.088
+     - 0.103
+     - 70.74
+     - 55.72
+   * - low
+     - zero
+     - 1.912
+     - 1.893
+     - 193.89
+     - 257.43
+
+The shortest retention is 70.74 us, with the clock stopped low and a one stored. With a 50% duty the longest
+time without a clock edge is half a period, so this retention allows a clock of 1 / (2 x 70.74 us) = 7.07 kHz or
+faster. A stored zero lasts more than 2.5 times as long.
+
+Note that Q turns over before S reaches half the supply when a one is stored. The output inverter switches when S
+is at 0.877 V, below half the supply, so a rising S passes it first. In the same worst case Q turns over after
+55.72 us, which needs a clock of 1 / (2 x 55.72 us) = 8.97 kHz or faster. You should use this bound for the cell,
+because the next stage reads Q and not S. Neither bound carries a margin.
+
+A run with a largest step of 0.1 us (``--max-step 1e-7``) changes each time by 0.13% or less.
+
+The shortest case is checked once by hand. The same run holds four more flip-flops in the held state of each case
+(CLK at its stopped level, D at its moved value), with S set by a voltage source. After the transient, the source
+is stepped through nine levels evenly spaced from the stored level to half the supply. At each level the DC
+operating point gives the source's current, which is the leakage into S, and an AC analysis at 100 MHz gives the
+capacitance of S from the imaginary part of that current. The command above prints these inputs for every case.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input (clock stopped low, one stored)
+     - Value
+   * - Stored level of S, after D has moved
+     - 0.103 V
+   * - Leakage current into S at the stored level
+     - 85.57 pA
+   * - Capacitance of S at the stored level
+     - 3.414 fF
+   * - Leakage current into S at half the supply
+     - 37.68 pA
+   * - Mean current over the swing, weighted by time
+     - 55.15 pA
+   * - Largest capacitance of S over the swing, at 0.866 V
+     - 6.874 fF
+
+S must rise from 0.103 V to 0.975 V, which takes 3.414 fF x 0.872 V / 85.57 pA = 34.8 us. The simulation gives
+70.74 us, 2.03 times the estimate, which is more than the factor of 2 that the check is meant to catch. The current
+falls as S rises, to 37.68 pA at half the supply, because the voltage across the off gate shrinks. With the mean
+current over the swing (the swing over the integral of dV / I) the estimate is
+3.414 fF x 0.872 V / 55.15 pA = 54.0 us, and the simulation is 1.31 times that. The rest of the gap is the
+capacitance of S, which rises near the switching point of the output inverter as its gain adds Miller
+capacitance from Q, to 6.874 fF at 0.866 V. The integral of C dV / I with the capacitance at each of the nine
+levels gives 70.0 us, 1% below the simulation.
 
 Layout
 ------
