@@ -1,28 +1,63 @@
 # wander-bits
 
 PYTHON ?= python3
+JOBS ?= $(shell nproc)
+
+CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
+CHARACTERISED := wb_inv_1 wb_pulsegen_1 wb_pulselatch_1 wb_detff_1
+# the longest parts first, so that make -j starts them early
+PARTS := wb_detff_1.constraints_rise wb_detff_1.constraints_fall wb_pulselatch_1.constraints wb_detff_1.arcs \
+         wb_pulselatch_1.arcs wb_inv_1.arcs wb_pulsegen_1.pins
+RESULTS := $(foreach part,$(PARTS),$(foreach corner,$(CORNERS),build/characterise/$(corner)/$(part).json))
+LIBS := $(foreach corner,$(CORNERS),build/views/lib/wb_$(corner).lib)
 
 # run a step and print its time; the step's exit status is kept
 define stage
 start=$$(date +%s); $(2); status=$$?; printf 'stage %-26s %5d s\n' "$(1)" $$(( $$(date +%s) - start )); exit $$status
 endef
 
-.PHONY: all layouts views check test signoff pending clean
+.PHONY: all layouts extract characterise liberty views check test signoff pending clean
 
-all: layouts
+all: characterise
 
 # draw every cell of wanderbits.build and write its abstract under build/
 layouts:
 	@$(call stage,draw and abstract,$(PYTHON) -m wanderbits.build all)
 
-# copy the built cell views, not the tech LEF, to their committed paths
-views: layouts
-	cp build/views/lef/wb_*_[0-9].lef lef/
+# the netlists that signoff simulates, which characterisation must use too
+extract: layouts
+	@$(call stage,extract,signoff extract signoff/wb_cells.toml $(CHARACTERISED) >/dev/null)
 
-test:
+characterise: extract
+	@$(call stage,characterise,$(MAKE) --no-print-directory -j$(JOBS) liberty)
+
+liberty: $(RESULTS) $(LIBS) build/views/verilog/.done
+
+.SECONDEXPANSION:
+build/characterise/%.json: build/extracted/$$(basename $$(notdir $$*)).spice wanderbits/characterise.py wanderbits/spice.py
+	@mkdir -p $(dir $@)
+	@$(PYTHON) -m wanderbits.characterise $(subst ., ,$(notdir $*)) $(notdir $(patsubst %/,%,$(dir $*))) --out build/characterise
+
+define corner_library
+build/views/lib/wb_$(1).lib: $(filter build/characterise/$(1)/%,$(RESULTS)) wanderbits/liberty.py
+	@$$(PYTHON) -m wanderbits.liberty lib --corner $(1)
+endef
+$(foreach corner,$(CORNERS),$(eval $(call corner_library,$(corner))))
+
+build/views/verilog/.done: $(filter build/characterise/tt_025C_1v80/%,$(RESULTS)) wanderbits/liberty.py
+	@$(PYTHON) -m wanderbits.liberty verilog --corner tt_025C_1v80 && touch $@
+
+# copy the built cell views, not the tech LEF, to their committed paths
+views: characterise
+	cp build/views/lef/wb_*_[0-9].lef lef/
+	mkdir -p lib verilog
+	cp $(LIBS) lib/
+	cp build/views/verilog/wb_*.v verilog/
+
+test: characterise
 	@$(call stage,unit tests,$(PYTHON) -m pytest -q)
 
-signoff: layouts
+signoff: characterise
 	@$(call stage,signoff run cells,signoff run signoff/wb_cells.toml)
 
 pending:
@@ -32,4 +67,4 @@ pending:
 check: test signoff pending
 
 clean:
-	rm -rf build
+	rm -rf build/gds build/views build/extracted build/characterise build/spice build/signoff

@@ -1,0 +1,221 @@
+"""Characteriser tests"""
+
+import pytest
+
+from wanderbits import characterise as ch
+from wanderbits import spice
+from wanderbits.characterise import CharacteriseError
+from wanderbits.spice import CORNERS
+
+TT = CORNERS["tt_025C_1v80"]
+VDD = TT.vdd
+RESOLUTION = (ch.SEARCH_RANGE[1] - ch.SEARCH_RANGE[0]) / 2 ** ch.SEARCH_STEPS
+
+
+def runs_of(cell, part):
+    return ch.plan(ch.CELLS[cell], part, VDD)
+
+
+def edge_values(run, delay=50e-12, slew=30e-12, final=None, energy=10e-15):
+    """Measurements of one edge run with the given delay, 20-80% slew and supply energy."""
+    meta = run.meta
+    rising = meta["direction"] == "rise"
+    half = meta["start"] + ch.DELAY_THRESHOLD * meta["ramp"] + delay
+    low, high = (half - slew / 2, half + slew / 2) if rising else (half + slew / 2, half - slew / 2)
+    load_energy = meta["load"] * VDD ** 2 if rising else 0
+    return {
+        f"{run.key}_half": half,
+        f"{run.key}_low": low,
+        f"{run.key}_high": high,
+        f"{run.key}_charge": -(energy + load_energy) / VDD,
+        f"{run.key}_final": (VDD if rising else 0) if final is None else final,
+    }
+
+
+def bisection(run, needed):
+    """The points of a search as the control section runs it, for a cell that passes from `needed` up."""
+    low, high = ch.SEARCH_RANGE
+    values = {}
+    for step in range(ch.SEARCH_STEPS + 2):
+        middle = {0: high, 1: low}.get(step, (low + high) / 2)
+        passed = middle >= needed
+        values[f"{run.key}_offset_{step}"] = middle * 1e12
+        values[f"{run.key}_pass_{step}"] = 1.0 if passed else 0.0
+        if step >= 1:
+            high, low = (middle, low) if passed else (high, middle)
+    return values
+
+
+# settled outputs and the edge reader
+
+@pytest.mark.parametrize("value", [0, 1])
+def test_characterise_settled_just_inside_and_outside(value):
+    inside = (1 - ch.SETTLED) * VDD + 1e-6 if value else ch.SETTLED * VDD - 1e-6
+    outside = (1 - ch.SETTLED) * VDD - 1e-6 if value else ch.SETTLED * VDD + 1e-6
+    assert ch.settled(inside, VDD, value)
+    assert not ch.settled(outside, VDD, value)
+
+
+def test_characterise_edge_reads_delay_slew_and_energy():
+    run = next(run for run in runs_of("wb_inv_1", "arcs") if run.kind == "edge" and run.meta["direction"] == "rise")
+    delay, slew, energy = ch.read_edge(run, edge_values(run, delay=42e-12, slew=25e-12, energy=7e-15))
+    assert delay == pytest.approx(42e-12, abs=1e-16)
+    assert slew == pytest.approx(25e-12, abs=1e-16)
+    assert energy == pytest.approx(7e-15, rel=1e-9)
+
+
+def test_characterise_edge_fails_when_output_ends_short_of_rail():
+    run = next(run for run in runs_of("wb_inv_1", "arcs") if run.kind == "edge" and run.meta["direction"] == "rise")
+    values = edge_values(run, final=(1 - ch.SETTLED) * VDD - 1e-3)
+    with pytest.raises(CharacteriseError, match="ends at"):
+        ch.read_edge(run, values)
+
+
+def test_characterise_edge_fails_on_slew_crossings_out_of_order():
+    run = next(run for run in runs_of("wb_inv_1", "arcs") if run.kind == "edge" and run.meta["direction"] == "fall")
+    values = edge_values(run)
+    values[f"{run.key}_low"], values[f"{run.key}_high"] = values[f"{run.key}_high"], values[f"{run.key}_low"]
+    with pytest.raises(CharacteriseError, match="out of order"):
+        ch.read_edge(run, values)
+
+
+def test_characterise_edge_fails_on_missing_measurement():
+    run = next(run for run in runs_of("wb_inv_1", "arcs") if run.kind == "edge")
+    values = edge_values(run)
+    del values[f"{run.key}_high"]
+    with pytest.raises(CharacteriseError, match="missing"):
+        ch.read_edge(run, values)
+
+
+# leakage
+
+def test_characterise_leakage_refuses_current_into_the_supply():
+    run = next(run for run in runs_of("wb_inv_1", "arcs") if run.kind == "leakage")
+    output = VDD if run.meta["output"] else 0
+    assert ch.read_leakage(run, {f"{run.key}_current": -1e-12, f"{run.key}_final": output}) == pytest.approx(VDD * 1e-12)
+    with pytest.raises(CharacteriseError, match="returns"):
+        ch.read_leakage(run, {f"{run.key}_current": 1e-12, f"{run.key}_final": output})
+
+
+def test_characterise_leakage_holds_the_storage_node_opposite_q():
+    for run in runs_of("wb_detff_1", "arcs"):
+        if run.kind == "leakage":
+            assert run.params["hold"] == 1
+            assert run.params["held"] == 1 - run.meta["output"]
+            assert ("&Q" in run.meta["state"]) == (run.meta["output"] == 1)
+
+
+def test_characterise_leakage_of_an_open_latch_holds_nothing():
+    runs = [run for run in runs_of("wb_pulselatch_1", "arcs") if run.kind == "leakage"]
+    assert {run.params.get("hold", 0) for run in runs if "&P&" in run.meta["state"]} == {0}
+    assert {run.params.get("hold", 0) for run in runs if "&!P&" in run.meta["state"]} == {1}
+
+
+# constraint search
+
+@pytest.mark.parametrize("needed", [-0.4e-9, 0.0, 0.1234e-9, 0.6e-9])
+def test_characterise_search_finds_least_passing(needed):
+    run = next(run for run in runs_of("wb_pulselatch_1", "constraints") if run.kind == "search")
+    found = ch.read_search(run, bisection(run, needed))
+    assert needed <= found < needed + RESOLUTION + ch.ROUNDING
+
+
+def test_characterise_search_order_of_points_does_not_matter():
+    points = [(1e-9, True), (-1e-9, False), (0.0, True), (-0.5e-9, False)]
+    span, steps = (-1e-9, 1e-9), 2
+    assert ch.least_passing(points, span, steps) == 0.0
+    shuffled = points[:2] + points[2:][::-1]
+    assert ch.least_passing(shuffled, span, steps) == 0.0
+
+
+def test_characterise_search_refuses_a_gap_just_past_resolution():
+    span, steps = (-1e-9, 1e-9), 2
+    step = (span[1] - span[0]) / 2 ** steps
+    closed = [(1e-9, True), (-1e-9, False), (0.0, True), (-step, False)]
+    assert ch.least_passing(closed, span, steps) == 0.0
+    wide = [(1e-9, True), (-1e-9, False), (0.0, True), (-step + 2 * ch.ROUNDING, False)][:3]
+    with pytest.raises(CharacteriseError, match="did not close"):
+        ch.least_passing(wide, span, steps)
+
+
+def test_characterise_search_refuses_non_monotonic_points():
+    points = [(1e-9, True), (-1e-9, False), (0.0, False), (-0.5e-9, True)]
+    with pytest.raises(CharacteriseError, match="but fails"):
+        ch.least_passing(points, (-1e-9, 1e-9), 2)
+
+
+@pytest.mark.parametrize("points, match", [
+    ([(1e-9, False), (-1e-9, False)], "fails even"),
+    ([(1e-9, True), (-1e-9, True)], "passes even"),
+    ([(0.5e-9, True), (-1e-9, False)], "ends of its range"),
+])
+def test_characterise_search_refuses_a_bad_bracket(points, match):
+    with pytest.raises(CharacteriseError, match=match):
+        ch.least_passing(points, (-1e-9, 1e-9), 2)
+
+
+def test_characterise_search_refuses_a_garbled_pass():
+    run = next(run for run in runs_of("wb_pulselatch_1", "constraints") if run.kind == "search")
+    values = bisection(run, 0.1e-9)
+    values[f"{run.key}_pass_3"] = 0.5
+    with pytest.raises(CharacteriseError, match="not a pass or a fail"):
+        ch.read_search(run, values)
+
+
+def test_characterise_hold_is_named_by_the_leaving_transition():
+    for run in runs_of("wb_detff_1", "constraints_rise"):
+        if run.meta["constraint"] == "hold_rising":
+            value = run.params["d_v1"]
+            assert run.meta["direction"] == ("fall" if value == 1 else "rise")
+            assert run.params["d_v2"] == 1 - value
+
+
+# stimulus
+
+def test_characterise_waveform_refuses_overlapping_events():
+    assert ch.waveform("a", 0, [(1e-9, 0.1e-9, 1), (1.1e-9 + 1e-15, 0.1e-9, 0)], 3e-9)["a_t2"] > 1.1e-9
+    with pytest.raises(CharacteriseError, match="overlap"):
+        ch.waveform("a", 0, [(1e-9, 0.1e-9, 1), (1.1e-9 - 1e-15, 0.1e-9, 0)], 3e-9)
+
+
+def test_characterise_ramp_spans_the_slew_thresholds():
+    assert ch.ramp(60e-12) * (ch.SLEW_UPPER - ch.SLEW_LOWER) == pytest.approx(60e-12)
+
+
+def test_characterise_plans_have_unique_keys():
+    for name, cell in ch.CELLS.items():
+        for part in cell.parts:
+            keys = [run.key for run in ch.plan(cell, part, VDD)]
+            assert len(keys) == len(set(keys)), f"{name} {part}"
+
+
+# whole results
+
+def test_characterise_results_refuse_a_missing_point():
+    cell = ch.CELLS["wb_inv_1"]
+    runs = [run for run in ch.plan(cell, "arcs", VDD) if run.kind == "edge"]
+    values = {}
+    for run in runs:
+        values.update(edge_values(run))
+    result = ch.results(cell, "arcs", runs, values)
+    assert len(result["tables"]["Y:A:combinational"]["cell_rise"]) == len(ch.SLEWS)
+    with pytest.raises(CharacteriseError, match="missing"):
+        ch.results(cell, "arcs", runs[:-1] + [runs[-1]], {key: value for key, value in values.items()
+                                                          if not key.startswith(runs[-1].key)})
+
+
+def test_characterise_garbled_ngspice_output_fails(tmp_path):
+    text = "y_rise_0_0_half = 1.2e-9\ny_rise_0_0_low = garbage\n"
+    with pytest.raises(spice.SpiceError, match="unreadable"):
+        spice.read(text)
+
+
+def test_characterise_unknown_cell_part_or_corner_fails(tmp_path):
+    with pytest.raises(CharacteriseError, match="no characterisation plan"):
+        ch.characterise("nokit_inv_1", "arcs", "tt_025C_1v80", tmp_path, tmp_path)
+    with pytest.raises(CharacteriseError, match="no part"):
+        ch.characterise("wb_inv_1", "constraints", "tt_025C_1v80", tmp_path, tmp_path)
+    with pytest.raises(CharacteriseError, match="unknown corner"):
+        ch.characterise("wb_inv_1", "arcs", "nokit_corner", tmp_path, tmp_path)
+    with pytest.raises(CharacteriseError, match="no extracted netlist"):
+        ch.characterise("wb_inv_1", "arcs", "tt_025C_1v80", tmp_path, tmp_path)

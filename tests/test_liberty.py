@@ -1,0 +1,181 @@
+"""Liberty and timed Verilog writer tests"""
+
+import json
+
+import pytest
+
+from wanderbits import build, characterise, liberty
+from wanderbits.liberty import LibertyError
+from wanderbits.spice import CORNERS
+
+TT = CORNERS["tt_025C_1v80"]
+
+
+def square(rows, columns, value):
+    return [[value + 0.001 * (row * columns + column) for column in range(columns)] for row in range(rows)]
+
+
+def timing(cell, related, kind, value):
+    entry = {"related": related, "kind": kind, "index_1": list(cell.slews[related]), "index_2": list(characterise.LOADS)}
+    for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power"):
+        entry[name] = square(5, 5, value)
+    return entry
+
+
+def pin(cell, name):
+    index = list(cell.slews.get(name, cell.slews[next(iter(cell.slews))]))
+    return {"index": index, "rise_capacitance": [0.002] * 5, "fall_capacitance": [0.0021] * 5,
+            "rise_power": [0.001] * 5, "fall_power": [0.002] * 5}
+
+
+def constraint(cell, related, rise, fall):
+    return {"related": related, "index_1": list(characterise.constraint_slews(cell, related)),
+            "index_2": list(characterise.constraint_slews(cell, "D")),
+            "rise_constraint": square(3, 3, rise), "fall_constraint": square(3, 3, fall)}
+
+
+def results(name):
+    """Result sections of one cell, as the characteriser writes them, with made-up figures."""
+    cell = characterise.CELLS[name]
+    tables, pins, constraints = {}, {}, {}
+    if name == "wb_inv_1":
+        tables["Y:A:combinational"] = timing(cell, "A", "combinational", 0.05)
+        pins["A"] = pin(cell, "A")
+        leakage = {"A": 0.003, "!A": 0.001}
+    elif name == "wb_pulsegen_1":
+        pins["CLK"] = pin(cell, "CLK")
+        leakage = {"CLK": 0.02, "!CLK": 0.01}
+    elif name == "wb_pulselatch_1":
+        tables["Q:D:combinational"] = timing(cell, "D", "combinational", 0.1)
+        tables["Q:P:rising_edge"] = timing(cell, "P", "rising_edge", 0.08)
+        pins.update(D=pin(cell, "D"), P=pin(cell, "P"), PB=pin(cell, "PB"))
+        constraints["setup_falling"] = constraint(cell, "P", 0.07, 0.1)
+        constraints["hold_falling"] = constraint(cell, "P", -0.05, -0.08)
+        leakage = {"!D&!P&!Q": 0.01, "D&P&Q": 0.02}
+    else:
+        tables["Q:CLK:rise_edge"] = timing(cell, "CLK", "rising_edge", 0.2)
+        tables["Q:CLK:fall_edge"] = timing(cell, "CLK", "falling_edge", 0.3)
+        pins.update(CLK=pin(cell, "CLK"), D=pin(cell, "D"))
+        for edge, shift in (("rising", 0.0), ("falling", 0.1)):
+            constraints[f"setup_{edge}"] = constraint(cell, "CLK", -0.07 + shift, -0.02 + shift)
+            constraints[f"hold_{edge}"] = constraint(cell, "CLK", 0.3 + shift, 0.25 + shift)
+        leakage = {"CLK&D&Q": 0.02, "!CLK&!D&!Q": 0.01}
+    return {"tables": tables, "pins": pins, "leakage": leakage, "constraints": constraints}
+
+
+def write_results(folder, corner=TT.name, skip=()):
+    for name, cell in characterise.CELLS.items():
+        sections = results(name)
+        for number, part in enumerate(cell.parts):
+            if (name, part) in skip:
+                continue
+            # the first part carries every section, the others empty ones, as the merge allows
+            data = sections if number == 0 else {key: {} for key in sections}
+            data = dict(data, cell=name, part=part, corner=corner)
+            path = folder / corner / f"{name}.{part}.json"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(json.dumps(data))
+
+
+# reading results
+
+def test_liberty_merges_the_parts_of_a_cell(tmp_path):
+    write_results(tmp_path)
+    merged = liberty.load_results(tmp_path, TT.name, "wb_detff_1")
+    assert set(merged["constraints"]) == {"setup_rising", "hold_rising", "setup_falling", "hold_falling"}
+
+
+def test_liberty_refuses_a_missing_part(tmp_path):
+    write_results(tmp_path, skip={("wb_detff_1", "constraints_fall")})
+    with pytest.raises(LibertyError, match="no characterisation result"):
+        liberty.load_results(tmp_path, TT.name, "wb_detff_1")
+
+
+def test_liberty_refuses_a_result_of_another_corner(tmp_path):
+    write_results(tmp_path)
+    path = tmp_path / TT.name / "wb_inv_1.arcs.json"
+    data = json.loads(path.read_text())
+    path.write_text(json.dumps(dict(data, corner="ss_100C_1v60")))
+    with pytest.raises(LibertyError, match="holds wb_inv_1 arcs at ss_100C_1v60"):
+        liberty.load_results(tmp_path, TT.name, "wb_inv_1")
+
+
+def test_liberty_refuses_garbled_or_incomplete_results(tmp_path):
+    write_results(tmp_path)
+    path = tmp_path / TT.name / "wb_inv_1.arcs.json"
+    data = json.loads(path.read_text())
+    del data["leakage"]
+    path.write_text(json.dumps(data))
+    with pytest.raises(LibertyError, match="no section leakage"):
+        liberty.load_results(tmp_path, TT.name, "wb_inv_1")
+    path.write_text('{"cell": "wb_inv_1", "tables": ')
+    with pytest.raises(LibertyError, match="not readable"):
+        liberty.load_results(tmp_path, TT.name, "wb_inv_1")
+
+
+def test_liberty_size_needs_the_macro(tmp_path):
+    path = tmp_path / "cell.lef"
+    path.write_text("MACRO wb_inv_1\n  CLASS CORE ;\n  SIZE 1.440 BY 3.330 ;\nEND wb_inv_1\n")
+    assert liberty.size(path, "wb_inv_1") == (1.44, 3.33)
+    with pytest.raises(LibertyError, match="no SIZE"):
+        liberty.size(path, "wb_buf_1")
+
+
+# the library
+
+def test_liberty_library_holds_every_cell(tmp_path):
+    write_results(tmp_path)
+    text = liberty.library(TT, build.CELLS, tmp_path, build.ROOT / "lef")
+    for name in build.CELLS:
+        assert f'cell ("{name}")' in text
+    assert text.count("{") == text.count("}")
+    assert 'clocked_on_also : "!CLK";' in text
+    assert 'timing_type : "falling_edge";' in text and 'timing_type : "hold_falling";' in text
+    assert 'enable : "P";' in text
+
+
+def test_liberty_leakage_mean_of_states():
+    lines = liberty.leakage_lines({"A": 0.003, "!A": 0.001})
+    assert "cell_leakage_power : 0.002000;" in lines
+
+
+def test_liberty_capacitance_takes_the_configured_slew():
+    entry = {"rise_capacitance": [0.001, 0.002, 0.009], "fall_capacitance": [0.003, 0.004, 0.009]}
+    lines = liberty.capacitance_lines(entry)
+    assert f"rise_capacitance : {liberty.number(entry['rise_capacitance'][characterise.CAPACITANCE_SLEW])};" in lines
+
+
+def test_liberty_clock_edges_are_averaged_for_power():
+    cell = characterise.CELLS["wb_detff_1"]
+    first, second = timing(cell, "CLK", "rising_edge", 0.2), timing(cell, "CLK", "falling_edge", 0.4)
+    lines = liberty.output_power_lines([first, second])
+    expected = liberty.number((first["rise_power"][0][0] + second["rise_power"][0][0]) / 2)
+    assert any(line.strip().startswith(f'values("{expected}') for line in lines)
+
+
+# timed Verilog
+
+@pytest.mark.parametrize("rise, fall", [(0.1, 0.3), (0.3, 0.1)])
+def test_liberty_specify_takes_the_larger_constraint(rise, fall):
+    data = results("wb_pulselatch_1")
+    data["constraints"]["setup_falling"] = constraint(characterise.CELLS["wb_pulselatch_1"], "P", rise, fall)
+    text = "\n".join(liberty.specify("wb_pulselatch_1", data))
+    largest = max(liberty.middle(square(3, 3, rise)), liberty.middle(square(3, 3, fall)))
+    assert f"$setuphold(negedge P, D, {liberty.number(largest)}," in text
+
+
+def test_liberty_specify_keeps_both_clock_edges_apart():
+    text = "\n".join(liberty.specify("wb_detff_1", results("wb_detff_1")))
+    rising = liberty.number(liberty.middle(square(5, 5, 0.2)))
+    falling = liberty.number(liberty.middle(square(5, 5, 0.3)))
+    assert f"(posedge CLK => (Q +: D)) = ({rising}, {rising});" in text
+    assert f"(negedge CLK => (Q +: D)) = ({falling}, {falling});" in text
+
+
+def test_liberty_timed_model_inserts_before_endmodule():
+    model = (build.ROOT / "cells" / "wb_inv_1.v").read_text()
+    text = liberty.timed_verilog("wb_inv_1", model, results("wb_inv_1"), TT.name)
+    assert text.index("specify") < text.index("endmodule")
+    assert liberty.timed_verilog("wb_tap_1", "module wb_tap_1;\nendmodule\n", None, TT.name).count("specify") == 0
+    with pytest.raises(LibertyError, match="2 endmodule"):
+        liberty.timed_verilog("wb_inv_1", model + model, results("wb_inv_1"), TT.name)

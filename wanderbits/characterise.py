@@ -1,0 +1,779 @@
+"""Cell characterisation on the extracted netlists"""
+
+import argparse
+import json
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import spice
+
+EXTRACTED = spice.ROOT / "build" / "extracted"
+RESULTS = spice.ROOT / "build" / "characterise"
+
+# thresholds, as shares of the supply
+DELAY_THRESHOLD = 0.5
+SLEW_LOWER = 0.2
+SLEW_UPPER = 0.8
+SETTLED = 0.1  # an output within this share of the swing from its rail has settled
+DEGRADE = 0.10  # a constraint holds while the delay to the output grows by no more than this share
+
+# index grids: input slews (20% to 80%, ns) and loads (pF)
+SLEWS = (0.01, 0.04, 0.15, 0.5, 1.5)
+LOADS = (0.0005, 0.002, 0.006, 0.02, 0.06)
+CONSTRAINT_LOAD = 0.006
+PIN_LOAD = 0.002  # load on the output while input pins are characterised
+CAPACITANCE_SLEW = 1  # index of the input slew at which pin capacitance is taken
+
+# bench timing (s)
+QUIET = 0.5e-9
+SETTLE = 3e-9
+PREPARE_RAMP = 60e-12
+OPEN = 1.2e-9  # from an edge that prepares a state to the next event, longer than any pulse
+MAX_STEP = 5e-12
+
+# constraint search: a run at each end of the bracket, then bisection
+SEARCH_STEPS = 12
+SEARCH_RANGE = (-1e-9, 1e-9)
+SEARCH_STEP = 20e-12  # largest time step; a pass or fail needs no fine waveform
+SEARCH_SETTLE = 1.5e-9
+ROUNDING = 1e-15  # of an offset printed by the control section
+FAR = 2e-9  # unused waveform events sit this far past the end of a run
+
+
+class CharacteriseError(spice.SpiceError):
+    pass
+
+
+def ramp(slew):
+    """0-to-100% duration of a straight ramp whose 20-80% time is `slew`."""
+    return slew / (SLEW_UPPER - SLEW_LOWER)
+
+
+def number(value):
+    return f"{value:.9g}"
+
+
+# Cells
+
+@dataclass
+class Cell:
+    name: str
+    ports: tuple  # in the order of the extracted netlist
+    inputs: tuple  # driven by sources
+    output: str
+    slews: dict  # index of input slews (ns) by input pin
+    complement: dict = field(default_factory=dict)  # pin: the driven pin whose complement it gets
+    parts: tuple = ("arcs",)
+    storage: str = ""  # the dynamic storage node, held while leakage is taken
+
+
+CELLS = {
+    cell.name: cell
+    for cell in (
+        Cell("wb_inv_1", ("A", "VGND", "VNB", "VPB", "VPWR", "Y"), ("A",), "Y", {"A": SLEWS}),
+        Cell(
+            "wb_pulselatch_1", ("D", "P", "PB", "VGND", "VNB", "VPB", "VPWR", "Q"), ("D", "P"), "Q",
+            {"D": SLEWS, "P": (0.01, 0.02, 0.04, 0.08, 0.15)}, complement={"PB": "P"},
+            parts=("arcs", "constraints"), storage="s",
+        ),
+        Cell(
+            "wb_pulsegen_1", ("CLK", "VGND", "VNB", "VPB", "VPWR", "P", "PB"), ("CLK",), "P",
+            {"CLK": (0.01, 0.04, 0.1, 0.2, 0.4)}, parts=("pins",),
+        ),
+        Cell(
+            "wb_detff_1", ("CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"), ("CLK", "D"), "Q",
+            {"CLK": (0.01, 0.04, 0.1, 0.2, 0.4), "D": SLEWS},
+            parts=("arcs", "constraints_rise", "constraints_fall"), storage="xl_s",
+        ),
+    )
+}
+
+
+def constraint_slews(cell, pin):
+    index = cell.slews[pin]
+    return (index[0], index[2], index[4])
+
+
+# Stimulus: every input is a PWL source of a start level and three ramps, set by parameters
+
+EVENTS = 4
+
+
+def source(pin, node, inverted=False):
+    def level(index):
+        return f"{{(1 - {pin}_v{index})*vdd}}" if inverted else f"{{{pin}_v{index}*vdd}}"
+
+    points = [f"0 {level(0)}"]
+    for index in range(1, EVENTS + 1):
+        points.append(f"{{{pin}_t{index}}} {level(index - 1)}")
+        points.append(f"{{{pin}_t{index} + {pin}_r{index}}} {level(index)}")
+    return f"V{node} {node} 0 PWL({' '.join(points)})"
+
+
+def waveform(pin, start, events, stop):
+    """Parameters of one input: a start level (0 or 1) and up to three (time, ramp, level) events."""
+    if len(events) > EVENTS:
+        raise CharacteriseError(f"{pin} has {len(events)} events, the bench drives {EVENTS}")
+    values = {f"{pin}_v0": start}
+    level, last = start, 0.0
+    for index in range(1, EVENTS + 1):
+        if index <= len(events):
+            moment, duration, level = events[index - 1]
+        else:
+            moment, duration = stop + FAR * index, 1e-12
+        if moment < last or duration <= 0:
+            raise CharacteriseError(f"events of {pin} overlap or are out of order at {moment:.4g} s")
+        values.update({f"{pin}_t{index}": moment, f"{pin}_r{index}": duration, f"{pin}_v{index}": level})
+        last = moment + duration
+    return values
+
+
+def stimulus(stop, **pins):
+    """Parameters of every driven input; each keyword is a pin's (start level, events)."""
+    values = {}
+    for pin, (start, events) in pins.items():
+        values.update(waveform(pin, start, events, stop))
+    return values
+
+
+def body(cell, netlist):
+    lines = [f'.include "{Path(netlist).resolve()}"', "Vpwr vpwr 0 {vdd}"]
+    for pin in cell.inputs:
+        lines.append(source(pin.lower(), pin.lower()))
+    for pin, driven in cell.complement.items():
+        lines.append(source(driven.lower(), pin.lower(), inverted=True))
+    # the output is node out in every bench
+    nodes = {"VGND": "0", "VNB": "0", "VPB": "vpwr", "VPWR": "vpwr", cell.output: "out"}
+    lines.append(f"Xdut {' '.join(nodes.get(port, port.lower()) for port in cell.ports)} {cell.name}")
+    lines.append("Cload out 0 {load}")
+    defaults = {"load": 1e-15}
+
+    # an open switch to a source that holds the storage node in leakage runs; off, it leaks a femtoampere
+    if cell.storage:
+        lines += [
+            f"Shold xdut.{cell.storage} held hold 0 holder",
+            "Vheld held 0 {held*vdd}",
+            "Vhold hold 0 {hold}",
+            ".model holder sw vt=0.5 vh=0.2 ron=1 roff=1e15",
+        ]
+        defaults.update(hold=0, held=0)
+    for pin in cell.inputs:
+        defaults.update(waveform(pin.lower(), 0, [], 0))
+    lines.append(".param " + " ".join(f"{name}={number(value)}" for name, value in sorted(defaults.items())))
+    return "\n".join(lines)
+
+
+# Runs
+
+@dataclass
+class Run:
+    """One transient: the parameters that it sets, what it measures and how the result is read."""
+    key: str
+    kind: str  # edge, pin, leakage or search
+    stop: float
+    params: dict
+    meta: dict
+    lines: list = field(default_factory=list)
+    analysis: str = ""  # default: a transient to `stop`
+
+    def control(self):
+        lines = [f"alterparam {name} = {number(value)}" for name, value in sorted(self.params.items())]
+        return lines + ["reset", self.analysis or transient(self.stop)] + self.lines
+
+
+def transient(stop, step=MAX_STEP):
+    # run a little past the last measurement, which ngspice refuses at the very end
+    return f"tran 1p {number(stop + 2 * step)} 0 {number(step)}"
+
+
+def crossing(name, node, level, direction, after):
+    return f"meas tran {name} when v({node})={number(level)} {direction}=1 td={number(after)}"
+
+
+def edge_run(key, vdd, table, params, edge, direction, load, index):
+    """Times one input edge, (start, ramp), to one output edge and takes the supply energy."""
+    start, duration = edge
+    stop = start + duration + SETTLE
+    out = "out"
+    lines = [
+        crossing(f"{key}_half", out, DELAY_THRESHOLD * vdd, direction, start),
+        crossing(f"{key}_low", out, SLEW_LOWER * vdd, direction, start),
+        crossing(f"{key}_high", out, SLEW_UPPER * vdd, direction, start),
+        f"meas tran {key}_charge integ i(vpwr) from={number(start)} to={number(stop)}",
+        f"meas tran {key}_final find v({out}) at={number(stop)}",
+    ]
+    meta = {"table": table, "direction": direction, "index": index, "load": load, "start": start,
+            "ramp": duration, "stop": stop, "vdd": vdd}
+    return Run(key, "edge", stop, dict(params, load=load), meta, lines)
+
+
+def pin_run(key, vdd, pin, complements, params, edge, direction, index, output_level):
+    """The charge into a pin (and into its complement) over one edge, the supply energy, and a quiet output."""
+    start, duration = edge
+    stop = start + duration + SETTLE
+    sources = [pin] + complements
+    lines = [f"meas tran {key}_{name.lower()}_charge integ i(v{name.lower()}) from={number(start)} to={number(stop)}"
+             for name in sources]
+    lines += [
+        f"meas tran {key}_charge integ i(vpwr) from={number(start)} to={number(stop)}",
+        f"meas tran {key}_final find v(out) at={number(stop)}",
+    ]
+    meta = {"pin": pin, "complements": complements, "direction": direction, "index": index, "start": start,
+            "ramp": duration, "stop": stop, "vdd": vdd, "output": output_level}
+    return Run(key, "pin", stop, dict(params, load=PIN_LOAD * 1e-12), meta, lines)
+
+
+def leakage_run(key, vdd, state, cell, levels, output, storage_level=None):
+    """Supply current at the DC operating point of one state.
+
+    A closed latch's storage node floats, and the DC solution would put it where its leakage balances, often
+    near mid-supply with the output inverter conducting, which is not the stored state. So `storage_level`
+    holds it at its level through a switch. gmin is lowered, since its conductance across every junction is no
+    leakage of the cell."""
+    params = {}
+    for pin, level in levels.items():
+        params.update(waveform(pin, level, [], 0))
+    if storage_level is not None:
+        params.update(hold=1, held=storage_level)
+    lines = [
+        f"let {key}_current = i(vpwr)",
+        f"let {key}_final = v(out)",
+        f"print {key}_current {key}_final",
+        "option gmin=1e-12",
+    ]
+    meta = {"state": state, "vdd": vdd, "output": output}
+    return Run(key, "leakage", 0, dict(params, load=PIN_LOAD * 1e-12), meta, lines, analysis="option gmin=1e-15\nop")
+
+
+def search_run(key, vdd, meta, params, moving, base, sign, stop, test):
+    """Bisection of a setup or hold time in one ngspice run.
+
+    The event `moving` (a waveform time parameter) sits at base + sign*offset. Offsets pass from the top of
+    SEARCH_RANGE down to the least passing one. `test(step)` gives the control lines that set the vector ok to 1
+    on a pass. Values kept from step to step are variables (set), because a new transient hides the vectors of
+    the last one."""
+    # offsets are in ps in the control section, since its variables keep six digits
+    low, high = SEARCH_RANGE
+    lines = [f"set lo = {number(low * 1e12)}", f"set hi = {number(high * 1e12)}"]
+    for step in range(SEARCH_STEPS + 2):
+        if step == 0:
+            lines.append("set mid = $hi")
+        elif step == 1:
+            lines.append("set mid = $lo")
+        else:
+            lines += ["let middle = ($lo + $hi)/2", 'set mid = "$&middle"']
+        lines += [
+            f"let moved = {number(base)} + ({sign})*($mid)*1e-12",
+            'set moved = "$&moved"',
+            f"alterparam {moving} = $moved",
+            "reset",
+            transient(stop, SEARCH_STEP),
+        ]
+        lines += test(step)
+        lines += [
+            f'echo "{key}_offset_{step} = $mid"',
+            f'echo "{key}_pass_{step} = $&ok"',
+        ]
+        if step >= 1:
+            lines += ["if ok > 0.5", "set hi = $mid", "else", "set lo = $mid", "end"]
+        lines.append("destroy all")
+    return Run(key, "search", stop, params, dict(meta, vdd=vdd), lines)
+
+
+def final_test(vdd, value, stop):
+    """Control lines: ok when the output ends within SETTLED of the rail of `value`."""
+    limit = (1 - SETTLED) * vdd if value else SETTLED * vdd
+    return [
+        f"meas tran qend find v(out) at={number(stop)}",
+        "let ok = 0",
+        f"if qend {'ge' if value else 'le'} {number(limit)}",
+        "let ok = 1",
+        "end",
+    ]
+
+
+def deadline_test(key, vdd, value, stop, reference, event):
+    """Control lines: ok when the output ends at `value` and crossed half the supply in time.
+
+    At step 0 the delay from `event` (a control expression of the instant that starts the output's change) is
+    taken as the reference; a later step passes only if the output has crossed by event + (1 + DEGRADE)*delay."""
+    direction = "rise" if value else "fall"
+
+    def lines(step):
+        out = []
+        if step == 0:
+            out += [
+                crossing(f"{key}_reference", "out", DELAY_THRESHOLD * vdd, direction, reference),
+                f"let delay = {key}_reference - ({event})",
+                'set delay = "$&delay"',
+            ]
+        out += [f"let deadline = ({event}) + {1 + DEGRADE}*($delay)", "meas tran qlate find v(out) at=$&deadline"]
+        out += final_test(vdd, value, stop)
+        out += [f"if qlate {'lt' if value else 'gt'} {number(DELAY_THRESHOLD * vdd)}", "let ok = 0", "end"]
+        return out
+
+    return lines
+
+
+def steady_test(vdd, value, start, stop):
+    """Control lines: ok when the output stays within SETTLED of the rail of `value` from `start` to the end."""
+    limit = (1 - SETTLED) * vdd if value else SETTLED * vdd
+
+    def lines(step):
+        extreme = "min" if value else "max"
+        return final_test(vdd, value, stop) + [
+            f"meas tran qworst {extreme} v(out) from={number(start)} to={number(stop)}",
+            f"if qworst {'lt' if value else 'gt'} {number(limit)}",
+            "let ok = 0",
+            "end",
+        ]
+
+    return lines
+
+
+# Measurement plans
+
+def inverter_plan(cell, vdd):
+    runs = []
+    pin = cell.inputs[0]
+    for slew_index, slew in enumerate(cell.slews[pin]):
+        duration = ramp(slew * 1e-9)
+        stop = QUIET + duration + SETTLE
+        for load_index, load in enumerate(LOADS):
+            for direction, value in (("rise", 1), ("fall", 0)):
+                params = stimulus(stop, a=(value, [(QUIET, duration, 1 - value)]))
+                key = f"y_{direction}_{slew_index}_{load_index}"
+                runs.append(edge_run(key, vdd, f"Y:{pin}:combinational", params, (QUIET, duration), direction,
+                                     load * 1e-12, [slew_index, load_index]))
+
+        # the input's charge at every slew; its energy belongs to the output's table
+        for direction, value in (("rise", 1), ("fall", 0)):
+            params = stimulus(stop, a=(1 - value, [(QUIET, duration, value)]))
+            runs.append(pin_run(f"pin_a_{direction}_{slew_index}", vdd, pin, [], params, (QUIET, duration),
+                                direction, slew_index, None))
+
+    for level in (0, 1):
+        runs.append(leakage_run(f"leak_a{level}", vdd, f"{'' if level else '!'}A", cell, {"a": level}, 1 - level))
+    return runs
+
+
+def latch_plan(cell, vdd):
+    """Pulse latch: D to Q while P is high, P to Q, its pins, and leakage in each state."""
+    runs = []
+
+    # D to Q with the latch open
+    for slew_index, slew in enumerate(cell.slews["D"]):
+        duration = ramp(slew * 1e-9)
+        stop = QUIET + duration + SETTLE
+        for load_index, load in enumerate(LOADS):
+            for direction, value in (("rise", 1), ("fall", 0)):
+                params = stimulus(stop, d=(1 - value, [(QUIET, duration, value)]), p=(1, []))
+                runs.append(edge_run(f"qd_{direction}_{slew_index}_{load_index}", vdd, "Q:D:combinational", params,
+                                     (QUIET, duration), direction, load * 1e-12, [slew_index, load_index]))
+
+        # D while the latch is closed and holds a zero
+        change = QUIET + PREPARE_RAMP + OPEN
+        start = change + duration + OPEN
+        stop = start + duration + SETTLE
+        for direction, events in (("rise", [(start, duration, 1)]), ("fall", [(change, duration, 1), (start, duration, 0)])):
+            params = stimulus(stop, p=(1, [(QUIET, PREPARE_RAMP, 0)]), d=(0, events))
+            runs.append(pin_run(f"pin_d_{direction}_{slew_index}", vdd, "D", [], params, (start, duration),
+                                direction, slew_index, 0))
+
+    # P to Q: D changes while the latch is closed, then P opens it
+    for slew_index, slew in enumerate(cell.slews["P"]):
+        duration = ramp(slew * 1e-9)
+        close = QUIET
+        change = close + PREPARE_RAMP + OPEN
+        start = change + PREPARE_RAMP + OPEN
+        stop = start + duration + SETTLE
+        for load_index, load in enumerate(LOADS):
+            for direction, value in (("rise", 1), ("fall", 0)):
+                params = stimulus(stop, d=(1 - value, [(change, PREPARE_RAMP, value)]),
+                                  p=(1, [(close, PREPARE_RAMP, 0), (start, duration, 1)]))
+                runs.append(edge_run(f"qp_{direction}_{slew_index}_{load_index}", vdd, "Q:P:rising_edge", params,
+                                     (start, duration), direction, load * 1e-12, [slew_index, load_index]))
+
+        # P and PB with D equal to the stored value: closing, and opening
+        begin = QUIET + PREPARE_RAMP + OPEN
+        for direction, events in (("fall", [(begin, duration, 0)]),
+                                  ("rise", [(QUIET, PREPARE_RAMP, 0), (begin, duration, 1)])):
+            params = stimulus(begin + duration + SETTLE, d=(1, []), p=(1, events))
+            runs.append(pin_run(f"pin_p_{direction}_{slew_index}", vdd, "P", ["PB"], params, (begin, duration),
+                                direction, slew_index, 1))
+
+    # leakage: closed in each state of D and Q, open in each state of D; S is the inverse of Q
+    for stored in (0, 1):
+        for data in (0, 1):
+            state = f"{'' if data else '!'}D&!P&{'' if stored else '!'}Q"
+            runs.append(leakage_run(f"leak_d{data}_p0_q{stored}", vdd, state, cell, {"d": data, "p": 0}, stored,
+                                    1 - stored))
+    for data in (0, 1):
+        state = f"{'' if data else '!'}D&P&{'' if data else '!'}Q"
+        runs.append(leakage_run(f"leak_d{data}_p1", vdd, state, cell, {"d": data, "p": 1}, data))
+    return runs
+
+
+def latch_constraint_plan(cell, vdd):
+    """Setup and hold of D against the closing (falling) edge of P."""
+    runs = []
+    low, high = SEARCH_RANGE
+    for p_index, p_slew in enumerate(constraint_slews(cell, "P")):
+        p_ramp = ramp(p_slew * 1e-9)
+        for d_index, d_slew in enumerate(constraint_slews(cell, "D")):
+            d_ramp = ramp(d_slew * 1e-9)
+            start = QUIET + d_ramp + high + OPEN
+            middle = start + p_ramp / 2
+            stop = middle - low + d_ramp + SEARCH_SETTLE
+            index = [p_index, d_index]
+            for direction, value in (("rise", 1), ("fall", 0)):
+                # setup: D arrives `offset` before P falls half way
+                key = f"setup_{direction}_{p_index}_{d_index}"
+                params = stimulus(stop, p=(1, [(start, p_ramp, 0)]), d=(1 - value, [(middle - high - d_ramp / 2, d_ramp, value)]))
+                test = deadline_test(key, vdd, value, stop, middle - high - d_ramp / 2, f"$moved + {number(d_ramp / 2)}")
+                runs.append(search_run(key, vdd, {"constraint": "setup_falling", "related": "P", "direction": direction,
+                                                  "index": index},
+                                       params, "d_t1", middle - d_ramp / 2, -1, stop, test))
+
+                # hold: D leaves the stored value `offset` after P falls half way; the table is named by that move
+                leaving = "fall" if value else "rise"
+                key = f"hold_{leaving}_{p_index}_{d_index}"
+                params = stimulus(stop, p=(1, [(start, p_ramp, 0)]), d=(value, [(middle + high - d_ramp / 2, d_ramp, 1 - value)]))
+                test = steady_test(vdd, value, middle, stop)
+                runs.append(search_run(key, vdd, {"constraint": "hold_falling", "related": "P", "direction": leaving,
+                                                  "index": index},
+                                       params, "d_t1", middle - d_ramp / 2, 1, stop, test))
+    return runs
+
+
+def flop_plan(cell, vdd):
+    """Dual-edge flip-flop: CLK to Q on both edges, its pins, and leakage in each state."""
+    runs = []
+    for slew_index, slew in enumerate(cell.slews["CLK"]):
+        duration = ramp(slew * 1e-9)
+        again = QUIET + PREPARE_RAMP + OPEN
+        change = again + PREPARE_RAMP + OPEN
+        start = change + PREPARE_RAMP + OPEN
+        stop = start + duration + SETTLE
+        for edge, clock in (("rise", 1), ("fall", 0)):
+            # two edges store the other value: a pulse that rewrites the stored value kicks the storage node a
+            # tenth of the supply past its rail, which is the slowest start for the write under test
+            clocking = (1 - clock, [(QUIET, PREPARE_RAMP, clock), (again, PREPARE_RAMP, 1 - clock),
+                                    (start, duration, clock)])
+            for load_index, load in enumerate(LOADS):
+                for direction, value in (("rise", 1), ("fall", 0)):
+                    params = stimulus(stop, clk=clocking, d=(1 - value, [(change, PREPARE_RAMP, value)]))
+                    runs.append(edge_run(f"q{edge}_{direction}_{slew_index}_{load_index}", vdd,
+                                         f"Q:CLK:{edge}_edge", params, (start, duration), direction, load * 1e-12,
+                                         [slew_index, load_index]))
+
+            # the clock edge alone, with D equal to Q
+            params = stimulus(stop, clk=(clock, [(QUIET, PREPARE_RAMP, 1 - clock), (start, duration, clock)]),
+                              d=(1, []))
+            runs.append(pin_run(f"pin_clk_{edge}_{slew_index}", vdd, "CLK", [], params, (start, duration), edge,
+                                slew_index, 1))
+
+    # D alone, between clock edges
+    for slew_index, slew in enumerate(cell.slews["D"]):
+        duration = ramp(slew * 1e-9)
+        start = QUIET + PREPARE_RAMP + OPEN
+        for direction, value in (("rise", 1), ("fall", 0)):
+            stop = start + duration + SETTLE
+            params = stimulus(stop, clk=(1, [(QUIET, PREPARE_RAMP, 0)]), d=(1 - value, [(start, duration, value)]))
+            runs.append(pin_run(f"pin_d_{direction}_{slew_index}", vdd, "D", [], params, (start, duration), direction,
+                                slew_index, 1 - value))
+
+    # leakage in each state of CLK, D and Q
+    for clock in (0, 1):
+        for stored in (0, 1):
+            for data in (0, 1):
+                state = f"{'' if clock else '!'}CLK&{'' if data else '!'}D&{'' if stored else '!'}Q"
+                runs.append(leakage_run(f"leak_c{clock}_d{data}_q{stored}", vdd, state, cell,
+                                        {"clk": clock, "d": data}, stored, 1 - stored))
+    return runs
+
+
+EDGE_NAMES = {"rise": "rising", "fall": "falling"}
+
+
+def flop_constraint_plan(cell, vdd, edge):
+    """Setup and hold of D against one clock edge, rise or fall."""
+    runs = []
+    low, high = SEARCH_RANGE
+    clock = 1 if edge == "rise" else 0
+    again = QUIET + PREPARE_RAMP + OPEN
+    early = again + PREPARE_RAMP + OPEN
+    for c_index, c_slew in enumerate(constraint_slews(cell, "CLK")):
+        c_ramp = ramp(c_slew * 1e-9)
+        for d_index, d_slew in enumerate(constraint_slews(cell, "D")):
+            d_ramp = ramp(d_slew * 1e-9)
+            index = [c_index, d_index]
+            for direction, value in (("rise", 1), ("fall", 0)):
+                # setup: the two edges before store the other value, D arrives `offset` before this edge
+                key = f"setup_{direction}_{c_index}_{d_index}"
+                start = early + high + d_ramp / 2
+                middle = start + c_ramp / 2
+                stop = middle - low + d_ramp + SEARCH_SETTLE
+                clk = (1 - clock, [(QUIET, PREPARE_RAMP, clock), (again, PREPARE_RAMP, 1 - clock), (start, c_ramp, clock)])
+                params = stimulus(stop, clk=clk, d=(1 - value, [(middle - high - d_ramp / 2, d_ramp, value)]))
+                test = deadline_test(key, vdd, value, stop, start, number(middle))
+                runs.append(search_run(key, vdd, {"constraint": f"setup_{EDGE_NAMES[edge]}", "related": "CLK",
+                                                  "direction": direction, "index": index},
+                                       params, "d_t1", middle - d_ramp / 2, -1, stop, test))
+
+                # hold: D takes the value early and leaves it `offset` after this edge; named by that move
+                leaving = "fall" if value else "rise"
+                key = f"hold_{leaving}_{c_index}_{d_index}"
+                start = early + 1.5 * d_ramp - low
+                middle = start + c_ramp / 2
+                stop = middle + high + d_ramp + SEARCH_SETTLE
+                clk = (1 - clock, [(QUIET, PREPARE_RAMP, clock), (again, PREPARE_RAMP, 1 - clock), (start, c_ramp, clock)])
+                params = stimulus(stop, clk=clk, d=(1 - value, [(early, d_ramp, value),
+                                                                (middle + high - d_ramp / 2, d_ramp, 1 - value)]))
+                test = deadline_test(key, vdd, value, stop, start, number(middle))
+                runs.append(search_run(key, vdd, {"constraint": f"hold_{EDGE_NAMES[edge]}", "related": "CLK",
+                                                  "direction": leaving, "index": index},
+                                       params, "d_t2", middle - d_ramp / 2, 1, stop, test))
+    return runs
+
+
+def generator_plan(cell, vdd):
+    """Pulse generator: the clock pin and leakage; its pulse is judged by the pulse bench."""
+    runs = []
+    for slew_index, slew in enumerate(cell.slews["CLK"]):
+        duration = ramp(slew * 1e-9)
+        start = QUIET + PREPARE_RAMP + OPEN
+        stop = start + duration + SETTLE
+        for edge, clock in (("rise", 1), ("fall", 0)):
+            params = stimulus(stop, clk=(clock, [(QUIET, PREPARE_RAMP, 1 - clock), (start, duration, clock)]))
+            runs.append(pin_run(f"pin_clk_{edge}_{slew_index}", vdd, "CLK", [], params, (start, duration), edge,
+                                slew_index, 0))
+    for clock in (0, 1):
+        runs.append(leakage_run(f"leak_c{clock}", vdd, f"{'' if clock else '!'}CLK", cell, {"clk": clock}, 0))
+    return runs
+
+
+def plan(cell, part, vdd):
+    if cell.name == "wb_pulsegen_1" and part == "pins":
+        return generator_plan(cell, vdd)
+    if cell.name == "wb_inv_1" and part == "arcs":
+        return inverter_plan(cell, vdd)
+    if cell.name == "wb_pulselatch_1":
+        return {"arcs": latch_plan, "constraints": latch_constraint_plan}[part](cell, vdd)
+    if cell.name == "wb_detff_1":
+        if part == "arcs":
+            return flop_plan(cell, vdd)
+        return flop_constraint_plan(cell, vdd, part.split("_")[1])
+    raise CharacteriseError(f"no plan for part {part!r} of {cell.name}")
+
+
+def deck(cell, part, corner, netlist):
+    runs = plan(cell, part, corner.vdd)
+    keys = [run.key for run in runs]
+    if len(set(keys)) != len(keys):
+        raise CharacteriseError(f"run keys repeat in {cell.name} {part}")
+    control = ["set numdgt=12"]
+    for run in runs:
+        control += run.control()
+        control.append("destroy all")
+    title = f"{cell.name} {part} at {corner.name}"
+    return spice.deck(title, corner, body(cell, netlist), "\n".join(control)), runs
+
+
+# Reading the results
+
+def require(values, names):
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise CharacteriseError(f"missing measurement(s): {', '.join(missing[:4])}")
+    return [values[name] for name in names]
+
+
+def settled(level, vdd, value):
+    return level >= (1 - SETTLED) * vdd if value else level <= SETTLED * vdd
+
+
+def check_final(run, level, value):
+    if not settled(level, run.meta["vdd"], value):
+        raise CharacteriseError(f"{run.key}: the output ends at {level:.4g} V, not at {'VPWR' if value else 'VGND'}")
+
+
+def supply_energy(charge, run):
+    """Energy drawn from VPWR over the run's window (J).
+
+    Leakage is not taken off: it is picowatts, under an attojoule in the window, while the current just before
+    an edge can still carry the tail of the edge before and would take off femtojoules."""
+    return -run.meta["vdd"] * charge
+
+
+def read_edge(run, values):
+    key, meta = run.key, run.meta
+    half, low, high, charge, final = require(
+        values, [f"{key}_{name}" for name in ("half", "low", "high", "charge", "final")])
+    rising = meta["direction"] == "rise"
+    check_final(run, final, rising)
+    delay = half - (meta["start"] + DELAY_THRESHOLD * meta["ramp"])
+    slew = high - low if rising else low - high
+    if slew <= 0:
+        raise CharacteriseError(f"{key}: the output crosses {SLEW_LOWER:g} and {SLEW_UPPER:g} of the supply out of order")
+    energy = supply_energy(charge, run)
+    if rising:
+        energy -= meta["load"] * meta["vdd"] ** 2
+    return delay, slew, energy
+
+
+def read_pin(run, values):
+    key, meta = run.key, run.meta
+    charge, final = require(values, [f"{key}_charge", f"{key}_final"])
+    if meta["output"] is not None:
+        check_final(run, final, meta["output"])
+    charges = {}
+    for pin in [meta["pin"]] + meta["complements"]:
+        [pin_charge] = require(values, [f"{key}_{pin.lower()}_charge"])
+        charges[pin] = abs(pin_charge) / meta["vdd"]
+    return charges, supply_energy(charge, run)
+
+
+def read_leakage(run, values):
+    current, final = require(values, [f"{run.key}_current", f"{run.key}_final"])
+    check_final(run, final, run.meta["output"])
+    power = -run.meta["vdd"] * current
+    if power < 0:
+        raise CharacteriseError(f"{run.key}: the cell returns {-power:.3g} W to VPWR in state {run.meta['state']}")
+    return power
+
+
+def least_passing(points, span=SEARCH_RANGE, steps=SEARCH_STEPS, name="search"):
+    """Least passing offset of one bisection, from its (offset, passed) points in run order.
+
+    The first point must be the top of the range and pass, the second the bottom and fail, and the search must
+    be monotonic and close to its resolution."""
+    low, high = span
+    if len(points) < 2 or abs(points[0][0] - high) > ROUNDING or abs(points[1][0] - low) > ROUNDING:
+        raise CharacteriseError(f"{name}: the search does not start at the ends of its range")
+    if not points[0][1]:
+        raise CharacteriseError(f"{name}: fails even at {high * 1e12:.0f} ps")
+    if points[1][1]:
+        raise CharacteriseError(f"{name}: passes even at {low * 1e12:.0f} ps")
+    passed = sorted(offset for offset, good in points if good)
+    failed = sorted(offset for offset, good in points if not good)
+    least = passed[0]
+    if failed[-1] > least:
+        raise CharacteriseError(
+            f"{name}: passes at {least * 1e12:.2f} ps but fails at {failed[-1] * 1e12:.2f} ps")
+    if least - failed[-1] > (high - low) / 2 ** steps + ROUNDING:
+        raise CharacteriseError(f"{name}: the search did not close below {least * 1e12:.2f} ps")
+    return least
+
+
+def read_search(run, values):
+    points = []
+    for step in range(SEARCH_STEPS + 2):
+        offset, passed = require(values, [f"{run.key}_offset_{step}", f"{run.key}_pass_{step}"])
+        if passed not in (0.0, 1.0):
+            raise CharacteriseError(f"{run.key}: step {step} reads {passed!r}, not a pass or a fail")
+        points.append((offset * 1e-12, passed == 1.0))
+    return least_passing(points, name=run.key)
+
+
+def grid(size):
+    return [[None] * size[1] for _ in range(size[0])]
+
+
+def results(cell, part, runs, values):
+    """Tables in Liberty's units: ns, pF, pJ and nW."""
+    tables, pins, leakage, constraints = {}, {}, {}, {}
+    for run in runs:
+        meta = run.meta
+        if run.kind == "edge":
+            delay, slew, energy = read_edge(run, values)
+            table = tables.setdefault(meta["table"], {})
+            output, related, kind = meta["table"].split(":")
+            table.update(related=related, kind=kind, index_1=list(cell.slews[related]), index_2=list(LOADS))
+            i, j = meta["index"]
+            for name, value in ((f"cell_{meta['direction']}", delay * 1e9),
+                                (f"{meta['direction']}_transition", slew * 1e9),
+                                (f"{meta['direction']}_power", energy * 1e12)):
+                table.setdefault(name, grid((len(cell.slews[related]), len(LOADS))))[i][j] = value
+        elif run.kind == "pin":
+            charges, energy = read_pin(run, values)
+            index = meta["index"]
+            for pin, capacitance in charges.items():
+                # a complement moves the other way
+                direction = meta["direction"] if pin == meta["pin"] else {"rise": "fall", "fall": "rise"}[meta["direction"]]
+                entry = pins.setdefault(pin, {"index": list(cell.slews[meta["pin"]])})
+                entry.setdefault(f"{direction}_capacitance", [None] * len(entry["index"]))[index] = capacitance * 1e12
+            entry = pins[meta["pin"]]
+            entry.setdefault(f"{meta['direction']}_power", [None] * len(entry["index"]))[index] = energy * 1e12
+        elif run.kind == "leakage":
+            leakage[meta["state"]] = read_leakage(run, values) * 1e9
+        elif run.kind == "search":
+            value = read_search(run, values)
+            entry = constraints.setdefault(meta["constraint"], {
+                "related": meta["related"],
+                "index_1": list(constraint_slews(cell, meta["related"])),
+                "index_2": list(constraint_slews(cell, "D")),
+            })
+            i, j = meta["index"]
+            entry.setdefault(f"{meta['direction']}_constraint", grid((3, 3)))[i][j] = value * 1e9
+        else:
+            raise CharacteriseError(f"unknown run kind {run.kind!r}")
+
+    # every table must be whole
+    for name, entry in list(tables.items()) + list(constraints.items()):
+        for key, table in entry.items():
+            if isinstance(table, list) and table and isinstance(table[0], list):
+                if any(value is None for row in table for value in row):
+                    raise CharacteriseError(f"{cell.name} {part}: table {name} {key} has holes")
+    return {"cell": cell.name, "part": part, "tables": tables, "pins": pins, "leakage": leakage,
+            "constraints": constraints}
+
+
+# Running
+
+def characterise(cell_name, part, corner_name, netlists=EXTRACTED, out=RESULTS):
+    cell = CELLS.get(cell_name)
+    if cell is None:
+        raise CharacteriseError(f"no characterisation plan for {cell_name}")
+    if part not in cell.parts:
+        raise CharacteriseError(f"{cell_name} has no part {part!r}; its parts are {', '.join(cell.parts)}")
+    corner = spice.CORNERS.get(corner_name)
+    if corner is None:
+        raise CharacteriseError(f"unknown corner {corner_name!r}")
+    netlist = Path(netlists) / f"{cell_name}.spice"
+    if not netlist.is_file():
+        raise CharacteriseError(f"no extracted netlist at {netlist}; run signoff extract first")
+
+    folder = Path(out) / corner_name / f"{cell_name}.{part}"
+    text, runs = deck(cell, part, corner, netlist)
+    output = spice.run(text, folder)
+    result = dict(results(cell, part, runs, spice.read(output)), corner=corner_name)
+    path = Path(out) / corner_name / f"{cell_name}.{part}.json"
+    path.write_text(json.dumps(result, indent=1) + "\n")
+    return path
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m wanderbits.characterise")
+    parser.add_argument("cell", choices=sorted(CELLS))
+    parser.add_argument("part")
+    parser.add_argument("corner", choices=list(spice.CORNERS))
+    parser.add_argument("--netlists", default=str(EXTRACTED), help="folder of the extracted netlists")
+    parser.add_argument("--out", default=str(RESULTS))
+    args = parser.parse_args(argv)
+
+    began = time.monotonic()
+    print(f"characterise {args.cell} {args.part} at {args.corner}", flush=True)
+    try:
+        path = characterise(args.cell, args.part, args.corner, args.netlists, args.out)
+    except spice.SpiceError as error:
+        print(f"{args.cell} {args.part} {args.corner}: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote {path} in {time.monotonic() - began:.1f} s", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
