@@ -24,9 +24,14 @@ all: characterise
 layouts:
 	@$(call stage,draw and abstract,$(PYTHON) -m wanderbits.build all)
 
-# the netlists that signoff simulates, which characterisation must use too
+# the netlists that signoff simulates, which characterisation must use too; a netlist is copied on only when
+# it changed, so that an unchanged cell is not characterised again
 extract: layouts
 	@$(call stage,extract,signoff extract signoff/wb_cells.toml $(CHARACTERISED) >/dev/null)
+	@mkdir -p build/netlists
+	@for cell in $(CHARACTERISED); do \
+	    cmp -s build/extracted/$$cell.spice build/netlists/$$cell.spice || cp build/extracted/$$cell.spice build/netlists/; \
+	done
 
 characterise: extract
 	@$(call stage,characterise,$(MAKE) --no-print-directory -j$(JOBS) liberty)
@@ -34,12 +39,13 @@ characterise: extract
 liberty: $(RESULTS) $(LIBS) build/views/verilog/.done
 
 .SECONDEXPANSION:
-build/characterise/%.json: build/extracted/$$(basename $$(notdir $$*)).spice wanderbits/characterise.py wanderbits/spice.py
+build/characterise/%.json: build/netlists/$$(basename $$(notdir $$*)).spice wanderbits/characterise.py wanderbits/spice.py
 	@mkdir -p $(dir $@)
-	@$(PYTHON) -m wanderbits.characterise $(subst ., ,$(notdir $*)) $(notdir $(patsubst %/,%,$(dir $*))) --out build/characterise
+	@$(PYTHON) -m wanderbits.characterise $(subst ., ,$(notdir $*)) $(notdir $(patsubst %/,%,$(dir $*))) \
+	    --netlists build/netlists --out build/characterise
 
 define corner_library
-build/views/lib/wb_$(1).lib: $(filter build/characterise/$(1)/%,$(RESULTS)) wanderbits/liberty.py
+build/views/lib/wb_$(1).lib: $(filter build/characterise/$(1)/%,$(RESULTS)) wanderbits/liberty.py $(wildcard build/views/lef/wb_*.lef)
 	@$$(PYTHON) -m wanderbits.liberty lib --corner $(1)
 endef
 $(foreach corner,$(CORNERS),$(eval $(call corner_library,$(corner))))
@@ -67,4 +73,4 @@ pending:
 check: test signoff pending
 
 clean:
-	rm -rf build/gds build/views build/extracted build/characterise build/spice build/signoff
+	rm -rf build/gds build/views build/extracted build/netlists build/characterise build/spice build/signoff
