@@ -36,8 +36,11 @@ TRACKS = tech.met1_tracks()[1:-1]
 # The latch beside this generator lands on these met1 tracks
 P_TRACK, PB_TRACK = tech.PULSE_TRACKS["P"], tech.PULSE_TRACKS["PB"]
 
-NMOS = ("XMN0", "XMN1", "XMN2", "XMN3", "XMN4", "XMN5", "XMN6", "XMN7")
-PMOS = ("XMP0", "XMP1", "XMP2", "XMP3", "XMP4", "XMP5", "XMP6", "XMP7")
+# The AOI22's output X runs on PB's track and ends left of PB's landing
+X_TRACK = PB_TRACK
+
+NMOS = ("XMN0", "XMN1", "XMN2", "XMN3", "XMN4", "XMN5", "XMN6", "XMN7", "XMN8")
+PMOS = ("XMP0", "XMP1", "XMP2", "XMP3", "XMP4", "XMP5", "XMP6", "XMP7", "XMP8")
 LONG = ("XMN1", "XMN2")
 SHORTEST_LONG = 0.4  # under this the CKB poly contact on XMN2's gate crowds C's contact
 
@@ -78,7 +81,7 @@ def to_gate(size, device, other=None):
 
 
 def columns(size):
-    """x of the gates (a to h, NMOS and PMOS apart where the NMOS is long) and diffusion contacts, packed tight."""
+    """x of the gates (a to i, NMOS and PMOS apart where the NMOS is long) and diffusion contacts, packed tight."""
     x = {}
     series = snap(POLY_SPACE + tech.L_MIN)
 
@@ -113,6 +116,11 @@ def columns(size):
     x["c7"] = snap(max(x["gn"] + to_gate(size, "XMN1", "XMN7"), x["gp"] + to_gate(size, "XMP1", "XMP7")))
     x["h"] = snap(x["c7"] + max(to_gate(size, "XMN7", "XMN1"), to_gate(size, "XMP7", "XMP1")))
     x["c8"] = snap(x["h"] + max(to_gate(size, "XMN7"), to_gate(size, "XMP7")))
+
+    # PB's inverter on a diffusion of its own
+    x["c9"] = snap(x["c8"] + BREAK)
+    x["i"] = snap(x["c9"] + max(to_gate(size, "XMN8"), to_gate(size, "XMP8")))
+    x["c10"] = snap(x["i"] + max(to_gate(size, "XMN8"), to_gate(size, "XMP8")))
     return x
 
 
@@ -140,19 +148,29 @@ def tracks_within(low, high):
     return [track for track in TRACKS if track - MCON >= low - 1e-9 and track + MCON <= high + 1e-9]
 
 
-def output_contact(width):
-    """x of the output inverter's drain contact, at the right edge."""
-    return snap(width - EDGE - DIFF_SIDE)
+def placed_columns(size, width):
+    """The packed columns with PB's inverter at the right edge and P's drain contact moved right onto an li1 track
+    where the break to PB's inverter leaves room."""
+    x = columns(size)
+    reach = max(to_gate(size, "XMN8"), to_gate(size, "XMP8"))
+    x["c10"] = snap(width - EDGE - DIFF_SIDE)
+    x["i"] = snap(x["c10"] - reach)
+    x["c9"] = snap(x["i"] - reach)
+    x["c8"] = max(x["c8"], min(li1_track(x["c8"], up=True), snap(x["c9"] - BREAK)))
+    x["h"] = snap(x["c8"] - max(to_gate(size, "XMN7"), to_gate(size, "XMP7")))
+    x["c7"] = snap(x["h"] - max(to_gate(size, "XMN7", "XMN1"), to_gate(size, "XMP7", "XMP1")))
+    return x
 
 
 SIZE = read_sizes()
-SITES = math.ceil((columns(SIZE)["c8"] + DIFF_SIDE + EDGE) / tech.SITE_WIDTH - 1e-9)
+SITES = math.ceil((columns(SIZE)["c10"] + DIFF_SIDE + EDGE) / tech.SITE_WIDTH - 1e-9)
 WIDTH = snap(SITES * tech.SITE_WIDTH)
+COLUMNS = placed_columns(SIZE, WIDTH)
 
 # mcon centres where the latch beside this generator joins P and PB on met1
 LANDINGS = {
-    "P": (li1_track(output_contact(WIDTH), up=True), P_TRACK),
-    "PB": (li1_track(output_contact(WIDTH) - 2 * HALF - LI1_SPACE, up=False), PB_TRACK),
+    "P": (li1_track(COLUMNS["c8"], up=True), P_TRACK),
+    "PB": (li1_track(COLUMNS["c10"], up=True), PB_TRACK),
 }
 
 
@@ -162,11 +180,7 @@ def place(cell):
     p_bottom = {name: snap(P_TOP - size[name][0]) for name in PMOS}
     long_b, long_g = size["XMN2"][1], size["XMN1"][1]
 
-    # place the columns, with the output inverter pushed to the right edge for P's landing
-    x = columns(size)
-    x["c8"] = output_contact(WIDTH)
-    x["h"] = snap(x["c8"] - max(to_gate(size, "XMN7"), to_gate(size, "XMP7")))
-    x["c7"] = snap(x["h"] - max(to_gate(size, "XMN7", "XMN1"), to_gate(size, "XMP7", "XMP1")))
+    x = dict(COLUMNS)
 
     # contact rows: (licon centres, li1 span)
     def n_contact(*devices, high=None):
@@ -179,23 +193,23 @@ def place(cell):
     def wire(start, end, track):
         cell.rect("met1", snap(start - LANDING_X), snap(track - MET1_HALF), snap(end + LANDING_X), snap(track + MET1_HALF))
 
-    # stack the band: C's and A's lanes low in the AOI22, PB's drop above them, then the met1 wires of CLK and N3.
+    # stack the band: C's and A's lanes low in the AOI22, X's drop above them, then the met1 wires of CLK and N3.
     # At the left, CKB's lane runs under CLK's poly contact and pin.
     aoi_n = max(n_top[name] for name in ("XMN3", "XMN4", "XMN5", "XMN6"))
     aoi_p = min(p_bottom[name] for name in ("XMP3", "XMP4", "XMP5", "XMP6"))
-    pb_rows = [n_contact("XMN5"), n_contact("XMN3")]
-    pb_top = max([span[1] for _, span in pb_rows] + [snap(PB_TRACK + MCON)])
-    low = snap(max(aoi_n + N_RULE + HALF, pb_top + LI1_SPACE + LICON_LI1))
+    out_rows = [n_contact("XMN5"), n_contact("XMN3")]
+    out_top = max([span[1] for _, span in out_rows] + [snap(X_TRACK + MCON)])
+    low = snap(max(aoi_n + N_RULE + HALF, out_top + LI1_SPACE + LICON_LI1))
     if low + HALF + P_RULE > aoi_p + 1e-9:
         raise DrawError(f"{cell.name}: the AOI22 widths leave no room for the C and A poly contacts")
-    pb_track = track_above(low + LICON_LI1 + LI1_SPACE + MCON)
+    out_track = track_above(low + LICON_LI1 + LI1_SPACE + MCON)
 
     # stagger the pads of the C and A poly contacts, which sit on neighbouring gates, by the poly rule
     gap = snap(x["e"] - x["d"] - 2 * PAD)
     a_y = low
     if gap < POLY_SPACE - 1e-9:
         a_y = snap(low + 2 * LICON_LI1 + grid_up(math.sqrt(POLY_SPACE**2 - gap**2)))
-    clk_track = track_above(pb_track + LANDING_Y + R["met1.space"] + MET1_HALF)
+    clk_track = track_above(out_track + LANDING_Y + R["met1.space"] + MET1_HALF)
     n3_spans = [p_contact(*pair)[1] for pair in (("XMP5",), ("XMP6", "XMP4"), ("XMP3",))]
     n3_low, n3_high = max(span[0] for span in n3_spans), min(span[1] for span in n3_spans)
     n3_tracks = tracks_within(n3_low, n3_high)
@@ -229,28 +243,38 @@ def place(cell):
 
     bridge_top = snap(min(p_bottom["XMP2"], p_bottom["XMP5"]) - POLY_TO_DIFF)
 
-    pb_x = LANDINGS["PB"][0]
-    over_long_gate = pb_x - PAD < x["gp"] - POLY_HALF + long_g + POLY_SPACE
-    pb_y = snap(max(max(n_top["XMN1"], n_top["XMN7"]) + N_RULE + HALF, PB_TRACK - MCON + LICON_LI1,
-                    n_top["XMN1"] + ENDCAP + POLY_SPACE + LICON_LI1 if over_long_gate else 0))
-    pb_pin_high = max(snap(pb_y + LICON_LI1), TRACKS[TRACKS.index(PB_TRACK) + 1] + MCON)
-    if pb_x - PAD < x["gp"] + POLY_HALF + POLY_SPACE - 1e-9:
-        raise DrawError(f"{cell.name}: PB's poly contact runs into XMP1's gate")
+    out_x = li1_track(x["c8"] - 2 * HALF - LI1_SPACE, up=False)
+    over_long_gate = out_x - PAD < x["gp"] - POLY_HALF + long_g + POLY_SPACE
+    out_y = snap(max(max(n_top["XMN1"], n_top["XMN7"]) + N_RULE + HALF, X_TRACK - MCON + LICON_LI1,
+                     n_top["XMN1"] + ENDCAP + POLY_SPACE + LICON_LI1 if over_long_gate else 0))
+    out_high = snap(out_y + LICON_LI1)
+    if out_x - PAD < x["gp"] + POLY_HALF + POLY_SPACE - 1e-9:
+        raise DrawError(f"{cell.name}: X's poly contact runs into XMP1's gate")
     p_output_source = p_contact("XMP1", "XMP7")
     p_room = min(p_bottom["XMP1"], p_bottom["XMP7"])
-    if pb_pin_high + LI1_SPACE > p_output_source[1][0] + 1e-9 or pb_y + HALF + P_RULE > p_room + 1e-9:
-        raise DrawError(f"{cell.name}: XMP1 and XMP7 leave no room for PB's pin and poly contact")
+    if out_high + LI1_SPACE > p_output_source[1][0] + 1e-9 or out_y + HALF + P_RULE > p_room + 1e-9:
+        raise DrawError(f"{cell.name}: XMP1 and XMP7 leave no room for X's wire and poly contact")
+
+    # P reaches the gate of PB's inverter from a poly contact right of XMN7's gate, clear of X's contact
+    p_gate_x = snap(max(x["h"] + POLY_HALF + POLY_SPACE + PAD, out_x + 2 * NPC + R["npc.space"]))
+    p_gate_low = max(n_top["XMN7"], n_top["XMN8"]) + N_RULE + HALF
+    p_gate_high = min(p_bottom["XMP7"], p_bottom["XMP8"]) - P_RULE - HALF
+    p_gate_y = snap(min(max(tech.POLY_CONTACT_Y, p_gate_low), p_gate_high))
+    if p_gate_low > p_gate_high + 1e-9 or p_gate_x + PAD > x["i"] - POLY_HALF + 1e-9:
+        raise DrawError(f"{cell.name}: no room for P's poly contact between XMN7's gate and PB's inverter")
+    if LANDINGS["P"][0] + HALF + LI1_SPACE > x["c9"] - HALF + 1e-9:
+        raise DrawError(f"{cell.name}: P's li1 track crowds the supply contact of PB's inverter")
 
     # CLK reaches the bridged gates of XMN3 and XMN1 on a pad off XMP1's gate, right of A's contact
     bridged_x = snap(x["c6b"] + 2 * HALF + LI1_SPACE)
     bridged_y = snap(min(p_bottom["XMP3"], p_room) - P_RULE - HALF)
     bridged_li1 = (min(snap(bridged_y - LICON_LI1), snap(clk_track - MCON)), max(snap(bridged_y + LICON_LI1), clk_pin_high))
-    beside_pb = bridged_x + PAD + POLY_SPACE > pb_x - PAD and bridged_y - LICON_LI1 < pb_y + LICON_LI1 + POLY_SPACE
+    beside_out = bridged_x + PAD + POLY_SPACE > out_x - PAD and bridged_y - LICON_LI1 < out_y + LICON_LI1 + POLY_SPACE
     beside_supply = x["c7"] - bridged_x < 4 * HALF + LI1_SPACE and bridged_li1[1] + LI1_SPACE > p_output_source[1][0]
-    over_pin = pb_x - bridged_x < 4 * HALF + LI1_SPACE and bridged_li1[0] < pb_pin_high + LI1_SPACE
+    over_pin = out_x - bridged_x < 4 * HALF + LI1_SPACE and bridged_li1[0] < out_high + LI1_SPACE
     low_side = max(n_top["XMN1"] + ENDCAP + POLY_SPACE, aoi_n + POLY_TO_DIFF)
     if (bridged_y - LICON_LI1 < low_side - 1e-9 or bridged_x + PAD + POLY_SPACE > x["h"] - POLY_HALF
-            or beside_pb or beside_supply or over_pin or bridged_x + LANDING_X + R["met1.space"] > LANDINGS["P"][0] - LANDING_X):
+            or beside_out or beside_supply or over_pin or bridged_x + LANDING_X + R["met1.space"] > LANDINGS["P"][0] - LANDING_X):
         raise DrawError(f"{cell.name}: no room for CLK's poly contact between A's contact and the output inverter")
 
     # draw the diffusions, one box a device, so that notches fall at shared contacts
@@ -276,6 +300,8 @@ def place(cell):
     diffusion("XMP1", x["c6b"] - DIFF_SIDE, x["c7"] + DIFF_SIDE)
     diffusion("XMN7", x["c7"] - DIFF_SIDE, x["c8"] + DIFF_SIDE)
     diffusion("XMP7", x["c7"] - DIFF_SIDE, x["c8"] + DIFF_SIDE)
+    diffusion("XMN8", x["c9"] - DIFF_SIDE, x["c10"] + DIFF_SIDE)
+    diffusion("XMP8", x["c9"] - DIFF_SIDE, x["c10"] + DIFF_SIDE)
 
     # draw the diffusion contacts and tie the sources to the rails
     def contact(at, found, name):
@@ -286,39 +312,43 @@ def place(cell):
             cell.square("licon1", at, y)
         return cell.rect("li1", snap(at - HALF), span[0], snap(at + HALF), span[1])
 
-    below_pb_pin = snap(PB_TRACK - MCON - LI1_SPACE - LI1_OVER)
+    below_out = snap(X_TRACK - MCON - LI1_SPACE - LI1_OVER)
     n = {
         "c0": contact(x["c0"], n_contact("XMN0"), "CKB"),
         "n1": contact(x["n1"], n_source, "XMN0 and XMN2 source"),
         "c2a": contact(x["c2a"], n_contact("XMN2"), "C"),
-        "c2b": contact(x["c2b"], pb_rows[0], "PB"),
+        "c2b": contact(x["c2b"], out_rows[0], "X"),
         "c4": contact(x["c4"], n_contact("XMN6", "XMN4"), "XMN6 and XMN4 source"),
-        "c6a": contact(x["c6a"], pb_rows[1], "PB"),
+        "c6a": contact(x["c6a"], out_rows[1], "X"),
         "c6b": contact(x["c6b"], n_contact("XMN1"), "A"),
-        "c7": contact(x["c7"], n_contact("XMN1", "XMN7", high=below_pb_pin), "XMN1 and XMN7 source"),
+        "c7": contact(x["c7"], n_contact("XMN1", "XMN7", high=below_out), "XMN1 and XMN7 source"),
         "c8": contact(x["c8"], n_contact("XMN7"), "P"),
+        "c9": contact(x["c9"], n_contact("XMN8"), "XMN8 source"),
+        "c10": contact(x["c10"], n_contact("XMN8"), "PB"),
     }
     p = {
         "c0": contact(x["c0"], p_contact("XMP0"), "CKB"),
         "p1": contact(x["p1"], p_source, "XMP0 and XMP2 source"),
         "c2a": contact(x["c2a"], p_contact("XMP2"), "C"),
         "c2b": contact(x["c2b"], p_contact("XMP5"), "N3"),
-        "c3": contact(x["c3"], p_contact("XMP5", "XMP6"), "PB"),
+        "c3": contact(x["c3"], p_contact("XMP5", "XMP6"), "X"),
         "c4": contact(x["c4"], p_contact("XMP6", "XMP4"), "N3"),
         "c5": contact(x["c5"], p_contact("XMP4", "XMP3"), "XMP4 and XMP3 source"),
         "c6a": contact(x["c6a"], p_contact("XMP3"), "N3"),
         "c6b": contact(x["c6b"], p_contact("XMP1"), "A"),
         "c7": contact(x["c7"], p_output_source, "XMP1 and XMP7 source"),
         "c8": contact(x["c8"], p_contact("XMP7"), "P"),
+        "c9": contact(x["c9"], p_contact("XMP8"), "XMP8 source"),
+        "c10": contact(x["c10"], p_contact("XMP8"), "PB"),
     }
-    for key in ("n1", "c4", "c7"):
+    for key in ("n1", "c4", "c7", "c9"):
         cell.to_rail(n[key], "VGND")
-    for key in ("p1", "c5", "c7"):
+    for key in ("p1", "c5", "c7", "c9"):
         cell.to_rail(p[key], "VPWR")
 
     # draw the gates, the long NMOS wide under a narrow PMOS gate
     bottom, top = snap(N_BOTTOM - ENDCAP), snap(P_TOP + ENDCAP)
-    for key in ("a", "c", "d", "e", "f", "h"):
+    for key in ("a", "c", "d", "e", "f", "h", "i"):
         cell.gate(x[key], bottom, top)
     right = snap(x["bp"] + POLY_HALF)
     cell.rect("poly", snap(right - long_b), bottom, right, wide_top)
@@ -361,22 +391,28 @@ def place(cell):
         cell.mcon(x[key], n3_track)
     wire(x["c2b"], x["c6a"], n3_track)
 
-    # gather PB on met1 from both NMOS drains and the PMOS drain, and take it to the output inverter's gate and pin
+    # gather X on met1 from both NMOS drains and the PMOS drain, and take it to the output inverter's gate
     for key in ("c2b", "c6a"):
-        if n[key][3] < PB_TRACK + MCON:
-            cell.rect("li1", n[key][0], n[key][1], n[key][2], snap(PB_TRACK + MCON))
-        cell.mcon(x[key], PB_TRACK)
-    cell.rect("li1", p["c3"][0], snap(pb_track - MCON), p["c3"][2], p["c3"][3])
-    cell.mcon(x["c3"], pb_track)
-    cell.rect("met1", snap(x["c3"] - MET1_HALF), snap(PB_TRACK - MET1_HALF), snap(x["c3"] + MET1_HALF), pb_track)
-    cell.poly_contact(pb_x, pb_y, pad=(PAD_SIDE, max(PAD_SIDE, snap(x["h"] + POLY_HALF - pb_x - HALF))))
-    cell.pin("PB", "li1", snap(pb_x - HALF), snap(PB_TRACK - MCON), snap(pb_x + HALF), pb_pin_high, direction="OUTPUT")
-    cell.mcon(pb_x, PB_TRACK)
-    wire(x["c2b"], pb_x, PB_TRACK)
+        if n[key][3] < X_TRACK + MCON:
+            cell.rect("li1", n[key][0], n[key][1], n[key][2], snap(X_TRACK + MCON))
+        cell.mcon(x[key], X_TRACK)
+    cell.rect("li1", p["c3"][0], snap(out_track - MCON), p["c3"][2], p["c3"][3])
+    cell.mcon(x["c3"], out_track)
+    cell.rect("met1", snap(x["c3"] - MET1_HALF), snap(X_TRACK - MET1_HALF), snap(x["c3"] + MET1_HALF), out_track)
+    cell.poly_contact(out_x, out_y, pad=(PAD_SIDE, max(PAD_SIDE, snap(x["h"] + POLY_HALF - out_x - HALF))))
+    cell.rect("li1", snap(out_x - HALF), snap(X_TRACK - MCON), snap(out_x + HALF), out_high)
+    cell.mcon(out_x, X_TRACK)
+    wire(x["c2b"], out_x, X_TRACK)
 
-    # join P's drains and widen them to the last li1 track
+    # join P's drains, widen them to their li1 track and take P to the gate of PB's inverter
     p_pin_right = max(p["c8"][2], snap(LANDINGS["P"][0] + HALF))
     cell.pin("P", "li1", n["c8"][0], n["c8"][1], p_pin_right, p["c8"][3], direction="OUTPUT")
+    cell.poly_contact(p_gate_x, p_gate_y, pad=(PAD_SIDE, snap(x["i"] - POLY_HALF - p_gate_x - HALF)))
+    cell.rect("li1", n["c8"][0], snap(p_gate_y - LICON_LI1), snap(p_gate_x + HALF), snap(p_gate_y + LICON_LI1))
+
+    # join PB's drains and widen them to the last li1 track
+    pb_pin_right = max(p["c10"][2], snap(LANDINGS["PB"][0] + HALF))
+    cell.pin("PB", "li1", n["c10"][0], n["c10"][1], pb_pin_right, p["c10"][3], direction="OUTPUT")
 
 
 def draw():

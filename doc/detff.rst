@@ -35,24 +35,25 @@ The internal nets are P and PB, the pulse and its complement, and S, the storage
 Pulse generator
 ---------------
 
-The generator holds a clock inverter (CKB = !CLK), two delay inverters and an AOI22 that drives PB, followed by an
-output inverter that drives P. The delay inverters make A = !CLK and C = !CKB. Their NMOS devices are long, so A and
-C rise as fast as an ordinary inverter's output but fall late. PB = !(CLK & A | CKB & C), and in a quiet clock phase
-both terms are false, so PB is high and P is low.
+The generator holds eighteen transistors: a clock inverter (CKB = !CLK), two delay inverters, an AOI22 that drives
+the internal node X, an output inverter that drives P = !X, and an inverter that drives PB = !P. The delay inverters
+make A = !CLK and C = !CKB. Their NMOS devices are long, so A and C rise as fast as an ordinary inverter's output but
+fall late. X = !(CLK & A | CKB & C), and in a quiet clock phase both terms are false, so X is high, P is low and PB
+is high.
 
-When CLK rises, A is still high from the low phase, so the pair XMN3 (gate CLK) and XMN4 (gate A) pulls PB low and P
-goes high. The long NMOS XMN1 then discharges A. Once A is low, XMN4 lets PB go and the two PMOS in series, XMP4
-(gate A) and XMP5 (gate CKB), pull PB back up, which ends the pulse. The falling edge works the same way one
-inverter later. CKB rises while C is still high, XMN5 and XMN6 pull PB low, XMN2 discharges C, and XMP3 (gate CLK)
-with XMP6 (gate C) pull PB up again.
+When CLK rises, A is still high from the low phase, so the pair XMN3 (gate CLK) and XMN4 (gate A) pulls X low and P
+goes high. The long NMOS XMN1 then discharges A. Once A is low, XMN4 lets X go and the two PMOS in series, XMP4
+(gate A) and XMP5 (gate CKB), pull X back up, which ends the pulse. The falling edge works the same way one
+inverter later. CKB rises while C is still high, XMN5 and XMN6 pull X low, XMN2 discharges C, and XMP3 (gate CLK)
+with XMP6 (gate C) pull X up again.
 
 .. list-table::
    :header-rows: 1
 
    * - Clock edge
-     - PB pulled low by
+     - X pulled low by
      - Delay node, discharged by
-     - PB pulled up by
+     - X pulled up by
    * - CLK rising
      - XMN3, XMN4
      - A, by XMN1
@@ -63,8 +64,13 @@ with XMP6 (gate C) pull PB up again.
      - XMP3, XMP6
 
 The pulse width is therefore the time the long NMOS needs to bring A (or C) down to the switching point of the AOI,
-plus the time the two-PMOS pull-up needs to lift PB to the threshold of the output inverter. With the sizes below,
+plus the time the two-PMOS pull-up needs to lift X to the threshold of the output inverter. With the sizes below,
 the second part is the larger one (see the hand check).
+
+PB is derived from P through an inverter, as in the paper's generator, and not taken from X. The pull-up of X is
+weak on purpose, because it sets the pulse width, so X rises slowly while P is still high. With PB on X, the gate's
+PMOS, which carries the last part of writing S high, would be only weakly on for most of the pulse, and S would stop
+well short of VPWR. PB follows P one inverter delay later at both ends of the pulse.
 
 Pulse latch
 -----------
@@ -110,10 +116,10 @@ PMOS at most 1.20 um wide (one diffusion each in the 3.33 um row), and the long 
    * - XMN1, XMN2
      - delay NMOS
      - 0.42
-     - 0.75
+     - 0.95
      - The narrowest width, so that the discharge of A and C is slow. The length is the fine adjustment of the
        pulse. It is the shortest length, in steps of 0.05 um, that gives a ratio of 1.4 at ff_n40C_1v95. A copy of
-       the schematics with 0.70 um, run with ``python3 -m wanderbits.pulse --cells <copy>``, gives 1.384 there.
+       the schematics with 0.90 um, run with ``python3 -m wanderbits.pulse --cells <copy>``, gives 1.380 there.
        The gate sits on CLK and CKB, so every 0.05 um of length also costs clock energy.
    * - XMP1, XMP2
      - delay PMOS
@@ -124,7 +130,7 @@ PMOS at most 1.20 um wide (one diffusion each in the 3.33 um row), and the long 
      - AOI22 NMOS
      - 0.90
      - 0.15
-     - The widest NMOS of the row. The strong pull-down starts the pulse early and holds PB low until A or C has
+     - The widest NMOS of the row. The strong pull-down starts the pulse early and holds X low until A or C has
        fallen below half the supply (to 0.736 V at tt_025C_1v80, see the hand check), which lengthens the pulse
        without a longer delay device.
    * - XMP3 to XMP6
@@ -137,8 +143,15 @@ PMOS at most 1.20 um wide (one diffusion each in the 3.33 um row), and the long 
      - output inverter onto P
      - 0.42, 0.64
      - 0.15
-     - P drives only the gate of one transmission-gate NMOS, so the smallest inverter does, and it keeps the load
-       on PB small.
+     - P drives the gate of one transmission-gate NMOS and PB's inverter, so the smallest inverter does, and it
+       keeps the load on X small.
+   * - XMN8, XMP8
+     - inverter onto PB
+     - 0.42, 0.42
+     - 0.15
+     - PB drives only the gate of one transmission-gate PMOS. The narrowest PMOS loads P least, which keeps the
+       delay NMOS at 0.95 um. With XMP8 at 0.64 um, a copy of the schematics needs delay NMOS of 1.00 um, the row's
+       limit, for a ratio of 1.4 at ff_n40C_1v95 (1.379 at 0.95 um and 1.417 at 1.00 um).
 
 .. list-table:: wb_pulselatch_1
    :header-rows: 1
@@ -212,28 +225,28 @@ its output for the sizes above.
      - Shortest write (ps)
      - Ratio
    * - tt_025C_1v80
-     - 252.5
-     - 242.6
-     - 144.7
-     - 1.676
+     - 272.2
+     - 262.2
+     - 158.2
+     - 1.657
    * - ss_100C_1v60
-     - 442.2
-     - 428.4
-     - 216.8
-     - 1.976
+     - 477.5
+     - 461.9
+     - 236.7
+     - 1.951
    * - ff_n40C_1v95
-     - 165.9
-     - 156.3
-     - 109.0
-     - 1.434
+     - 177.9
+     - 168.1
+     - 118.4
+     - 1.420
 
 At every corner the narrower pulse is that of the falling clock edge, and the longest write is S high with the
 edges of the rising-edge pulse. The figures are at schematic level and are expected to change after extraction.
 
 The definition of a write matters. A node that has only crossed half the supply turns Q over but is left near the
 output inverter's threshold, with little retention or noise margin. With ``--written 0.5`` the study takes that
-crossing as a write instead. At ff_n40C_1v95 the shortest such pulse is 48.6 ps and the ratio 3.21, against 109.0 ps
-and 1.434 above (``python3 -m wanderbits.pulse --corners ff_n40C_1v95 --written 0.5``), so the looser definition
+crossing as a write instead. At ff_n40C_1v95 the shortest such pulse is 58.6 ps and the ratio 2.869, against 118.4 ps
+and 1.420 above (``python3 -m wanderbits.pulse --corners ff_n40C_1v95 --written 0.5``), so the looser definition
 would claim more than twice the margin that the storage node has.
 
 Pulse bench on extracted cells
@@ -254,7 +267,7 @@ You run the bench alone with::
     signoff sim signoff/wb_cells.toml pulse
 
 With ``-j 2`` it takes about 30 s. The table below is its output. With ``--schematic`` the same command runs the
-schematics and gives the ratios of the pulse study to the fourth digit (1.676, 1.976 and 1.434).
+schematics and gives the ratios of the pulse study to the fourth digit (1.657, 1.951 and 1.420).
 
 .. list-table::
    :header-rows: 1
@@ -266,28 +279,28 @@ schematics and gives the ratios of the pulse study to the fourth digit (1.676, 1
      - Ratio
      - Ratio on the schematics
    * - tt_025C_1v80
-     - 359.5
-     - 365.1
-     - 254.9
-     - 1.411
-     - 1.676
+     - 404.0
+     - 397.4
+     - 274.8
+     - 1.446
+     - 1.657
    * - ss_100C_1v60
-     - 627.4
-     - 656.1
-     - 396.7
-     - 1.582
-     - 1.976
+     - 725.9
+     - 724.5
+     - 425.4
+     - 1.703
+     - 1.951
    * - ff_n40C_1v95
-     - 236.5
-     - 232.0
-     - 184.0
-     - 1.261
-     - 1.434
+     - 258.2
+     - 248.6
+     - 198.6
+     - 1.252
+     - 1.420
 
-Extraction lengthens the write more than the pulse. At ff_n40C_1v95 the shortest write grows by 69% and the
-narrower pulse by 48%, so the ratio falls from 1.434 to 1.261. That meets the row's 1.2, with 5% to spare. The
-longest write is still S high with the edges of the rising-edge pulse at every corner. The narrower pulse is now
-that of the rising edge at tt_025C_1v80 and ss_100C_1v60, and still that of the falling edge at ff_n40C_1v95.
+Extraction lengthens the write more than the pulse. At ff_n40C_1v95 the shortest write grows by 68% and the
+narrower pulse by 48%, so the ratio falls from 1.420 to 1.252. That meets the row's 1.2, with 4% to spare. The
+longest write is still S high with the edges of the rising-edge pulse, and the narrower pulse is still that of the
+falling edge, at every corner.
 
 Hand check
 ----------
@@ -434,7 +447,8 @@ Layout
 
 The flip-flop is the pulse generator and the latch side by side in one cell, the generator at the left. P and PB
 pass from one part to the other on met1, on the tracks at y = 2.405 um and y = 0.925 um. The generator carries three
-internal met1 wires (CLK, PB and the AOI22's node N3), which its LEF declares as obstructions.
+internal met1 wires (CLK, X and the AOI22's node N3), which its LEF declares as obstructions. X runs on PB's track
+and ends left of PB's landing. PB's inverter stands at the generator's right edge, on a diffusion of its own.
 
 .. list-table::
    :header-rows: 1
@@ -444,20 +458,20 @@ internal met1 wires (CLK, PB and the AOI22's node N3), which its LEF declares as
      - Size (um)
      - Area (um2)
    * - wb_pulsegen_1
-     - 13
-     - 6.24 x 3.33
-     - 20.78
+     - 16
+     - 7.68 x 3.33
+     - 25.57
    * - wb_pulselatch_1
      - 6
      - 2.88 x 3.33
      - 9.59
    * - wb_detff_1
-     - 19
-     - 9.12 x 3.33
-     - 30.37
+     - 22
+     - 10.56 x 3.33
+     - 35.16
 
-The areas are those that ``signoff run signoff/wb_cells.toml`` reports from the LEF size. The flip-flop is larger
+The areas are those that the lvs check of ``signoff run`` reports from the LEF size. The flip-flop is larger
 than the kit's sky130_fd_sc_hd__dfxtp_1 (20.02 um2) and than the high-speed library's dfxtp_1 on the same row height
 (27.17 um2), so both stretch rows of area are missed. The generator's width is set mostly by its two long NMOS
-devices. The specification rows read 36.195 um2, because they take the bounding box of every drawn layer, which holds
+devices and by PB's inverter, which needs a diffusion of its own. The specification rows read 41.681 um2, because they take the bounding box of every drawn layer, which holds
 the N-well's overhang and the outer halves of the rails.

@@ -95,6 +95,7 @@ RULES = {
     "polycon.pdiff_space": 0.235,
     "npc.licon_enclosure": 0.1,
     "npc.width": 0.27,
+    "npc.space": 0.27,
     "tap.licon_enclosure_end": 0.12,
     "li1.width": 0.17,
     "li1.space": 0.17,
