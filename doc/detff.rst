@@ -195,26 +195,53 @@ PMOS at most 1.20 um wide (one diffusion each in the 3.33 um row), and the long 
 Pulse study
 -----------
 
-The study runs the schematics at each corner in one ngspice process. A clock with a 100 ps ramp drives CLK through
-a wb_inv_1 with 3 fF after it, as in the paper's bench. The generator drives one latch whose Q is loaded with 21 fF,
-and the latch stores a one at the rising edge and a zero at the falling edge. The pulse width is the time P spends
-above half the supply, measured on each clock edge.
+The study finds, at each corner, how much shorter the generator's own pulse could be and still write the latch. It
+runs the schematics in two ngspice runs a corner. The first records the real P and PB at the latch, and the second
+drives copies of the latch with shortened and lengthened copies of that recording.
 
-The shortest write pulse is found on separate latches whose P and PB come from ideal complementary pulses. Their
-rise and fall take the 10% to 90% times of the generator's P on the same clock edge. A wide pulse first stores the
-opposite value, D then changes, and the pulse under test follows. The latch is written when S ends within 10% of
-its target rail, that is at 90% of the supply or above for a one and at 10% or below for a zero, read 1.5 ns after
-the test pulse starts. The width is bisected between 0 and 600 ps in 10 steps, which resolves 0.59 ps, for both
-data values with the edges of each clock edge. The ratio is the narrower of the two pulses over the longest of the
-four shortest writes.
+The recording holds four copies of the paper's bench, one for each case (S written high or low, at the rising or the
+falling clock edge). In each copy a clock with 100 ps ramps drives CLK through a wb_inv_1 with 3 fF after it, the
+generator drives one latch, and Q is loaded with 21 fF. The clock has edges at 1, 4, 7 and 10 ns. The edge under
+test is the one at 7 ns for the rising edge and the one at 10 ns for the falling edge, and every earlier edge writes
+the opposite value. The last pulse before the edge under test thus rewrites the value that S already holds, and the
+end of that pulse kicks S beyond where a first write leaves it, which is the worst start for the write under test.
+In the recording at tt_025C_1v80, S starts at -0.089 V before a one is written and at 1.977 V before a zero is
+written. D changes 1.5 ns before the edge under test. The run saves P and PB at the latch and measures the real pulse
+width (the time P spends above half the supply), S 0.3 ns before the edge, and S 1 ns after P has fallen through
+half the supply, which is the level that the real pulse writes.
+
+The search drives four more latches, one for each case, with ideal sources that play back the recorded P and PB from
+0.3 ns before the edge under test, with S started from the level recorded there. A test pulse is made by cutting a
+time d out of the recorded pulse. Every sample of P and PB after the pulse's midpoint moves d earlier, so both
+signals move together and keep their shapes at both edges. A negative d holds P and PB at their midpoint values for
+-d instead, which lengthens the pulse. The test pulse is therefore d shorter than the real pulse at half the supply.
+Two details keep that true for every d. A cut longer than half the width starts early enough to end 1 ps before P
+falls through half the supply, and the removed part is played back within 1 ps where the cut closes, so that the
+sources never step.
+
+The latch is written when S ends within 10% of its target rail, that is at 90% of the supply or above for a one and
+at 10% or below for a zero, read 1 ns after the test pulse's P has fallen through half the supply. The search first
+plays back the real pulse (d = 0) and then bisects d between -3 and +1 times the real width in 12 steps, which
+resolves 1/1024 of the width (0.26 ps at 269 ps). The shortest write is the real width less the largest d that still
+writes. The ratio is the narrower real width over the longest of the four shortest writes, so it is below 1 when the
+real pulse does not write the latch.
+
+A corner fails, and the study exits with a non-zero code, unless every one of these checks holds.
+
+- P makes one whole pulse, from 10% of the supply up and back down, between 0.3 ns before and 1.5 ns after the edge
+  under test.
+- S is written to the opposite value before the edge under test.
+- The real pulse played back by the sources leaves S within 0.1% of the supply of the level that the generator left.
+- The bisection closes on a failing step next to the shortest write.
+- Each shortest write equals, within 0.01 ps, the width of its test pulse rebuilt from the recording.
+- Every measurement is in the log, and every line of the recording reads as numbers.
 
 You run the study with::
 
     python3 -m wanderbits.pulse
 
-It runs the three corners side by side, each in its own folder under build/spice/pulse, and takes about 15 s on
-three cores (40 s with ``--jobs 1``). It exits with a non-zero code if any figure is missing. The table below is
-its output for the sizes above.
+It runs the three corners side by side, each in its own folders record and search under build/spice/pulse, and takes
+about 30 s on three cores. The table below is its output for the generator and sizes above.
 
 .. list-table::
    :header-rows: 1
@@ -224,50 +251,82 @@ its output for the sizes above.
      - P width, CLK fall (ps)
      - Shortest write (ps)
      - Ratio
+     - S written high (V)
+     - S written low (V)
    * - tt_025C_1v80
-     - 272.2
-     - 262.2
-     - 158.2
-     - 1.657
+     - 269.1
+     - 262.1
+     - 103.0
+     - 2.544
+     - 1.946
+     - 0.089
    * - ss_100C_1v60
-     - 477.5
-     - 461.9
-     - 236.7
-     - 1.951
+     - 472.5
+     - 461.7
+     - 147.4
+     - 3.131
+     - 1.747
+     - 0.045
    * - ff_n40C_1v95
-     - 177.9
-     - 168.1
-     - 118.4
-     - 1.420
+     - 175.9
+     - 168.2
+     - 77.8
+     - 2.161
+     - 2.081
+     - 0.131
 
-At every corner the narrower pulse is that of the falling clock edge, and the longest write is S high with the
-edges of the rising-edge pulse. The figures are at schematic level and are expected to change after extraction.
+At every corner the narrower pulse is that of the falling clock edge, and the longest write is S high, with the two
+clock edges within 0.3 ps of each other. A written one ends above the supply, because PB rises only after P has
+fallen, so its rise couples into S after the gate has closed.
 
 The definition of a write matters. A node that has only crossed half the supply turns Q over but is left near the
 output inverter's threshold, with little retention or noise margin. With ``--written 0.5`` the study takes that
-crossing as a write instead. At ff_n40C_1v95 the shortest such pulse is 58.6 ps and the ratio 2.869, against 118.4 ps
-and 1.420 above (``python3 -m wanderbits.pulse --corners ff_n40C_1v95 --written 0.5``), so the looser definition
-would claim more than twice the margin that the storage node has.
+crossing as a write instead. At ff_n40C_1v95 the shortest such pulse is 24.9 ps and the ratio 6.752, against 77.8 ps
+and 2.161 above (``python3 -m wanderbits.pulse --corners ff_n40C_1v95 --written 0.5``), so the looser definition
+would claim three times the margin that the storage node has.
 
 Pulse bench on extracted cells
 ------------------------------
 
 Sign-off judges the locked row pulse_write_margin on the netlists that ``signoff extract`` writes, with the bench
-``pulse`` of the cell library's configuration. The bench runs the deck of the pulse study, with the same write
-definition, search and checks, once for each corner. ``signoff`` hands it the corner's models and the extracted
-wb_inv_1, wb_pulsegen_1 and wb_pulselatch_1, which the bench lists as its cells. It prints ``write_margin`` and, for
-the datasheet, the pulse widths and shortest writes in ps (``width_rise_ps``, ``width_fall_ps``,
-``write_rise_high_ps`` and the three other cases, ``shortest_write_ps``). It exits with a non-zero code, and ``signoff``
-then takes no figure from it, when a setting or one of the three cells is missing, when the supply in the models'
-header differs from the corner's, or when one of the study's checks fails. The same bench stands in for the logic
-and arcs of wb_pulsegen_1, which has no static function.
+``pulse`` of the cell library's configuration. The bench runs the recording and the search of the pulse study, with
+the same write definition, search and checks, once for each corner, in the folders record and search of the run
+folder that ``signoff`` gives it. ``signoff`` hands it the corner's models and the extracted wb_inv_1, wb_pulsegen_1
+and wb_pulselatch_1, which the bench lists as its cells. It prints the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Unit
+     - Meaning
+   * - ``write_margin``
+     -
+     - the ratio, which the row judges
+   * - ``width_rise_ps``, ``width_fall_ps``
+     - ps
+     - the real pulse width of each clock edge, the narrower of its two cases
+   * - ``write_rise_high_ps``, ``write_rise_low_ps``, ``write_fall_high_ps``, ``write_fall_low_ps``
+     - ps
+     - the shortest write of each case
+   * - ``shortest_write_ps``
+     - ps
+     - the longest of the four shortest writes
+   * - ``written_high``, ``written_low``
+     - V
+     - S after the real pulses, the lower of the two clock edges for a one and the higher for a zero
+
+The bench exits with a non-zero code, and ``signoff`` then takes no figure from it, when a setting or one of the
+three cells is missing, when the supply in the models' header differs from the corner's, or when one of the study's
+checks fails. The same bench stands in for the logic and arcs of wb_pulsegen_1, which has no static function.
 
 You run the bench alone with::
 
     signoff sim signoff/wb_cells.toml pulse
 
-With ``-j 2`` it takes about 30 s. The table below is its output. With ``--schematic`` the same command runs the
-schematics and gives the ratios of the pulse study to the fourth digit (1.657, 1.951 and 1.420).
+With ``-j 3`` it takes about 30 s. The table below is the output of ``signoff sim`` for this bench on the layout
+with the inverter onto PB. With ``--schematic`` the same command runs the schematics and prints the figures of the
+pulse study to the last digit.
 
 .. list-table::
    :header-rows: 1
@@ -278,29 +337,84 @@ schematics and gives the ratios of the pulse study to the fourth digit (1.657, 1
      - Shortest write (ps)
      - Ratio
      - Ratio on the schematics
+     - S written high (V)
+     - S written low (V)
    * - tt_025C_1v80
-     - 404.0
-     - 397.4
-     - 274.8
-     - 1.446
-     - 1.657
+     - 400.9
+     - 397.3
+     - 157.4
+     - 2.524
+     - 2.544
+     - 1.897
+     - 0.011
    * - ss_100C_1v60
-     - 725.9
-     - 724.5
-     - 425.4
-     - 1.703
-     - 1.951
+     - 721.0
+     - 724.4
+     - 228.8
+     - 3.151
+     - 3.131
+     - 1.693
+     - -0.035
    * - ff_n40C_1v95
-     - 258.2
-     - 248.6
-     - 198.6
-     - 1.252
-     - 1.420
+     - 256.3
+     - 248.7
+     - 116.4
+     - 2.136
+     - 2.161
+     - 2.041
+     - 0.066
 
-Extraction lengthens the write more than the pulse. At ff_n40C_1v95 the shortest write grows by 68% and the
-narrower pulse by 48%, so the ratio falls from 1.420 to 1.252. That meets the row's 1.2, with 4% to spare. The
-longest write is still S high with the edges of the rising-edge pulse, and the narrower pulse is still that of the
-falling edge, at every corner.
+Extraction lengthens the pulse and the write by about the same share, between 48% and 56%, so every ratio stays
+within 1.2% of its value on the schematics. The worst corner is ff_n40C_1v95, at 2.136 against the row's 1.2. The
+longest write is S high with the P and PB of the rising clock edge at every corner, and the narrower pulse is that
+of the falling edge, except at ss_100C_1v60.
+
+Earlier versions of the study and of this bench drove the latch with ideal pulses instead of the recording. P was a
+trapezoid with the edge times of the generator's P, and PB was its exact complement. That hid a failure of the
+generator with 16 devices, whose PB came straight from the AOI22. The AOI22's pull-up is weak on purpose, because it
+sets the pulse width, so that PB climbed through the whole pulse while P was high. In the recording of this bench on
+that generator's extracted cells at tt_025C_1v80, PB stands at 0.14 V when P rises through half the supply, at
+0.53 V at the pulse's midpoint and at 1.06 V when P falls through half the supply. The gate's PMOS, which carries the
+last part of writing S high, is therefore only weakly on for most of the pulse, and the real pulse leaves S at
+1.495 V, short of the 1.62 V that a write needs. The ideal pulses held PB at ground while P was high, and the
+earlier bench reported a ratio of 1.411 at that corner. The table below gives both methods on that generator.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Ideal pulses, schematics
+     - Real pulses, schematics
+     - Ideal pulses, extracted
+     - Real pulses, extracted
+     - S written high by the real pulse, extracted (V)
+   * - tt_025C_1v80
+     - 1.676
+     - 1.076
+     - 1.411
+     - 0.814
+     - 1.495
+   * - ss_100C_1v60
+     - 1.976
+     - 1.225
+     - 1.582
+     - 0.767
+     - 1.291
+   * - ff_n40C_1v95
+     - 1.434
+     - 1.022
+     - 1.261
+     - 0.855
+     - 1.655
+
+The schematic columns come from ``python3 -m wanderbits.pulse --cells <copy>`` on a copy of that generator's
+schematics, with the earlier and with the present study. The extracted columns come from the earlier and the present
+bench, run with the model headers of ``signoff sim`` on the netlists that it had extracted from that generator's
+layout. With its real P and PB, the generator with 16 devices misses the row at every corner after extraction and
+writes S high at none. On the generator with the inverter onto PB the ideal pulses understate the ratio instead.
+The earlier study gives it 1.657, 1.951 and 1.420 on the schematics, below the 2.544, 3.131 and 2.161 of its real
+pulses. One difference is that the ideal PB rose together with P's fall, without the lift of S that the real PB
+gives after the gate has closed.
 
 Hand check
 ----------

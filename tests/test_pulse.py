@@ -11,51 +11,111 @@ import pytest
 from wanderbits import pulse, spice
 from wanderbits.spice import CORNERS, SpiceError
 
-CASES = Path(__file__).resolve().parent / "cases"
+INPUTS = Path(__file__).resolve().parent / "cases"
 TT = CORNERS["tt_025C_1v80"]
+RAMP = 40e-12
 
 
-def crossings(edge, start, width, rise_ramp=30e-12, fall_ramp=50e-12):
-    """Crossing times of a P pulse of the given half-supply width and 0-to-100% ramps."""
-    half_down = start + width
+def crossings(case, rise, fall, ramp=RAMP):
+    """Crossing times of a P pulse with straight edges of `ramp` from 0 to 100% of the supply."""
     return {
-        f"cross_{edge}_low_up": start - 0.4 * rise_ramp,
-        f"cross_{edge}_half_up": start,
-        f"cross_{edge}_high_up": start + 0.4 * rise_ramp,
-        f"cross_{edge}_high_down": half_down - 0.4 * fall_ramp,
-        f"cross_{edge}_half_down": half_down,
-        f"cross_{edge}_low_down": half_down + 0.4 * fall_ramp,
+        f"cross_{case}_low_up": rise - 0.4 * ramp,
+        f"cross_{case}_half_up": rise,
+        f"cross_{case}_high_up": rise + 0.4 * ramp,
+        f"cross_{case}_high_down": fall - 0.4 * ramp,
+        f"cross_{case}_half_down": fall,
+        f"cross_{case}_low_down": fall + 0.4 * ramp,
     }
 
 
-def search(case, needed, vdd):
-    """Points of a bisection as the deck runs it, for a latch that needs `needed` seconds; returns (values, found)."""
-    target = case.split("_")[1]
-    written, unwritten = (0.95 * vdd, 0.5 * vdd) if target == "high" else (0.05 * vdd, 0.5 * vdd)
-    low, high, middle = 0.0, pulse.WIDEST, pulse.WIDEST
-    values = {}
-    for step in range(pulse.STEPS + 1):
-        level = written if middle >= needed else unwritten
-        values[f"{case}_width_{step}"] = middle
-        values[f"{case}_level_{step}"] = level
-        if pulse.writes(level, vdd, target):
-            high = middle
+def levels(target, vdd):
+    """Levels of S that write and that do not write."""
+    return (0.95 * vdd, 0.5 * vdd) if target == "high" else (0.05 * vdd, 0.5 * vdd)
+
+
+def bisection(case, real, needed, vdd):
+    """Search lines as the deck prints them, for a latch that needs a pulse of `needed` seconds."""
+    written, unwritten = levels(pulse.target_of(case), vdd)
+    search = pulse.plan(real)
+    values = {f"replay_{case}": written if real.width >= needed else unwritten}
+    low, high, step = 0, 2**pulse.STEPS, 0
+    for index in range(pulse.STEPS + 1):
+        level = written if real.width - search.cut(step) >= needed else unwritten
+        values[f"{case}_step_{index}"] = float(step)
+        values[f"{case}_level_{index}"] = level
+        if pulse.writes(level, vdd, pulse.target_of(case)):
+            low = step
         else:
-            low = middle
-        middle = (low + high) / 2
-    return values, high
+            high = step
+        step = (low + high) // 2
+    return values
 
 
 def synthetic(widths, needs, vdd=TT.vdd):
-    """Values of a whole run: pulse widths by edge, write times by case."""
-    values = {}
-    values.update(crossings("rise", 1.2e-9, widths["rise"]))
-    values.update(crossings("fall", 5.2e-9, widths["fall"]))
-    found = {}
+    """Record and search values of a whole run, with pulse widths and write times by case."""
+    record, search, found = {}, {}, {}
     for case in pulse.CASES:
-        points, found[case] = search(case, needs[case], vdd)
-        values.update(points)
-    return values, found
+        rise = pulse.TEST_EDGE[pulse.edge_of(case)] + 60e-12
+        record.update(crossings(case, rise, rise + widths[case]))
+        written, unwritten = levels(pulse.target_of(case), vdd)
+        record[f"initial_{case}"] = -0.1 * vdd if pulse.target_of(case) == "high" else 1.1 * vdd
+        record[f"written_{case}"] = written if widths[case] >= needs[case] else unwritten
+    pulses = pulse.recorded_pulses(record, CORNERS_BY_VDD[vdd])
+    for case in pulse.CASES:
+        search.update(bisection(case, pulses[case], needs[case], vdd))
+        step = max(search[f"{case}_step_{index}"] for index in range(pulse.STEPS + 1)
+                   if pulse.writes(search[f"{case}_level_{index}"], vdd, pulse.target_of(case)))
+        found[case] = pulses[case].width - pulse.plan(pulses[case]).cut(step)
+    return record, search, found
+
+
+CORNERS_BY_VDD = {corner.vdd: corner for corner in CORNERS.values()}
+WIDTHS = dict.fromkeys(pulse.CASES, 250e-12)
+NEEDS = {"rise_high": 220e-12, "rise_low": 80e-12, "fall_high": 210e-12, "fall_low": 70e-12}
+
+
+def trapezoid(rise, fall, times, vdd, ramp=RAMP):
+    """P with straight edges crossing half the supply at `rise` and `fall`."""
+    def level(moment):
+        up = min(max((moment - rise) / ramp + 0.5, 0), 1)
+        down = min(max((fall - moment) / ramp + 0.5, 0), 1)
+        return vdd * min(up, down)
+    return [level(moment) for moment in times]
+
+
+def slow_complement(rise, fall, times, vdd):
+    """PB that falls with P and climbs back slowly through the pulse, unlike P's mirror."""
+    def level(moment):
+        if moment < rise - RAMP or moment > fall + 3 * RAMP:
+            return vdd
+        if moment < rise:
+            return vdd * (rise - moment) / RAMP
+        return min(vdd, vdd * 0.8 * (moment - rise) / (fall + 3 * RAMP - rise))
+    return [level(moment) for moment in times]
+
+
+def recording_of(pulses, vdd, step=5e-12, first=6.5e-9, last=12.5e-9):
+    """A recording with trapezoids on P and slow PBs, each pulse at its recorded half-supply crossings."""
+    count = round((last - first) / step)
+    times = [first + index * step for index in range(count + 1)]
+    recording = {"time": times}
+    for case, real in pulses.items():
+        recording[f"v(p_{case})"] = trapezoid(real.rise, real.fall, times, vdd)
+        recording[f"v(pb_{case})"] = slow_complement(real.rise, real.fall, times, vdd)
+    return recording
+
+
+def recording_text(recording):
+    names = ["time"] + [f"v({net}_{case})" for case in pulse.CASES for net in ("p", "pb")]
+    lines = [" ".join(f"{name:<20}" for name in names)]
+    for index in range(len(recording["time"])):
+        lines.append(" ".join(f"{recording[name][index]: .12e}" for name in names))
+    return "\n".join(lines) + "\n"
+
+
+def logged_pulses():
+    # trimmed from the run of the bench at tt_025C_1v80 on the extracted cells of the 16-device generator
+    return pulse.recorded_pulses(spice.read((INPUTS / "pulse_record_tt_stdout.txt").read_text()), TT)
 
 
 # write decision
@@ -81,25 +141,13 @@ def test_writes_rejects_an_unknown_target():
         pulse.writes(1.0, 1.8, "middle")
 
 
-@pytest.mark.parametrize("name, high, low", [
-    ("tt_025C_1v80", "ge 1.62", "le 0.18"),
-    ("ss_100C_1v60", "ge 1.44", "le 0.16"),
-    ("ff_n40C_1v95", "ge 1.755", "le 0.195"),
-])
-def test_deck_compares_with_the_same_limits(name, high, low):
-    text = pulse.bench(CORNERS[name])
-    assert text.count(f"if level_rise_high {high}\n") == 1
-    assert text.count(f"if level_fall_low {low}\n") == 1
-
-
 # write search
 
 def test_shortest_write_takes_the_least_written_width():
-    values, found = search("rise_high", 144.5e-12, TT.vdd)
-    points = [(values[f"rise_high_width_{step}"], values[f"rise_high_level_{step}"]) for step in range(pulse.STEPS + 1)]
+    points = [(width * 1e-12, 1.7 if width >= 144.5 else 1.0) for width in (300, 150, 75, 112.5, 131.25, 140.625, 145.3125,
+                                                                          142.96875, 144.140625, 144.7265625)]
     random.Random(1).shuffle(points)
-    assert pulse.shortest_write(points, TT.vdd, "high") == found
-    assert found - pulse.RESOLUTION < 144.5e-12 <= found
+    assert pulse.shortest_write(points, TT.vdd, "high", resolution=0.6e-12) == pytest.approx(144.7265625e-12)
 
 
 def test_shortest_write_just_past_the_level():
@@ -112,143 +160,457 @@ def test_shortest_write_just_past_the_level():
 
 def test_shortest_write_fails_when_nothing_writes():
     with pytest.raises(SpiceError, match="no pulse up to 600.0 ps writes S high"):
-        pulse.shortest_write([(600e-12, 1.5), (600e-12, 1.5)], 1.8, "high")
+        pulse.shortest_write([(600e-12, 1.5), (600e-12, 1.5)], 1.8, "high", resolution=1e-12)
 
 
 def test_shortest_write_fails_on_a_non_monotonic_search():
     points = [(300e-12, 0.1), (150e-12, 0.5), (225e-12, 0.1), (262e-12, 0.5)]
     with pytest.raises(SpiceError, match="written at 225.00 ps but not at 262.00 ps"):
-        pulse.shortest_write(points, 1.8, "low")
+        pulse.shortest_write(points, 1.8, "low", resolution=1e-12)
 
 
-def test_shortest_write_fails_when_the_search_did_not_close():
-    points = [(600e-12, 1.7), (300e-12, 1.7), (150e-12, 1.0)]
+def test_shortest_write_closes_just_inside_the_resolution():
+    points = [(600e-12, 1.7), (300e-12, 1.7), (299e-12, 1.0)]
+    assert pulse.shortest_write(points, 1.8, "high", resolution=1e-12) == 300e-12
     with pytest.raises(SpiceError, match="did not close below 300.00 ps"):
-        pulse.shortest_write(points, 1.8, "high")
+        pulse.shortest_write(points, 1.8, "high", resolution=0.99e-12)
     with pytest.raises(SpiceError, match="did not close"):
-        pulse.shortest_write([(600e-12, 1.7), (300e-12, 1.7)], 1.8, "high")
+        pulse.shortest_write([(600e-12, 1.7), (300e-12, 1.7)], 1.8, "high", resolution=1e-12)
 
 
-# pulse edges
+# recorded pulses
 
-def test_edge_figures_gives_width_and_ramps():
-    width, (rise_ramp, fall_ramp) = pulse.edge_figures(crossings("fall", 5.2e-9, 250e-12, 30e-12, 50e-12), "fall")
-    assert width == pytest.approx(250e-12)
-    assert rise_ramp == pytest.approx(30e-12)
-    assert fall_ramp == pytest.approx(50e-12)
-
-
-def test_edge_figures_fails_without_a_whole_pulse_in_the_window():
-    # a pulse generator that makes no pulse at the rising edge: the rise crossings run into the falling edge
-    values = spice.read((CASES / "pulse_no_rise_pulse.txt").read_text())
-    with pytest.raises(SpiceError, match="no whole pulse between 0.5 and 4.5 ns"):
-        pulse.edge_figures(values, "rise")
-    assert pulse.edge_figures(values, "fall")[0] == pytest.approx(37.484e-12, abs=1e-15)
+def test_recorded_pulse_gives_width_midpoint_and_reading():
+    values = crossings("fall_low", 10.1e-9, 10.35e-9)
+    values.update(initial_fall_low=1.9, written_fall_low=0.1)
+    real = pulse.recorded_pulse(values, "fall_low")
+    assert real.width == pytest.approx(250e-12)
+    assert real.midpoint == pytest.approx(10.225e-9)
+    assert real.origin == pytest.approx(pulse.TEST_EDGE["fall"] - pulse.LEAD)
+    assert real.reading == pytest.approx(10.35e-9 + pulse.SETTLE)
+    assert (real.initial, real.written) == (1.9, 0.1)
 
 
-def test_edge_figures_fails_on_crossings_out_of_order():
-    values = crossings("rise", 1.2e-9, 250e-12)
-    values["cross_rise_high_up"], values["cross_rise_high_down"] = values["cross_rise_high_down"], values["cross_rise_high_up"]
+@pytest.mark.parametrize("edge", pulse.EDGES)
+def test_recorded_pulse_just_inside_and_past_its_window(edge):
+    case = f"{edge}_high"
+    first = pulse.TEST_EDGE[edge] - pulse.LEAD
+    last = pulse.TEST_EDGE[edge] + pulse.WINDOW
+    extra = {f"initial_{case}": -0.1, f"written_{case}": 1.7}
+
+    # the first crossing at the window's start, the last at its end
+    values = crossings(case, first + 100e-12, last - 100e-12) | extra
+    values[f"cross_{case}_low_up"], values[f"cross_{case}_low_down"] = first, last
+    assert pulse.recorded_pulse(values, case).width > 0
+    for name, moment in ((f"cross_{case}_low_up", first - 1e-15), (f"cross_{case}_low_down", last + 1e-15)):
+        with pytest.raises(SpiceError, match=f"{case}: P makes no whole pulse"):
+            pulse.recorded_pulse(values | {name: moment}, case)
+
+
+def test_recorded_pulse_fails_on_crossings_out_of_order():
+    values = crossings("rise_low", 7.1e-9, 7.35e-9) | {"initial_rise_low": 1.9, "written_rise_low": 0.1}
+    values["cross_rise_low_high_up"], values["cross_rise_low_high_down"] = (
+        values["cross_rise_low_high_down"], values["cross_rise_low_high_up"])
     with pytest.raises(SpiceError, match="no whole pulse"):
-        pulse.edge_figures(values, "rise")
+        pulse.recorded_pulse(values, "rise_low")
 
 
-@pytest.mark.parametrize("rise_ramp, fall_ramp", [(30e-12, 900e-12), (1.8e-9, 30e-12)])
-def test_figures_fails_on_edges_too_slow_for_the_bench(rise_ramp, fall_ramp):
-    values, _ = synthetic({"rise": 250e-12, "fall": 240e-12}, dict.fromkeys(pulse.CASES, 100e-12))
-    values.update(crossings("rise", 1.5e-9, 1.5e-9, rise_ramp, fall_ramp))
-    with pytest.raises(SpiceError, match="too slow for the write bench"):
-        pulse.figures(values, TT)
+@pytest.mark.parametrize("name", ["cross_rise_high_low_down", "initial_rise_high", "written_rise_high"])
+def test_recorded_pulse_fails_on_a_missing_measurement(name):
+    values = crossings("rise_high", 7.1e-9, 7.35e-9) | {"initial_rise_high": -0.1, "written_rise_high": 1.7}
+    del values[name]
+    with pytest.raises(SpiceError, match=f"missing measurement.*{name}"):
+        pulse.recorded_pulse(values, "rise_high")
 
 
-def test_edge_figures_fails_on_a_missing_crossing():
-    values = crossings("rise", 1.2e-9, 250e-12)
-    del values["cross_rise_low_down"]
-    with pytest.raises(SpiceError, match="missing measurement.*cross_rise_low_down"):
-        pulse.edge_figures(values, "rise")
+def test_recorded_pulses_fail_without_a_pulse_at_the_rising_edge():
+    # a generator whose rising-edge branch never conducts: the crossings come from the falling edge
+    values = spice.read((INPUTS / "pulse_no_rise_pulse.txt").read_text())
+    with pytest.raises(SpiceError, match=r"rise_high: P makes no whole pulse between 6.7 and 8.5 ns"):
+        pulse.recorded_pulses(values, TT)
+    assert pulse.recorded_pulse(values, "fall_high").width == pytest.approx(242.38e-12, abs=1e-15)
 
 
-# whole runs
+@pytest.mark.parametrize("case, limit, past", [("rise_high", 0.18, 1e-6), ("fall_low", 1.62, -1e-6)])
+def test_recorded_pulses_need_s_written_before_the_edge(case, limit, past):
+    record, _, _ = synthetic(WIDTHS, NEEDS)
+    record[f"initial_{case}"] = limit
+    assert pulse.recorded_pulses(record, TT)[case].initial == limit
+    record[f"initial_{case}"] = limit + past
+    with pytest.raises(SpiceError, match=f"{case}: S is at .* before the edge under test, not written"):
+        pulse.recorded_pulses(record, TT)
 
-def test_figures_from_a_tt_log():
-    # trimmed from the log of python3 -m wanderbits.pulse --corners tt_025C_1v80
-    result = pulse.figures(spice.read((CASES / "pulse_tt_stdout.txt").read_text()), TT)
-    assert round(result.width["rise"] * 1e12, 1) == 252.5
-    assert round(result.width["fall"] * 1e12, 1) == 242.6
-    assert round(result.shortest_write * 1e12, 1) == 144.7
-    assert round(result.ratio, 3) == 1.676
+
+# recording file
+
+def write(tmp_path, text):
+    path = tmp_path / pulse.RECORDING
+    path.write_text(text)
+    return path
+
+
+def test_read_recording_of_a_real_run():
+    # the first lines that wrdata wrote in the run of the bench at tt_025C_1v80
+    recording = pulse.read_recording(INPUTS / "pulse_recording_head.txt")
+    assert list(recording) == ["time"] + [f"v({net}_{case})" for case in pulse.CASES for net in ("p", "pb")]
+    assert len(recording["time"]) == 7
+    assert recording["time"][:2] == [0.0, 1e-14]
+    assert recording["v(pb_fall_low)"][0] == pytest.approx(1.79999985896)
+
+
+def test_read_recording_fails_without_the_file(tmp_path):
+    with pytest.raises(SpiceError, match="no recording at"):
+        pulse.read_recording(tmp_path / pulse.RECORDING)
+    with pytest.raises(SpiceError, match="is empty"):
+        pulse.read_recording(write(tmp_path, ""))
+
+
+def test_read_recording_fails_on_other_vectors(tmp_path):
+    lines = (INPUTS / "pulse_recording_head.txt").read_text().splitlines()
+    lines[0] = lines[0].replace("v(pb_fall_low)", "v(q_fall_low)")
+    with pytest.raises(SpiceError, match="holds .*v\\(q_fall_low\\)"):
+        pulse.read_recording(write(tmp_path, "\n".join(lines)))
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda line: line.replace("e-09", "e-0#", 1), "unreadable line 4"),
+    (lambda line: line.rsplit(" ", 2)[0], "unreadable line 4"),
+    (lambda line: line.replace("1.799999858960e+00", "nan", 1), "unreadable line 4"),
+    (lambda line: line.replace("2.000000000000e-14", "1.000000000000e-14", 1), "time does not increase on line 4"),
+])
+def test_read_recording_fails_on_a_garbled_line(tmp_path, garble, message):
+    lines = (INPUTS / "pulse_recording_head.txt").read_text().splitlines()
+    lines[3] = garble(lines[3].rstrip())
+    with pytest.raises(SpiceError, match=message):
+        pulse.read_recording(write(tmp_path, "\n".join(lines)))
+
+
+def test_read_recording_fails_on_a_single_time_point(tmp_path):
+    lines = (INPUTS / "pulse_recording_head.txt").read_text().splitlines()
+    with pytest.raises(SpiceError, match="fewer than two time points"):
+        pulse.read_recording(write(tmp_path, "\n".join(lines[:2])))
+
+
+@pytest.mark.parametrize("first, last", [(6.75e-9, 12.5e-9), (6.5e-9, 11.0e-9)])
+def test_window_fails_when_the_recording_is_short(first, last):
+    record, _, _ = synthetic(WIDTHS, NEEDS)
+    pulses = pulse.recorded_pulses(record, TT)
+    recording = recording_of(pulses, TT.vdd, first=first, last=last)
+    with pytest.raises(SpiceError, match="does not hold"):
+        for case in pulse.CASES:
+            pulse.window(recording, case, pulses[case])
+
+
+# cut and stretch
+
+def pair(width=250e-12, vdd=1.8):
+    """Times from the search's start, P and PB of one pulse, its midpoint and fall."""
+    rise = 360e-12
+    times = [index * 5e-12 for index in range(401)]
+    p = trapezoid(rise, rise + width, times, vdd)
+    pb = slow_complement(rise, rise + width, times, vdd)
+    return times, p, pb, rise + width / 2, rise + width
+
+
+CUTS = [-500e-12, -1e-12, 0, 1e-12, 75e-12, 124e-12, 125e-12, 200e-12]
+
+
+@pytest.mark.parametrize("cut", CUTS)
+def test_cut_pulse_keeps_time_increasing(cut):
+    times, p, pb, midpoint, fall = pair()
+    shifted, p_cut, pb_cut = pulse.cut_pulse(times, p, pb, midpoint, fall, cut)
+    assert all(later > earlier for earlier, later in zip(shifted, shifted[1:]))
+    assert len(shifted) == len(p_cut) == len(pb_cut)
+
+
+def test_cut_pulse_of_zero_gives_the_recording_back():
+    times, p, pb, midpoint, fall = pair()
+    shifted, p_cut, pb_cut = pulse.cut_pulse(times, p, pb, midpoint + 2e-12, fall, 0)
+    kept = [(moment, p_value, pb_value) for moment, p_value, pb_value in zip(shifted, p_cut, pb_cut)
+            if moment != midpoint + 2e-12]
+    assert kept == list(zip(times, p, pb))
+    index = shifted.index(midpoint + 2e-12)
+    assert p_cut[index] == pytest.approx(pulse.interpolate(times, p, midpoint + 2e-12))
+    assert pb_cut[index] == pytest.approx(pulse.interpolate(times, pb, midpoint + 2e-12))
+
+
+@pytest.mark.parametrize("cut", [75e-12, 200e-12])
+def test_cut_pulse_moves_both_signals_together(cut):
+    times, p, pb, midpoint, fall = pair()
+    shifted, p_cut, pb_cut = pulse.cut_pulse(times, p, pb, midpoint, fall, cut)
+    start = min(midpoint, fall - cut - pulse.SEAM)
+    for moment, p_value, pb_value in zip(shifted, p_cut, pb_cut):
+        source = moment if moment <= start else moment + cut
+        if start < moment < start + pulse.SEAM:
+            continue
+        assert p_value == pytest.approx(pulse.interpolate(times, p, source), abs=1e-12)
+        assert pb_value == pytest.approx(pulse.interpolate(times, pb, source), abs=1e-12)
+
+
+def test_stretch_holds_the_midpoint_values():
+    times, p, pb, midpoint, fall = pair()
+    shifted, p_cut, pb_cut = pulse.cut_pulse(times, p, pb, midpoint, fall, -100e-12)
+    held = [(p_value, pb_value) for moment, p_value, pb_value in zip(shifted, p_cut, pb_cut)
+            if midpoint <= moment <= midpoint + 100e-12]
+    assert held == [(pytest.approx(pulse.interpolate(times, p, midpoint)),
+                     pytest.approx(pulse.interpolate(times, pb, midpoint)))] * 2
+    later = [moment for moment in shifted if moment > midpoint + 100e-12]
+    assert later == pytest.approx([moment + 100e-12 for moment in times if moment > midpoint])
+
+
+@pytest.mark.parametrize("cut", CUTS)
+def test_cut_pulse_is_shorter_by_the_cut_at_half_supply(cut):
+    times, p, pb, midpoint, fall = pair()
+    shifted, p_cut, _ = pulse.cut_pulse(times, p, pb, midpoint, fall, cut)
+    assert pulse.half_width(shifted, p_cut, 0.9) == pytest.approx(250e-12 - cut, abs=1e-16)
+
+
+def test_half_width_fails_on_two_pulses():
+    times, p, pb, midpoint, fall = pair()
+    twice = [max(level, value) for level, value in zip(p, trapezoid(1.5e-9, 1.7e-9, times, 1.8))]
+    with pytest.raises(SpiceError, match="crosses 0.9 V 4 times"):
+        pulse.half_width(times, twice, 0.9)
+
+
+def search_deck(real, recording, steps):
+    """A deck with one case's sources, a stand-in latch and a run at each of the given steps."""
+    control = ["set wr_singlescale", "set wr_vecnames"]
+    for step in steps:
+        control += [f"alterparam step_rise_high = {step}", "reset", "tran 1p 1.6n 0 1p",
+                    f"wrdata cut_{step}.txt v(p_rise_high) v(pb_rise_high)"]
+    return "\n".join([
+        "* sources of the pulse search against cut_pulse",
+        ".param vdd=1.8",
+        pulse.SEARCH_SUPPLY.format(vdd="{vdd}").strip(),
+        ".subckt wb_pulselatch_1 D P PB VGND VNB VPB VPWR Q",
+        "Cs S VGND 1f",
+        "Rs S VGND 1G",
+        ".ends",
+        pulse.search_case("rise_high", real, recording).strip(),
+        ".control", *control, ".endc", ".end", "",
+    ])
+
+
+def test_deck_sources_follow_cut_pulse(tmp_path):
+    print("running ngspice on the search's sources at five cuts")
+    record, _, _ = synthetic(WIDTHS, NEEDS)
+    real = pulse.recorded_pulses(record, TT)["rise_high"]
+    recording = recording_of({"rise_high": real}, TT.vdd)
+    times, p, pb = pulse.window(recording, "rise_high", real)
+    midpoint, fall = real.midpoint - real.origin, real.fall - real.origin
+    steps = [0, 1500, pulse.REPLAY, 3500, 3900]
+    spice.run(search_deck(real, recording, steps), tmp_path)
+
+    # compare at every time point of the run, except inside the seam, where the deck replays what is cut
+    for step in steps:
+        cut = pulse.plan(real).cut(step)
+        start = min(midpoint, fall - cut - pulse.SEAM)
+        expected = pulse.cut_pulse(times, p, pb, midpoint, fall, cut)
+        rows = [[float(field) for field in line.split()] for line in (tmp_path / f"cut_{step}.txt").read_text().splitlines()[1:]]
+        compared = 0
+        for moment, p_value, pb_value in rows:
+            if start < moment < start + pulse.SEAM or moment > expected[0][-1]:
+                continue
+            assert p_value == pytest.approx(pulse.interpolate(expected[0], expected[1], moment), abs=1e-6), (step, moment)
+            assert pb_value == pytest.approx(pulse.interpolate(expected[0], expected[2], moment), abs=1e-6), (step, moment)
+            compared += 1
+        assert compared > 300
+
+
+# figures
+
+def test_figures_from_an_extracted_tt_run():
+    # trimmed from the logs of the bench at tt_025C_1v80 on the extracted cells of the 16-device generator
+    result = pulse.figures(logged_pulses(), spice.read((INPUTS / "pulse_search_tt_stdout.txt").read_text()), TT)
+    assert pulse.signoff_lines(result) == [
+        "width_rise_ps = 348.54",
+        "width_fall_ps = 364.63",
+        "write_rise_high_ps = 428.19",
+        "write_rise_low_ps = 87.68",
+        "write_fall_high_ps = 407.72",
+        "write_fall_low_ps = 85.91",
+        "shortest_write_ps = 428.19",
+        "written_high = 1.4953",
+        "written_low = -0.0208",
+        "write_margin = 0.8140",
+    ]
     assert result.worst_case == "rise_high"
 
 
+def test_margin_is_under_one_exactly_when_the_real_pulse_does_not_write():
+    record, search, found = synthetic(WIDTHS, NEEDS | {"fall_high": 260e-12})
+    result = pulse.figures(pulse.recorded_pulses(record, TT), search, TT)
+    assert result.ratio < 1 and not pulse.writes(result.written["high"], TT.vdd, "high")
+    assert result.shortest_write == found["fall_high"]
+
+
 @pytest.mark.parametrize("rise, fall", [(250e-12, 240e-12), (240e-12, 250e-12)])
-def test_figures_takes_the_narrower_pulse(rise, fall):
-    needs = dict.fromkeys(pulse.CASES, 100e-12)
-    values, found = synthetic({"rise": rise, "fall": fall}, needs)
-    result = pulse.figures(values, TT)
+def test_figures_takes_the_narrower_edge(rise, fall):
+    widths = {case: rise if case.startswith("rise") else fall for case in pulse.CASES}
+    record, search, found = synthetic(widths, NEEDS)
+    result = pulse.figures(pulse.recorded_pulses(record, TT), search, TT)
     assert result.width == pytest.approx({"rise": rise, "fall": fall})
     assert result.ratio == pytest.approx(240e-12 / max(found.values()))
 
 
+@pytest.mark.parametrize("high, low", [(250e-12, 245e-12), (245e-12, 250e-12)])
+def test_figures_takes_the_narrower_recording_of_an_edge(high, low):
+    record, search, _ = synthetic(WIDTHS | {"rise_high": high, "rise_low": low}, NEEDS)
+    result = pulse.figures(pulse.recorded_pulses(record, TT), search, TT)
+    assert result.width["rise"] == pytest.approx(245e-12)
+
+
 @pytest.mark.parametrize("longest", pulse.CASES)
 def test_figures_takes_the_longest_write(longest):
-    needs = {"rise_high": 120e-12, "rise_low": 80e-12, "fall_high": 110e-12, "fall_low": 70e-12}
-    needs[longest] = 150e-12
-    values, found = synthetic({"rise": 250e-12, "fall": 240e-12}, needs)
-    result = pulse.figures(values, TT)
+    needs = NEEDS | {longest: 230e-12}
+    record, search, found = synthetic(WIDTHS, needs)
+    result = pulse.figures(pulse.recorded_pulses(record, TT), search, TT)
     assert result.worst_case == longest
     assert result.shortest_write == found[longest]
-    assert result.ratio == pytest.approx(240e-12 / found[longest])
+    assert result.ratio == pytest.approx(250e-12 / found[longest])
 
 
-@pytest.mark.parametrize("prefix", ["cross_fall_half_up", "rise_low_width_7", "fall_high_level_10"])
-def test_figures_fails_on_a_missing_line(prefix):
-    lines = (CASES / "pulse_tt_stdout.txt").read_text().splitlines()
-    kept = [line for line in lines if not line.startswith(prefix)]
+@pytest.mark.parametrize("first, second", [(1.70, 1.75), (1.75, 1.70)])
+def test_figures_takes_the_worst_written_level(first, second):
+    record, search, _ = synthetic(WIDTHS, NEEDS)
+    for edge, high in zip(pulse.EDGES, (first, second)):
+        record[f"written_{edge}_high"] = search[f"replay_{edge}_high"] = high
+        record[f"written_{edge}_low"] = search[f"replay_{edge}_low"] = 1.8 - high
+    result = pulse.figures(pulse.recorded_pulses(record, TT), search, TT)
+    assert result.written == pytest.approx({"high": 1.70, "low": 0.10})
+
+
+def test_figures_fails_just_past_the_replay_tolerance():
+    record, search, _ = synthetic(WIDTHS, NEEDS)
+    pulses = pulse.recorded_pulses(record, TT)
+    tolerance = pulse.REPLAY_TOLERANCE * TT.vdd
+    search["replay_fall_low"] = record["written_fall_low"] + 0.99 * tolerance
+    pulse.figures(pulses, search, TT)
+    search["replay_fall_low"] = record["written_fall_low"] + 1.01 * tolerance
+    with pytest.raises(SpiceError, match="fall_low: the replayed pulse leaves S at"):
+        pulse.figures(pulses, search, TT)
+
+
+@pytest.mark.parametrize("step", [2048.5, -1.0, 4097.0])
+def test_figures_fails_on_a_step_off_the_grid(step):
+    record, search, _ = synthetic(WIDTHS, NEEDS)
+    search["rise_low_step_1"] = step
+    with pytest.raises(SpiceError, match="rise_low_step_1 is .*, not a step from 0 to 4096"):
+        pulse.figures(pulse.recorded_pulses(record, TT), search, TT)
+
+
+@pytest.mark.parametrize("name", ["replay_rise_high", "rise_low_step_7", "fall_high_level_12"])
+def test_figures_fails_on_a_missing_line(name):
+    lines = (INPUTS / "pulse_search_tt_stdout.txt").read_text().splitlines()
+    kept = [line for line in lines if not line.startswith(f"{name} ")]
     assert len(kept) == len(lines) - 1
-    with pytest.raises(SpiceError, match=f"missing measurement.*{prefix}"):
-        pulse.figures(spice.read("\n".join(kept)), TT)
+    with pytest.raises(SpiceError, match=f"missing measurement.*{name}"):
+        pulse.figures(logged_pulses(), spice.read("\n".join(kept)), TT)
 
 
 def test_garbled_log_fails():
     with pytest.raises(SpiceError, match="unreadable result"):
-        spice.read((CASES / "pulse_garbled_stdout.txt").read_text())
+        spice.read((INPUTS / "pulse_garbled_stdout.txt").read_text())
 
 
 def test_failed_measure_log_fails():
-    text = (CASES / "pulse_failed_measure.txt").read_text()
+    # a generator that makes no pulse at all
+    text = (INPUTS / "pulse_record_no_pulse.txt").read_text()
     assert spice.errors(text)
-    with pytest.raises(SpiceError, match="missing measurement.*cross_rise_high_up"):
-        pulse.figures(spice.read(text), TT)
+    with pytest.raises(SpiceError, match="missing measurement.*cross_rise_high_low_up"):
+        pulse.recorded_pulses(spice.read(text), TT)
 
 
-# deck
+def test_check_widths_fails_when_the_recording_disagrees_with_the_crossings():
+    record, search, _ = synthetic(WIDTHS, NEEDS)
+    pulses = pulse.recorded_pulses(record, TT)
+    result = pulse.figures(pulses, search, TT)
+    recording = recording_of(pulses, TT.vdd)
+    pulse.check_widths(result, pulses, recording, TT.vdd)
 
-def test_bench_deck_holds_both_benches():
-    text = pulse.bench(TT)
+    # P of one case ends 0.02 ps before its measured crossing
+    real = pulses["fall_high"]
+    recording["v(p_fall_high)"] = trapezoid(real.rise, real.fall - 0.02e-12, recording["time"], TT.vdd)
+    with pytest.raises(SpiceError, match="fall_high: the shortest test pulse is"):
+        pulse.check_widths(result, pulses, recording, TT.vdd)
+
+
+def test_check_widths_fails_on_a_second_pulse():
+    record, search, _ = synthetic(WIDTHS, NEEDS)
+    pulses = pulse.recorded_pulses(record, TT)
+    result = pulse.figures(pulses, search, TT)
+    recording = recording_of(pulses, TT.vdd)
+    real = pulses["rise_low"]
+    extra = trapezoid(real.fall + 300e-12, real.fall + 400e-12, recording["time"], TT.vdd)
+    recording["v(p_rise_low)"] = [max(one, other) for one, other in zip(recording["v(p_rise_low)"], extra)]
+    with pytest.raises(SpiceError, match="crosses 0.9 V 4 times"):
+        pulse.check_widths(result, pulses, recording, TT.vdd)
+
+
+# decks
+
+def test_record_deck_holds_four_generators_with_their_latches():
+    text = pulse.assemble(pulse.record_parts(TT), TT, pulse.CELLS)
     for name in pulse.SCHEMATICS:
         assert f"/cells/{name}.spice\"" in text
-    assert "Xgen clk 0 0 vpwr vpwr p pb wb_pulsegen_1" in text
-    assert "Cq q 0 2.1e-14" in text
-    assert "Cclock clk 0 3e-15" in text
+    assert "PWL(0 {vdd} 1e-09 {vdd} 1.1e-09 0 4e-09 0 4.1e-09 {vdd} 7e-09 {vdd} 7.1e-09 0 1e-08 0 1.01e-08 {vdd})" in text
     for case in pulse.CASES:
-        data_before = 1 if case.endswith("high") else 0
-        assert f"data_before={data_before}\n" in text.split(f"X{case} ", 1)[1]
-        assert f"find v(x{case}.xlatch.s) at=3.5e-09" in text
-    assert f"repeat {pulse.STEPS + 1}\n" in text
-    assert text.count("alterparam ramp_") == 4
+        assert f"Xdriver_{case} clock_in 0 0 vpwr vpwr clk_{case} wb_inv_1\n" in text
+        assert f"Cclock_{case} clk_{case} 0 3e-15\n" in text
+        assert f"Xgen_{case} clk_{case} 0 0 vpwr vpwr p_{case} pb_{case} wb_pulsegen_1\n" in text
+        assert f"Xlatch_{case} d_{case} p_{case} pb_{case} 0 0 vpwr vpwr q_{case} wb_pulselatch_1\n" in text
+        assert f"Cq_{case} q_{case} 0 2.1e-14\n" in text
+    assert "Vdata_rise_high d_rise_high 0 PWL(0 {vdd} 5.5e-09 {vdd} 5.55e-09 0)" in text
+    assert "Vdata_fall_low d_fall_low 0 PWL(0 0 8.5e-09 0 8.55e-09 {vdd})" in text
+    assert "meas tran initial_fall_low find v(xlatch_fall_low.s) at=9.7e-09\n" in text
+    assert "let reading = cross_rise_low_half_down + 1e-09\nmeas tran written_rise_low" in text
+
+
+def test_record_deck_writes_what_the_recording_reader_expects(tmp_path):
+    text = pulse.record_parts(TT)[2]
+    line = next(line for line in text.splitlines() if line.startswith("wrdata"))
+    names = line.split()[2:]
+    write(tmp_path, " ".join(["time"] + names) + "\n0 " + "0 " * len(names) + "\n1e-12 " + "0 " * len(names) + "\n")
+    assert list(pulse.read_recording(tmp_path / pulse.RECORDING))[1:] == names
+
+
+@pytest.mark.parametrize("name, high, low", [
+    ("tt_025C_1v80", "ge 1.62", "le 0.18"),
+    ("ss_100C_1v60", "ge 1.44", "le 0.16"),
+    ("ff_n40C_1v95", "ge 1.755", "le 0.195"),
+])
+def test_search_deck_compares_with_the_same_limits(name, high, low):
+    corner = CORNERS[name]
+    record, _, _ = synthetic(WIDTHS, NEEDS, corner.vdd)
+    pulses = pulse.recorded_pulses(record, corner)
+    text = pulse.search_parts(corner, pulses, recording_of(pulses, corner.vdd))[2]
+    assert text.count(f"if level_rise_high {high}\n") == 1
+    assert text.count(f"if level_fall_low {low}\n") == 1
+
+
+def test_search_deck_starts_s_from_its_recorded_level():
+    record, _, _ = synthetic(WIDTHS, NEEDS)
+    pulses = pulse.recorded_pulses(record, TT)
+    title, body, control = pulse.search_parts(TT, pulses, recording_of(pulses, TT.vdd))
+    assert ".ic v(xlatch_rise_high.s)=-0.18\n" in body
+    assert ".ic v(xlatch_fall_low.s)=1.98\n" in body
+    assert f".param step_rise_low={pulse.REPLAY}\n" in body
+    assert body.count("wb_pulselatch_1\n") == 4 and "wb_pulsegen_1" not in body
+    assert f"repeat {pulse.STEPS + 1}\n" in control
+    assert control.index("meas tran replay_fall_low") < control.index("repeat")
 
 
 # report
 
 def fake_study(corner, cells, runs):
-    values, _ = synthetic({"rise": 250e-12, "fall": 240e-12}, dict.fromkeys(pulse.CASES, 100e-12), corner.vdd)
-    return pulse.figures(values, corner)
+    record, search, _ = synthetic(WIDTHS, NEEDS, corner.vdd)
+    return pulse.figures(pulse.recorded_pulses(record, corner), search, corner)
 
 
 def test_main_exits_non_zero_when_a_corner_is_missing(monkeypatch, capsys):
     def study(corner, cells, runs):
         if corner.name == "ss_100C_1v60":
-            raise SpiceError("missing measurement(s): cross_fall_half_up")
+            raise SpiceError("missing measurement(s): cross_fall_high_half_up")
         return fake_study(corner, cells, runs)
 
     monkeypatch.setattr(pulse, "study", study)
@@ -264,6 +626,7 @@ def test_main_prints_every_corner(monkeypatch, capsys):
     output = capsys.readouterr().out
     for name in CORNERS:
         assert f"{name}  250.0" in output
+    assert "1.710" in output
 
 
 def test_written_share_outside_its_range_is_refused():
@@ -276,8 +639,8 @@ def test_written_share_outside_its_range_is_refused():
 
 def signoff_environment(tmp_path, header="pulse_signoff_header.spice", cells="pulse_signoff_cells.spice"):
     """The settings that signoff gives a command bench, with copies of the header and cells in tmp_path."""
-    (tmp_path / "header.spice").write_text((CASES / header).read_text())
-    (tmp_path / "cells.spice").write_text((CASES / cells).read_text())
+    (tmp_path / "header.spice").write_text((INPUTS / header).read_text())
+    (tmp_path / "cells.spice").write_text((INPUTS / cells).read_text())
     return {
         "SIGNOFF_CORNER": "tt_025C_1v80",
         "SIGNOFF_PROCESS": "tt",
@@ -357,34 +720,58 @@ def test_signoff_setup_fails_on_a_header_without_a_supply(tmp_path):
 
 def test_signoff_deck_takes_header_and_cells_from_signoff(tmp_path):
     setup = pulse.signoff_setup(signoff_environment(tmp_path))
-    text = pulse.signoff_deck(setup)
-    assert text.startswith("* wb_pulsegen_1 pulse against the write time of wb_pulselatch_1, tt_025C_1v80\n")
+    text = pulse.assemble(pulse.record_parts(TT), setup=setup)
+    assert text.startswith("* wb_pulsegen_1 P and PB at wb_pulselatch_1 after a same-value rewrite, tt_025C_1v80\n")
     assert f'.include "{setup.header}"\n.include "{setup.netlist}"\n' in text
     assert ".lib" not in text and ".temp" not in text and ".param vdd" not in text
     assert "/cells/" not in text
-    assert text.count("if level_rise_high ge 1.62\n") == 1
-    assert pulse.bench(TT).split(".param vdd=1.8\n", 1)[1] == text.split(".options itl1=200 itl2=100 itl4=20\n", 1)[1]
+    schematic = pulse.assemble(pulse.record_parts(TT), TT, pulse.CELLS)
+    assert schematic.split(".param vdd=1.8\n", 1)[1] == text.split(".options itl1=200 itl2=100 itl4=20\n", 1)[1]
+
+
+def fake_runs(record_log, search_log, recording):
+    """ngspice in place: the logs of the two runs, and the recording that the first run writes."""
+    folders = []
+
+    def run(text, folder):
+        folders.append(Path(folder))
+        if Path(folder).name == "record":
+            Path(folder).mkdir(parents=True, exist_ok=True)
+            if recording is not None:
+                (Path(folder) / pulse.RECORDING).write_text(recording)
+            return record_log
+        return search_log
+
+    return run, folders
+
+
+def logged_runs(recording=True):
+    record_log = (INPUTS / "pulse_record_tt_stdout.txt").read_text()
+    search_log = (INPUTS / "pulse_search_tt_stdout.txt").read_text()
+    text = recording_text(recording_of(logged_pulses(), TT.vdd)) if recording else None
+    return fake_runs(record_log, search_log, text)
 
 
 def test_signoff_main_prints_the_figures(tmp_path, monkeypatch, capsys):
-    # trimmed from the run of the bench at tt_025C_1v80 on the extracted cells
-    log = (CASES / "pulse_extracted_tt_stdout.txt").read_text()
-    runs = []
-    monkeypatch.setattr(spice, "run", lambda text, folder: runs.append(folder) or log)
+    run, folders = logged_runs()
+    monkeypatch.setattr(spice, "run", run)
     assert pulse.signoff_main(signoff_environment(tmp_path)) == 0
     captured = capsys.readouterr()
-    assert runs == [tmp_path]
+    assert folders == [tmp_path / "record", tmp_path / "search"]
     assert captured.out.splitlines() == [
-        "width_rise_ps = 359.53",
-        "width_fall_ps = 365.05",
-        "write_rise_high_ps = 254.88",
-        "write_rise_low_ps = 116.60",
-        "write_fall_high_ps = 249.61",
-        "write_fall_low_ps = 111.91",
-        "shortest_write_ps = 254.88",
-        "write_margin = 1.4106",
+        "width_rise_ps = 348.54",
+        "width_fall_ps = 364.63",
+        "write_rise_high_ps = 428.19",
+        "write_rise_low_ps = 87.68",
+        "write_fall_high_ps = 407.72",
+        "write_fall_low_ps = 85.91",
+        "shortest_write_ps = 428.19",
+        "written_high = 1.4953",
+        "written_low = -0.0208",
+        "write_margin = 0.8140",
     ]
-    assert "the longest write is S high with the edges of the CLK rise pulse" in captured.err
+    assert "searching the shortest writes" in captured.err
+    assert "the longest write is S high with the P and PB of the CLK rise edge" in captured.err
 
 
 def test_signoff_main_fails_without_the_netlist(tmp_path, monkeypatch, capsys):
@@ -397,9 +784,25 @@ def test_signoff_main_fails_without_the_netlist(tmp_path, monkeypatch, capsys):
     assert "$SIGNOFF_NETLIST not set" in captured.err
 
 
-@pytest.mark.parametrize("name", ["pulse_garbled_stdout.txt", "pulse_failed_measure.txt", "pulse_no_rise_pulse.txt"])
-def test_signoff_main_fails_on_a_bad_log(tmp_path, monkeypatch, capsys, name):
-    monkeypatch.setattr(spice, "run", lambda text, folder: (CASES / name).read_text())
+def test_signoff_main_fails_without_the_recording(tmp_path, monkeypatch, capsys):
+    run, folders = logged_runs(recording=False)
+    monkeypatch.setattr(spice, "run", run)
+    assert pulse.signoff_main(signoff_environment(tmp_path)) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "no recording at" in captured.err
+    assert folders == [tmp_path / "record"]
+
+
+@pytest.mark.parametrize("stage", ["record", "search"])
+@pytest.mark.parametrize("name", ["pulse_garbled_stdout.txt", "pulse_record_no_pulse.txt", "pulse_no_rise_pulse.txt"])
+def test_signoff_main_fails_on_a_bad_log(tmp_path, monkeypatch, capsys, stage, name):
+    record_log = (INPUTS / "pulse_record_tt_stdout.txt").read_text()
+    search_log = (INPUTS / "pulse_search_tt_stdout.txt").read_text()
+    bad = (INPUTS / name).read_text()
+    recording = recording_text(recording_of(logged_pulses(), TT.vdd))
+    run, _ = fake_runs(bad if stage == "record" else record_log, bad if stage == "search" else search_log, recording)
+    monkeypatch.setattr(spice, "run", run)
     assert pulse.signoff_main(signoff_environment(tmp_path)) == 1
     captured = capsys.readouterr()
     assert captured.out == ""

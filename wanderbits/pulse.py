@@ -1,6 +1,7 @@
 """Pulse width against the latch's write time"""
 
 import argparse
+import bisect
 import math
 import os
 import re
@@ -19,61 +20,82 @@ SCHEMATICS = ("wb_inv_1", "wb_pulsegen_1", "wb_pulselatch_1")
 EDGES = ("rise", "fall")
 TARGETS = ("high", "low")
 CASES = tuple(f"{edge}_{target}" for edge in EDGES for target in TARGETS)
-
-# write search: bisection between 0 and WIDEST
-WIDEST = 600e-12
-STEPS = 10
-RESOLUTION = WIDEST / 2**STEPS
 WRITTEN = 0.9
 
-# bench timing (s) and loads (F)
-CLOCK_RISE = 1e-9
-CLOCK_FALL = 5e-9
+# recording (s): every case writes its latch at each edge before its edge under test, the last of
+# them a rewrite of the same value. The search starts LEAD before the edge under test, the pulse
+# must lie within WINDOW after it, and S is read SETTLE after P falls through half the supply.
+CLOCK_EDGES = (1e-9, 4e-9, 7e-9, 10e-9)
+TEST_EDGE = {"rise": 7e-9, "fall": 10e-9}
+DATA_CHANGE = {"rise": 5.5e-9, "fall": 8.5e-9}
 CLOCK_RAMP = 100e-12
-DATA_CHANGE = 3e-9
 DATA_RAMP = 50e-12
-PREPARE_START = 0.2e-9
-PREPARE_WIDTH = 1e-9
-TEST_DATA = 1.6e-9
-TEST_START = 2e-9
-SETTLED = 3.5e-9
-STOP = 7e-9
-WINDOWS = {"rise": (CLOCK_RISE - 0.5e-9, CLOCK_FALL - 0.5e-9), "fall": (CLOCK_FALL - 0.5e-9, STOP)}
+LEAD = 0.3e-9
+WINDOW = 1.5e-9
+SETTLE = 1e-9
+STOP = 13e-9
+MAX_STEP = 2e-12
 LOAD = 21e-15
 CLOCK_LOAD = 3e-15
+RECORDING = "recording.txt"
 
-BENCH = """
-* supply
+# search: the cut runs from -STRETCH to +1 times the real width in 2**STEPS equal steps. Step
+# REPLAY, a cut of zero, plays the real pulse back, and it must leave S within REPLAY_TOLERANCE
+# of the supply of the level that the generator left.
+STRETCH = 3
+STEPS = 12
+REPLAY = STRETCH * 2**STEPS // (STRETCH + 1)
+REPLAY_TOLERANCE = 0.001
+SEAM = 1e-12
+WIDTH_TOLERANCE = 0.01e-12
+
+RECORD_SUPPLY = """
+* supply and clock, whose edges each generator sees through its own driver
+.options noinit
 Vpwr vpwr 0 {{vdd}}
+Vclock clock_in 0 PWL({clock})
+"""
 
-* clock through a driver inverter, 3 fF after the driver
-Vclock clock_in 0 PWL(0 {{vdd}} {rise_at} {{vdd}} {rise_done} 0 {fall_at} 0 {fall_done} {{vdd}})
-Xdriver clock_in 0 0 vpwr vpwr clk wb_inv_1
-Cclock clk 0 {clock_load}
+RECORD_CASE = """
+* {case}: S is written {before_value} at every edge before the CLK {edge} edge under test
+Xdriver_{case} clock_in 0 0 vpwr vpwr clk_{case} wb_inv_1
+Cclock_{case} clk_{case} 0 {clock_load}
+Xgen_{case} clk_{case} 0 0 vpwr vpwr p_{case} pb_{case} wb_pulsegen_1
+Vdata_{case} d_{case} 0 PWL(0 {data_before} {change} {data_before} {change_done} {data_after})
+Xlatch_{case} d_{case} p_{case} pb_{case} 0 0 vpwr vpwr q_{case} wb_pulselatch_1
+Cq_{case} q_{case} 0 {load}
+"""
 
-* generator loaded by one latch, which stores 1 at the rising edge and 0 at the falling edge
-Xgen clk 0 0 vpwr vpwr p pb wb_pulsegen_1
-Vdata d 0 PWL(0 {{vdd}} {data_change} {{vdd}} {data_done} 0)
-Xlatch d p pb 0 0 vpwr vpwr q wb_pulselatch_1
-Cq q 0 {load}
+SEARCH_SUPPLY = """
+* supply
+.options noinit
+Vpwr vpwr 0 {vdd}
+"""
 
-* latch driven by ideal complementary pulses: a wide one stores the opposite value, then the test pulse
-.subckt ideal_write VPWR Q params: width=100p rise_ramp=50p fall_ramp=50p data_before=1
-.param peak={{min(1, 0.5 + width/(rise_ramp + fall_ramp))}}
-.param closing={{{test_start} + rise_ramp/2 + width}}
-Vp P 0 PWL(0 0 {prepare_start} 0 {{{prepare_start} + rise_ramp}} {{vdd}}
-+ {{{prepare_close} - fall_ramp/2}} {{vdd}} {{{prepare_close} + fall_ramp/2}} 0
-+ {test_start} 0 {{{test_start} + peak*rise_ramp}} {{peak*vdd}}
-+ {{closing + (0.5 - peak)*fall_ramp + 1e-15}} {{peak*vdd}} {{closing + fall_ramp/2 + 2e-15}} 0)
-Epb PB 0 VPWR P 1
-Vd D 0 PWL(0 {{data_before*vdd}} {test_data} {{data_before*vdd}} {test_data_done} {{(1 - data_before)*vdd}})
-Xlatch D P PB 0 0 VPWR VPWR Q wb_pulselatch_1
-Cq Q 0 {load}
-.ends
-
-.param {widths}
-.param {ramps}
-{instances}
+# Up to the cut's start the sources replay the recording, and after it they show the recording
+# `cut` later. A positive cut closes over a seam of SEAM, in which the removed part is replayed,
+# and a negative cut holds the midpoint's values for -cut. The dummy source puts time points on
+# both ends of the seam, because a B source gives the simulator no breakpoints of its own.
+SEARCH_CASE = """
+* {case}: the recorded P and PB with time cut out of the pulse
+.param step_{case}={replay}
+.param cut_{case}={{{lowest} + step_{case}*{resolution}}}
+.param start_{case}={{min({midpoint}, {fall} - cut_{case} - {seam})}}
+.param seam_end_{case}={{start_{case} + {seam}*(cut_{case} > 0)}}
+.param squeeze_{case}={{1 + max(cut_{case}, 0)/{seam}}}
+Bp_{case} p_{case} 0 V = time <= start_{case} ? pwl(time, {p_table})
++ : (time + cut_{case} <= start_{case} ? {p_mid}
++ : (time < seam_end_{case} ? pwl(start_{case} + (time - start_{case})*squeeze_{case}, {p_table})
++ : pwl(time + cut_{case}, {p_table})))
+Bpb_{case} pb_{case} 0 V = time <= start_{case} ? pwl(time, {pb_table})
++ : (time + cut_{case} <= start_{case} ? {pb_mid}
++ : (time < seam_end_{case} ? pwl(start_{case} + (time - start_{case})*squeeze_{case}, {pb_table})
++ : pwl(time + cut_{case}, {pb_table})))
+Vseam_{case} seam_{case} 0 PWL(0 0 {{start_{case}}} 0 {{start_{case} + {seam}}} 1)
+Vdata_{case} d_{case} 0 {data_after}
+Xlatch_{case} d_{case} p_{case} pb_{case} 0 0 vpwr vpwr q_{case} wb_pulselatch_1
+Cq_{case} q_{case} 0 {load}
+.ic v(xlatch_{case}.s)={initial}
 """
 
 HAND = """
@@ -103,11 +125,43 @@ Va_switch xgen_switch.a 0 0
 
 
 @dataclass
+class Pulse:
+    """The real pulse of one case at the latch, from the recording run."""
+    origin: float  # the search starts here, LEAD before the clock edge
+    rise: float  # P rises through half the supply
+    fall: float  # P falls through half the supply
+    initial: float  # S at the origin
+    written: float  # S a fixed time after the pulse
+
+    @property
+    def width(self):
+        return self.fall - self.rise
+
+    @property
+    def midpoint(self):
+        return (self.rise + self.fall) / 2
+
+    @property
+    def reading(self):
+        return self.fall + SETTLE
+
+
+@dataclass
+class Search:
+    """Cuts of one case's search, in the deck's own rounding."""
+    lowest: float
+    resolution: float
+
+    def cut(self, step):
+        return self.lowest + step * self.resolution
+
+
+@dataclass
 class Figures:
     corner: str
-    width: dict  # pulse width at half supply, by clock edge
-    ramps: dict  # 0-to-100% ramps of P's rise and fall, by clock edge
+    width: dict  # narrower real pulse width at half supply, by clock edge
     write: dict  # shortest write pulse, by case
+    written: dict  # worst level of S after the real pulses, by target
     ratio: float
 
     @property
@@ -123,6 +177,18 @@ def number(value):
     return f"{value:.6g}"
 
 
+def exact(value):
+    return f"{value:.12g}"
+
+
+def edge_of(case):
+    return case.split("_")[0]
+
+
+def target_of(case):
+    return case.split("_")[1]
+
+
 def write_limit(vdd, target):
     # round so that the deck and this module compare with the same number
     if target not in TARGETS:
@@ -135,7 +201,7 @@ def writes(level, vdd, target):
     return level >= limit if target == "high" else level <= limit
 
 
-def shortest_write(points, vdd, target, resolution=RESOLUTION):
+def shortest_write(points, vdd, target, resolution):
     """Least width that writes, from the (width, final level of S) points of one bisection."""
     written = sorted(width for width, level in points if writes(level, vdd, target))
     unwritten = sorted(width for width, level in points if not writes(level, vdd, target))
@@ -159,128 +225,360 @@ def includes(cells):
     return [Path(cells) / f"{name}.spice" for name in SCHEMATICS]
 
 
-def bench_parts(corner):
-    """Title, circuit and control lines of the pulse bench, without models or cells."""
-    vdd = corner.vdd
-    instances = []
-    for case in CASES:
-        edge, target = case.split("_")
-        instances.append(
-            f"X{case} vpwr q_{case} ideal_write width={{width_{case}}} rise_ramp={{ramp_up_{edge}}} "
-            f"fall_ramp={{ramp_down_{edge}}} data_before={1 if target == 'high' else 0}"
-        )
-    times = {
-        "rise_at": CLOCK_RISE, "rise_done": CLOCK_RISE + CLOCK_RAMP,
-        "fall_at": CLOCK_FALL, "fall_done": CLOCK_FALL + CLOCK_RAMP,
-        "data_change": DATA_CHANGE, "data_done": DATA_CHANGE + DATA_RAMP,
-        "prepare_start": PREPARE_START, "prepare_close": PREPARE_START + PREPARE_WIDTH,
-        "test_start": TEST_START, "test_data": TEST_DATA, "test_data_done": TEST_DATA + DATA_RAMP,
-        "clock_load": CLOCK_LOAD, "load": LOAD,
-    }
-    body = BENCH.format(
-        **{key: number(value) for key, value in times.items()},
-        widths=" ".join(f"width_{case}={number(WIDEST)}" for case in CASES),
-        ramps=" ".join(f"ramp_{way}_{edge}=50e-12" for edge in EDGES for way in ("up", "down")),
-        instances="\n".join(instances),
-    )
-    transient = f"tran 1p {number(STOP)} 0 5p"
-    control = ["set numdgt=12", transient]
+# recording run
 
-    # measure the generator's pulses at the latch and copy their edges to the ideal pulses
-    for edge, (start, _) in WINDOWS.items():
+def clock_points():
+    # the driver inverts, so its input starts high and CLK rises at the first edge
+    points = ["0 {vdd}"]
+    for index, edge in enumerate(CLOCK_EDGES):
+        before, after = ("{vdd}", "0") if index % 2 == 0 else ("0", "{vdd}")
+        points += [f"{number(edge)} {before}", f"{number(edge + CLOCK_RAMP)} {after}"]
+    return " ".join(points)
+
+
+def record_parts(corner):
+    """Title, circuit and control lines of the recording run, without models or cells."""
+    vdd = corner.vdd
+    body = [RECORD_SUPPLY.format(clock=clock_points())]
+    for case in CASES:
+        edge, target = edge_of(case), target_of(case)
+        change = DATA_CHANGE[edge]
+        body.append(RECORD_CASE.format(
+            case=case, edge=edge, before_value="low" if target == "high" else "high",
+            data_before="{vdd}" if target == "high" else "0", data_after="0" if target == "high" else "{vdd}",
+            change=number(change), change_done=number(change + DATA_RAMP),
+            clock_load=number(CLOCK_LOAD), load=number(LOAD),
+        ))
+    control = ["set numdgt=12", f"tran 1p {number(STOP)} 0 {number(MAX_STEP)}"]
+
+    # crossings of P after the edge under test, S before it and a fixed time after the pulse
+    for case in CASES:
+        origin = TEST_EDGE[edge_of(case)] - LEAD
         for level, value in (("half", vdd / 2), ("low", 0.1 * vdd), ("high", 0.9 * vdd)):
             for way, crossing in (("up", "rise"), ("down", "fall")):
                 control.append(
-                    f"meas tran cross_{edge}_{level}_{way} when v(p)={number(value)} {crossing}=1 td={number(start)}"
+                    f"meas tran cross_{case}_{level}_{way} when v(p_{case})={number(value)} "
+                    f"{crossing}=1 td={number(origin)}"
                 )
         control += [
-            f"let ramp = (cross_{edge}_high_up - cross_{edge}_low_up)/0.8",
-            f"alterparam ramp_up_{edge} = $&ramp",
-            f"let ramp = (cross_{edge}_low_down - cross_{edge}_high_down)/0.8",
-            f"alterparam ramp_down_{edge} = $&ramp",
+            f"meas tran initial_{case} find v(xlatch_{case}.s) at={number(origin)}",
+            f"let reading = cross_{case}_half_down + {number(SETTLE)}",
+            f"meas tran written_{case} find v(xlatch_{case}.s) at=$&reading",
         ]
-    control.append("destroy all")
 
-    # bisect the four cases side by side, the first step at the widest pulse
-    for case in CASES:
-        control += [f"set lo_{case} = 0", f"set hi_{case} = {number(WIDEST)}", f"set mid_{case} = {number(WIDEST)}"]
-    control += ["set step = 0", f"repeat {STEPS + 1}"]
-    control += [f"alterparam width_{case} = $mid_{case}" for case in CASES]
-    control += ["reset", transient]
-    for case in CASES:
-        target = case.split("_")[1]
-        control += [
-            f"meas tran level_{case} find v(x{case}.xlatch.s) at={number(SETTLED)}",
-            f"echo \"{case}_width_$step = $mid_{case}\"",
-            f"let {case}_level_$step = level_{case}",
-            f"print {case}_level_$step",
-            f"if level_{case} {'ge' if target == 'high' else 'le'} {write_limit(vdd, target):.9g}",
-            f"set hi_{case} = $mid_{case}",
-            "else",
-            f"set lo_{case} = $mid_{case}",
-            "end",
-            f"let mid = ($lo_{case} + $hi_{case})/2",
-            f"set mid_{case} = \"$&mid\"",
-        ]
-    control += ["let next = $step + 1", "set step = \"$&next\"", "destroy all", "end"]
+    # write the waveforms for the search
+    vectors = " ".join(f"v(p_{case}) v(pb_{case})" for case in CASES)
+    control += ["set wr_singlescale", "set wr_vecnames", f"wrdata {RECORDING} {vectors}"]
 
-    title = f"wb_pulsegen_1 pulse against the write time of wb_pulselatch_1, {corner.name}"
-    return title, body, "\n".join(control)
+    title = f"wb_pulsegen_1 P and PB at wb_pulselatch_1 after a same-value rewrite, {corner.name}"
+    return title, "\n".join(part.strip() + "\n" for part in body), "\n".join(control)
 
 
-def bench(corner, cells=CELLS):
-    title, body, control = bench_parts(corner)
-    return spice.deck(title, corner, body, control, includes(cells))
-
-
-def edge_figures(values, edge):
-    """Width at half supply and the 0-to-100% rise and fall ramps of the P pulse of one clock edge."""
+def recorded_pulse(values, case):
+    """The real pulse of one case; it must lie whole in its window after the clock edge."""
     order = ("low_up", "half_up", "high_up", "high_down", "half_down", "low_down")
-    names = [f"cross_{edge}_{crossing}" for crossing in order]
+    names = [f"cross_{case}_{crossing}" for crossing in order] + [f"initial_{case}", f"written_{case}"]
     missing = [name for name in names if name not in values]
     if missing:
         raise spice.SpiceError(f"missing measurement(s): {', '.join(missing)}")
-    times = [values[name] for name in names]
+    times = [values[name] for name in names[:6]]
 
     # accept only one whole pulse inside the edge's own window
-    first, last = WINDOWS[edge]
+    edge = TEST_EDGE[edge_of(case)]
+    first, last = edge - LEAD, edge + WINDOW
     if not all(first <= moment <= last for moment in times) or times != sorted(times):
         shown = ", ".join(f"{crossing} {moment * 1e9:.4f} ns" for crossing, moment in zip(order, times))
-        raise spice.SpiceError(f"P makes no whole pulse between {first * 1e9:g} and {last * 1e9:g} ns ({shown})")
-    low_up, half_up, high_up, high_down, half_down, low_down = times
-    return half_down - half_up, ((high_up - low_up) / 0.8, (low_down - high_down) / 0.8)
+        raise spice.SpiceError(
+            f"{case}: P makes no whole pulse between {first * 1e9:g} and {last * 1e9:g} ns ({shown})"
+        )
+    return Pulse(first, times[1], times[4], values[f"initial_{case}"], values[f"written_{case}"])
 
 
-def figures(values, corner):
-    width, ramps = {}, {}
-    for edge in EDGES:
-        width[edge], ramps[edge] = edge_figures(values, edge)
+def recorded_pulses(values, corner):
+    pulses = {case: recorded_pulse(values, case) for case in CASES}
 
-        # refuse edges so slow that the ideal pulses overrun the data change or the reading of S
-        rise_ramp, fall_ramp = ramps[edge]
-        if PREPARE_START + PREPARE_WIDTH + fall_ramp / 2 >= TEST_DATA or \
-                TEST_START + rise_ramp / 2 + WIDEST + fall_ramp / 2 >= SETTLED:
+    # S must start written to the opposite value, as the edges before the one under test left it
+    for case, pulse in pulses.items():
+        opposite = "low" if target_of(case) == "high" else "high"
+        if not writes(pulse.initial, corner.vdd, opposite):
             raise spice.SpiceError(
-                f"P edges of the CLK {edge} pulse are too slow for the write bench "
-                f"({rise_ramp * 1e12:.0f} and {fall_ramp * 1e12:.0f} ps)"
+                f"{case}: S is at {pulse.initial:.3f} V before the edge under test, not written {opposite}"
+            )
+    return pulses
+
+
+def read_recording(path):
+    """Time and the recorded vectors of a wrdata file, by vector name."""
+    path = Path(path)
+    if not path.is_file():
+        raise spice.SpiceError(f"no recording at {path}")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise spice.SpiceError(f"{path} is empty")
+    names = lines[0].split()
+    expected = ["time"] + [f"v({net}_{case})" for case in CASES for net in ("p", "pb")]
+    if names != expected:
+        raise spice.SpiceError(f"{path} holds {' '.join(names)!r}, not {' '.join(expected)!r}")
+
+    # every row holds finite numbers, with time strictly increasing
+    columns = [[] for _ in names]
+    for line_number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            row = []
+        if len(row) != len(names) or not all(math.isfinite(value) for value in row):
+            raise spice.SpiceError(f"unreadable line {line_number} of {path}: {line.strip()!r}")
+        if columns[0] and row[0] <= columns[0][-1]:
+            raise spice.SpiceError(f"time does not increase on line {line_number} of {path}")
+        for column, value in zip(columns, row):
+            column.append(value)
+    if len(columns[0]) < 2:
+        raise spice.SpiceError(f"{path} holds fewer than two time points")
+    return dict(zip(names, columns))
+
+
+def interpolate(times, values, moment):
+    index = bisect.bisect_right(times, moment)
+    if index == 0 or index == len(times) and moment > times[-1]:
+        raise spice.SpiceError(f"{moment:g} s lies outside the recording ({times[0]:g} to {times[-1]:g} s)")
+    if index == len(times):
+        return values[-1]
+    before, after = times[index - 1], times[index]
+    share = (moment - before) / (after - before)
+    return values[index - 1] + share * (values[index] - values[index - 1])
+
+
+def window(recording, case, pulse):
+    """Times from the search's start and P and PB of one case, from the start until S is read."""
+    times = recording["time"]
+    if not times[0] <= pulse.origin or not pulse.reading <= times[-1]:
+        raise spice.SpiceError(
+            f"{case}: the recording from {times[0]:g} to {times[-1]:g} s does not hold "
+            f"{pulse.origin:g} to {pulse.reading:g} s"
+        )
+    first = max(bisect.bisect_right(times, pulse.origin) - 1, 0)
+    last = min(bisect.bisect_left(times, pulse.reading) + 1, len(times))
+    shifted = [moment - pulse.origin for moment in times[first:last]]
+    return (shifted, recording[f"v(p_{case})"][first:last], recording[f"v(pb_{case})"][first:last])
+
+
+def cut_pulse(times, p, pb, midpoint, fall, cut):
+    """P and PB with `cut` taken out of the pulse, or for a negative cut the midpoint held for -cut.
+
+    The cut starts at the midpoint, or early enough to end SEAM before P falls through half the
+    supply, so that the pulse is always `cut` shorter at half the supply.
+    """
+    start = min(midpoint, fall - cut - SEAM)
+
+    # points at the cut's start and where the recording resumes, with the times they come from
+    inserted = [(start, start)]
+    if cut < 0:
+        inserted.append((start - cut, start))
+    elif cut > 0:
+        inserted.append((start + SEAM, start + SEAM + cut))
+    resumes = inserted[-1][0]
+    after = [index for index, moment in enumerate(times) if moment - cut > resumes]
+    before = [index for index, moment in enumerate(times) if moment < start]
+
+    # move the samples after the cut, and the inserted points, with both signals together
+    shifted = [times[index] for index in before] + [moment for moment, _ in inserted]
+    shifted += [times[index] - cut for index in after]
+    waves = []
+    for values in (p, pb):
+        wave = [values[index] for index in before] + [interpolate(times, values, source) for _, source in inserted]
+        waves.append(wave + [values[index] for index in after])
+    return shifted, waves[0], waves[1]
+
+
+def half_width(times, values, level):
+    """Time that a single pulse spends above `level`, from linear crossings of the samples."""
+    crossings = []
+    for index in range(1, len(times)):
+        before, after = values[index - 1] - level, values[index] - level
+        if (before < 0) != (after < 0):
+            share = before / (before - after)
+            crossings.append(times[index - 1] + share * (times[index] - times[index - 1]))
+    if len(crossings) != 2 or values[0] >= level:
+        raise spice.SpiceError(f"P crosses {level:g} V {len(crossings)} times, not once up and once down")
+    return crossings[1] - crossings[0]
+
+
+def check_widths(result, pulses, recording, vdd):
+    """Each shortest write must be the width of the test pulse that the deck made for it."""
+    for case, pulse in pulses.items():
+        times, p, pb = window(recording, case, pulse)
+        cut = pulse.width - result.write[case]
+        shifted, p_cut, _ = cut_pulse(times, p, pb, pulse.midpoint - pulse.origin, pulse.fall - pulse.origin, cut)
+        width = half_width(shifted, p_cut, vdd / 2)
+        if abs(width - result.write[case]) > WIDTH_TOLERANCE:
+            raise spice.SpiceError(
+                f"{case}: the shortest test pulse is {width * 1e12:.2f} ps wide, "
+                f"not the {result.write[case] * 1e12:.2f} ps of the search"
             )
 
-    write = {}
-    for case in CASES:
-        names = [(f"{case}_width_{step}", f"{case}_level_{step}") for step in range(STEPS + 1)]
-        missing = [name for pair in names for name in pair if name not in values]
-        if missing:
-            raise spice.SpiceError(f"missing measurement(s): {', '.join(missing[:4])}")
-        points = [(values[width_name], values[level_name]) for width_name, level_name in names]
-        write[case] = shortest_write(points, corner.vdd, case.split("_")[1])
 
+def table(times, values):
+    # hold the first and last values, because pwl() carries on the end slopes
+    points = [(times[0] - 1, values[0])] + list(zip(times, values)) + [(times[-1] + 1, values[-1])]
+    pairs = [f"{exact(moment)}, {exact(value)}" for moment, value in points]
+    lines = [", ".join(pairs[index:index + 6]) for index in range(0, len(pairs), 6)]
+    return ",\n+ ".join(lines)
+
+
+def plan(pulse):
+    """Lowest cut and step of one case's search, rounded as the deck writes them."""
+    lowest = float(exact(-STRETCH * pulse.width))
+    resolution = float(exact((STRETCH + 1) * pulse.width / 2**STEPS))
+    return Search(lowest, resolution)
+
+
+def search_case(case, pulse, recording):
+    times, p, pb = window(recording, case, pulse)
+    midpoint = pulse.midpoint - pulse.origin
+    search = plan(pulse)
+    return SEARCH_CASE.format(
+        case=case, replay=REPLAY, lowest=exact(search.lowest), resolution=exact(search.resolution),
+        midpoint=exact(midpoint), fall=exact(pulse.fall - pulse.origin), seam=number(SEAM),
+        p_table=table(times, p), pb_table=table(times, pb),
+        p_mid=exact(interpolate(times, p, midpoint)), pb_mid=exact(interpolate(times, pb, midpoint)),
+        data_after="0" if target_of(case) == "high" else "{vdd}", load=number(LOAD),
+        initial=exact(pulse.initial),
+    )
+
+
+def search_parts(corner, pulses, recording):
+    """Title, circuit and control lines of the search run, without models or cells."""
+    vdd = corner.vdd
+    body = [SEARCH_SUPPLY.format(vdd="{vdd}")] + [search_case(case, pulses[case], recording) for case in CASES]
+
+    # run long enough to read S after the longest pulse
+    stop = max(pulse.reading - pulse.origin - plan(pulse).lowest for pulse in pulses.values())
+    transient = f"tran 1p {number(stop + 10e-12)} 0 {number(MAX_STEP)}"
+
+    # S is read a fixed time after the pulse, which ends earlier by the cut
+    def reading(case):
+        pulse, search = pulses[case], plan(pulses[case])
+        return f"let reading = {exact(pulse.reading - pulse.origin - search.lowest)} - $try_{case}*{exact(search.resolution)}"
+
+    # replay the real pulses, then bisect the four cases side by side from the longest pulse
+    control = ["set numdgt=12", transient]
+    for case in CASES:
+        control += [f"set try_{case} = {REPLAY}", reading(case),
+                    f"meas tran replay_{case} find v(xlatch_{case}.s) at=$&reading"]
+    control.append("destroy all")
+    for case in CASES:
+        control += [f"set written_{case} = 0", f"set open_{case} = {2**STEPS}", f"set try_{case} = 0"]
+    control += ["set step = 0", f"repeat {STEPS + 1}"]
+    control += [f"alterparam step_{case} = $try_{case}" for case in CASES]
+    control += ["reset", transient]
+    for case in CASES:
+        target = target_of(case)
+        control += [
+            reading(case),
+            f"meas tran level_{case} find v(xlatch_{case}.s) at=$&reading",
+            f"echo \"{case}_step_$step = $try_{case}\"",
+            f"let {case}_level_$step = level_{case}",
+            f"print {case}_level_$step",
+            f"if level_{case} {'ge' if target == 'high' else 'le'} {write_limit(vdd, target):.9g}",
+            f"set written_{case} = $try_{case}",
+            "else",
+            f"set open_{case} = $try_{case}",
+            "end",
+            f"let middle = ($written_{case} + $open_{case})/2",
+            f"set try_{case} = \"$&middle\"",
+        ]
+    control += ["let next = $step + 1", "set step = \"$&next\"", "destroy all", "end"]
+
+    title = f"wb_pulselatch_1 written by shortened and stretched copies of the real P and PB, {corner.name}"
+    return title, "\n".join(part.strip() + "\n" for part in body), "\n".join(control)
+
+
+def case_write(case, pulse, values, vdd):
+    """Shortest write of one case from its replay and bisection."""
+    names = [f"replay_{case}"] + [f"{case}_{kind}_{step}" for step in range(STEPS + 1) for kind in ("step", "level")]
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise spice.SpiceError(f"missing measurement(s): {', '.join(missing[:4])}")
+
+    # the sources must give back what the generator itself wrote
+    replay = values[f"replay_{case}"]
+    if abs(replay - pulse.written) > REPLAY_TOLERANCE * vdd:
+        raise spice.SpiceError(
+            f"{case}: the replayed pulse leaves S at {replay:.4f} V, the generator at {pulse.written:.4f} V"
+        )
+
+    # the steps are whole numbers, so the deck's cuts are known exactly
+    search = plan(pulse)
+    points = [(pulse.width, replay)]
+    for step in range(STEPS + 1):
+        index = values[f"{case}_step_{step}"]
+        if index != int(index) or not 0 <= index <= 2**STEPS:
+            raise spice.SpiceError(f"{case}_step_{step} is {index:g}, not a step from 0 to {2**STEPS}")
+        points.append((pulse.width - search.cut(index), values[f"{case}_level_{step}"]))
+    return shortest_write(points, vdd, target_of(case), search.resolution)
+
+
+def figures(pulses, values, corner):
+    write = {case: case_write(case, pulses[case], values, corner.vdd) for case in CASES}
+    width = {edge: min(pulses[f"{edge}_{target}"].width for target in TARGETS) for edge in EDGES}
+    written = {
+        "high": min(pulses[f"{edge}_high"].written for edge in EDGES),
+        "low": max(pulses[f"{edge}_low"].written for edge in EDGES),
+    }
     ratio = min(width.values()) / max(write.values())
-    return Figures(corner.name, width, ramps, write, ratio)
+    return Figures(corner.name, width, write, written, ratio)
+
+
+def assemble(parts, corner=None, cells=None, setup=None):
+    """A whole deck: the study's models and schematics, or the header and netlist from signoff."""
+    title, body, control = parts
+    if setup is None:
+        return spice.deck(title, corner, body, control, includes(cells))
+    options = " ".join(f"{key}={value}" for key, value in spice.ITERATION_LIMITS.items())
+    lines = [
+        f"* {title}",
+        f'.include "{setup.header}"',
+        f'.include "{setup.netlist}"',
+        f".options {options}",
+        "",
+        body.strip(),
+        "",
+        ".control",
+        "set num_threads=1",
+        control,
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def measure(corner, folder, cells=CELLS, setup=None, note=print):
+    """Record the real pulses, then search the shortest writes, in one ngspice run each."""
+    folder = Path(folder)
+    note(f"{corner.name}: recording P and PB in {folder / 'record'}")
+    output = spice.run(assemble(record_parts(corner), corner, cells, setup), folder / "record")
+    pulses = recorded_pulses(spice.read(output), corner)
+    recording = read_recording(folder / "record" / RECORDING)
+
+    note(f"{corner.name}: searching the shortest writes in {folder / 'search'}")
+    output = spice.run(assemble(search_parts(corner, pulses, recording), corner, cells, setup), folder / "search")
+    result = figures(pulses, spice.read(output), corner)
+    check_widths(result, pulses, recording, corner.vdd)
+    return result
 
 
 def study(corner, cells=CELLS, runs=RUNS):
-    output = spice.run(bench(corner, cells), Path(runs) / corner.name)
-    return figures(spice.read(output), corner)
+    return measure(corner, Path(runs) / corner.name, cells, note=say)
+
+
+def say(text, stream=None):
+    # one write a line, so that the lines of parallel corners do not interleave
+    stream = sys.stdout if stream is None else stream
+    stream.write(text + "\n")
+    stream.flush()
 
 
 SIGNOFF_SETTINGS = ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP",
@@ -335,31 +633,12 @@ def signoff_setup(environment):
     return Setup(corner, header, netlist, Path(environment["SIGNOFF_DIR"]))
 
 
-def signoff_deck(setup):
-    title, body, control = bench_parts(setup.corner)
-    options = " ".join(f"{key}={value}" for key, value in spice.ITERATION_LIMITS.items())
-    lines = [
-        f"* {title}",
-        f'.include "{setup.header}"',
-        f'.include "{setup.netlist}"',
-        f".options {options}",
-        "",
-        body.strip(),
-        "",
-        ".control",
-        "set num_threads=1",
-        control,
-        ".endc",
-        ".end",
-        "",
-    ]
-    return "\n".join(lines)
-
-
 def signoff_lines(result):
     lines = [f"width_{edge}_ps = {result.width[edge] * 1e12:.2f}" for edge in EDGES]
     lines += [f"write_{case}_ps = {result.write[case] * 1e12:.2f}" for case in CASES]
-    lines += [f"shortest_write_ps = {result.shortest_write * 1e12:.2f}", f"write_margin = {result.ratio:.4f}"]
+    lines += [f"shortest_write_ps = {result.shortest_write * 1e12:.2f}"]
+    lines += [f"written_{target} = {result.written[target]:.4f}" for target in TARGETS]
+    lines += [f"write_margin = {result.ratio:.4f}"]
     return lines
 
 
@@ -367,18 +646,16 @@ def signoff_main(environment=None):
     environment = os.environ if environment is None else environment
     try:
         setup = signoff_setup(environment)
-        print(f"{setup.corner.name}: pulse bench running in {setup.folder}", file=sys.stderr, flush=True)
-        output = spice.run(signoff_deck(setup), setup.folder)
-        result = figures(spice.read(output), setup.corner)
+        result = measure(setup.corner, setup.folder, setup=setup, note=lambda text: say(text, sys.stderr))
     except spice.SpiceError as error:
-        print(f"pulse bench failed: {error}", file=sys.stderr, flush=True)
+        say(f"pulse bench failed: {error}", sys.stderr)
         return 1
 
     # print the figures on stdout and notes on stderr
     for line in signoff_lines(result):
         print(line, flush=True)
     edge, target = result.worst_case.split("_")
-    print(f"{setup.corner.name}: the longest write is S {target} with the edges of the CLK {edge} pulse",
+    print(f"{setup.corner.name}: the longest write is S {target} with the P and PB of the CLK {edge} edge",
           file=sys.stderr, flush=True)
     return 0
 
@@ -416,8 +693,9 @@ def hand_check(corner, cells=CELLS, runs=RUNS):
     return {name: values[name] for name in HAND_NAMES}
 
 
-def table(results):
-    header = ("corner", "P width, CLK rise (ps)", "P width, CLK fall (ps)", "shortest write (ps)", "ratio")
+def report(results):
+    header = ("corner", "P width, CLK rise (ps)", "P width, CLK fall (ps)", "shortest write (ps)", "ratio",
+              "S written high (V)", "S written low (V)")
     rows = [header]
     for name, result in results.items():
         if isinstance(result, Figures):
@@ -427,6 +705,8 @@ def table(results):
                 f"{result.width['fall'] * 1e12:.1f}",
                 f"{result.shortest_write * 1e12:.1f}",
                 f"{result.ratio:.3f}",
+                f"{result.written['high']:.3f}",
+                f"{result.written['low']:.3f}",
             ))
         else:
             rows.append((name,) + ("missing",) * (len(header) - 1))
@@ -461,14 +741,13 @@ def main(argv=None):
         return 0
 
     def one(name):
-        print(f"{name}: running in {Path(args.runs) / name}", flush=True)
         began = time.monotonic()
         try:
             result = study(spice.CORNERS[name], args.cells, args.runs)
         except spice.SpiceError as error:
-            print(f"{name}: {error}", flush=True)
+            say(f"{name}: {error}")
             return error
-        print(f"{name}: done in {time.monotonic() - began:.1f} s", flush=True)
+        say(f"{name}: done in {time.monotonic() - began:.1f} s")
         return result
 
     # run the corners side by side, one ngspice each
@@ -476,11 +755,11 @@ def main(argv=None):
         results = dict(zip(args.corners, pool.map(one, args.corners)))
 
     print()
-    print(table(results))
+    print(report(results))
     for name, result in results.items():
         if isinstance(result, Figures):
             edge, target = result.worst_case.split("_")
-            print(f"{name}: the longest write is S {target} with the edges of the CLK {edge} pulse")
+            print(f"{name}: the longest write is S {target} with the P and PB of the CLK {edge} edge")
     if not all(isinstance(result, Figures) for result in results.values()):
         print("figures are missing", file=sys.stderr)
         return 1
