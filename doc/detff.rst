@@ -90,13 +90,55 @@ Sizing
 
 The pulse must write the latch at every corner. The specification holds the ratio of the pulse width to the
 shortest pulse that writes the latch at 1.2 or more at every corner (locked row pulse_write_margin). The schematics
-are sized for a ratio of at least 1.4 at the worst corner, because extraction adds the junction and wiring
-capacitance that the schematics lack. The worst corner is ff_n40C_1v95, where the pulse shortens more than the
-write time does. Within that aim the pulse is kept short, because a long pulse costs hold time and energy, and the
-clocked devices are kept small.
+aim for a ratio of at least 1.4 at the worst corner, to leave room for the junction and wiring capacitance that
+extraction adds. The worst corner is ff_n40C_1v95, where the pulse shortens more than the write time does. A long
+pulse costs hold time and energy, and the clocked devices load CLK and CKB, so both are kept small.
+
+The length of the delay NMOS, 0.95 um, was chosen with an earlier study that drove the latch with ideal pulses, in
+which it was the shortest length, in steps of 0.05 um, that reached 1.4 at ff_n40C_1v95. The present study, which
+drives the latch with the generator's own P and PB, gives much higher ratios. The table below is its output on
+copies of the schematics that differ only in the length of XMN1 and XMN2, each run with
+``python3 -m wanderbits.pulse --cells <copy>``. The row for 0.95 um is the schematics as they stand.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Delay NMOS length (um)
+     - Ratio, tt_025C_1v80
+     - Ratio, ss_100C_1v60
+     - Ratio, ff_n40C_1v95
+     - Narrower pulse, ff_n40C_1v95 (ps)
+     - Shortest write, ff_n40C_1v95 (ps)
+   * - 0.75
+     - 2.249
+     - 2.775
+     - 1.910
+     - 148.6
+     - 77.8
+   * - 0.85
+     - 2.397
+     - 2.951
+     - 2.033
+     - 158.3
+     - 77.9
+   * - 0.95
+     - 2.544
+     - 3.131
+     - 2.161
+     - 168.2
+     - 77.8
+
+Every length meets the aim at every corner. The shortest write hardly depends on the length, so the ratio follows
+the pulse width, which grows by about 10 ps at ff_n40C_1v95 for every 0.1 um. The design keeps 0.95 um, because
+that is the length that is drawn and extracted. On the extracted cells the pulse bench gives it 2.136 at
+ff_n40C_1v95 (``signoff sim signoff/wb_cells.toml pulse``, see "Pulse bench on extracted cells"). A shorter delay
+NMOS would also meet the aim and would save clock energy, because its gate sits on CLK and CKB. The choice is left
+to the energy study of the paper bench. The shorter lengths were run on the schematics only, and no length below
+0.75 um was run.
 
 The row sets the limits: every device at least 0.42 um wide, NMOS at most 0.90 um (the band allows 0.915 um) and
-PMOS at most 1.20 um wide (one diffusion each in the 3.33 um row), and the long NMOS at most 1.0 um long. All other lengths are 0.15 um.
+PMOS at most 1.20 um wide (one diffusion each in the 3.33 um row), and the long NMOS at most 1.0 um long. All other
+lengths are 0.15 um.
 
 .. list-table:: wb_pulsegen_1
    :header-rows: 1
@@ -118,9 +160,8 @@ PMOS at most 1.20 um wide (one diffusion each in the 3.33 um row), and the long 
      - 0.42
      - 0.95
      - The narrowest width, so that the discharge of A and C is slow. The length is the fine adjustment of the
-       pulse. It is the shortest length, in steps of 0.05 um, that gives a ratio of 1.4 at ff_n40C_1v95. A copy of
-       the schematics with 0.90 um, run with ``python3 -m wanderbits.pulse --cells <copy>``, gives 1.380 there.
-       The gate sits on CLK and CKB, so every 0.05 um of length also costs clock energy.
+       pulse (see the table of lengths above). The gate sits on CLK and CKB, so every 0.05 um of length also costs
+       clock energy.
    * - XMP1, XMP2
      - delay PMOS
      - 0.42
@@ -131,7 +172,7 @@ PMOS at most 1.20 um wide (one diffusion each in the 3.33 um row), and the long 
      - 0.90
      - 0.15
      - The widest NMOS of the row. The strong pull-down starts the pulse early and holds X low until A or C has
-       fallen below half the supply (to 0.736 V at tt_025C_1v80, see the hand check), which lengthens the pulse
+       fallen below half the supply (to 0.738 V at tt_025C_1v80, see the hand check), which lengthens the pulse
        without a longer delay device.
    * - XMP3 to XMP6
      - AOI22 PMOS
@@ -149,9 +190,10 @@ PMOS at most 1.20 um wide (one diffusion each in the 3.33 um row), and the long 
      - inverter onto PB
      - 0.42, 0.42
      - 0.15
-     - PB drives only the gate of one transmission-gate PMOS. The narrowest PMOS loads P least, which keeps the
-       delay NMOS at 0.95 um. With XMP8 at 0.64 um, a copy of the schematics needs delay NMOS of 1.00 um, the row's
-       limit, for a ratio of 1.4 at ff_n40C_1v95 (1.379 at 0.95 um and 1.417 at 1.00 um).
+     - PB drives only the gate of one transmission-gate PMOS, and the narrowest PMOS loads P least. A copy of
+       the schematics with XMP8 at 0.64 um, run with ``python3 -m wanderbits.pulse --cells <copy>``, gives a
+       ratio of 2.001 at ff_n40C_1v95 against 2.161, because its pulse is 1.9 ps narrower and its shortest write
+       5.3 ps longer (83.1 ps against 77.8 ps).
 
 .. list-table:: wb_pulselatch_1
    :header-rows: 1
@@ -419,14 +461,17 @@ gives after the gate has closed.
 Hand check
 ----------
 
-The rising-edge pulse at tt_025C_1v80 is checked once by hand, from the current and capacitance of the two nodes
-that set its width. The inputs come from::
+The rising-edge pulse at tt_025C_1v80 is checked once by hand, from the currents and capacitances of the two nodes
+that set its width, A and X. The inputs come from::
 
     python3 -m wanderbits.pulse --hand --corners tt_025C_1v80
 
 which holds three generators, each with its latch, in the state after a rising edge (CLK high, CKB low, C high).
-Each current is the DC current of a source that holds a node, each capacitance is the AC current of that source at
-100 MHz, and the switching point is a DC sweep of A.
+Sources hold A half way down in the first generator, and A low with X at a quarter of the supply in the second. Each
+current is the DC current of such a source, and each capacitance is the AC current of that source at 100 MHz. The
+switching points come from two DC sweeps. A is swept in the third generator until P crosses half the supply, which
+is where the AOI22 has brought X to the switching point of P's inverter, and the source on X in the second generator
+is swept for that switching point itself. The command prints the inputs and the arithmetic below.
 
 .. list-table::
    :header-rows: 1
@@ -434,23 +479,34 @@ Each current is the DC current of a source that holds a node, each capacitance i
    * - Input
      - Value
    * - Current of XMN1 out of A, with A at half the supply
-     - 63.685 uA
+     - 53.107 uA
    * - Capacitance of A
-     - 2.170 fF
-   * - A at which the AOI22 brings PB to half the supply
-     - 0.736 V
-   * - Pull-up current into PB, with A low and PB at a quarter of the supply
+     - 2.271 fF
+   * - A at which the AOI22 brings X to the switching point of P
+     - 0.738 V
+   * - Pull-up current into X, with A low and X at a quarter of the supply
      - 24.673 uA
-   * - Capacitance of PB
-     - 4.220 fF
+   * - Capacitance of X
+     - 3.982 fF
+   * - X at which P is at half the supply
+     - 0.802 V
 
-A must fall from the supply to the switching point of the AOI22, which takes
-2.170 fF x (1.8 - 0.736) V / 63.685 uA = 36.3 ps. PB must then rise from ground to about half the supply, which
-takes 4.220 fF x 0.9 V / 24.673 uA = 153.9 ps. The estimate is 190.2 ps against 252.5 ps in the study, so the
-simulation is 1.33 times the estimate. The estimate is expected to fall short, because it uses the full gate drive
-of XMN1 while CLK is still rising, and it leaves out the delay of the output inverter and the first part of the rise
-of PB, while XMN4 still conducts. A factor of 2 in either direction would stand out. The check also shows that the
-pull-up of PB, not the long NMOS, gives most of the width.
+A must fall from the supply to its switching point, which takes
+2.271 fF x (1.8 - 0.738) V / 53.107 uA = 45.4 ps. X must then rise from ground to the switching point of P, which
+takes 3.982 fF x 0.802 V / 24.673 uA = 129.4 ps. The sum of the unrounded terms, 174.7 ps, compares with 269.1 ps,
+the width of the rising-edge pulse in ``python3 -m wanderbits.pulse --corners tt_025C_1v80``, so the simulation is
+1.54 times the estimate. The check also shows that the pull-up of X, not the long NMOS, gives most of the width.
+
+The two inverters after X enter only through their delays, which the estimate leaves out. P rises one inverter delay
+after X has fallen and falls one inverter delay after X has risen through the switching point, so the two delays
+partly cancel in the width of P. PB's inverter delays both edges of PB once more and does not change the width of
+P, which is what the study measures. It adds its gate capacitance to the load on P.
+
+The estimate is expected to fall short for three reasons. It uses the full gate drive of XMN1 while CLK is still
+rising. It lets X rise as soon as A has passed its switching point, but the pull-up must first recharge N3, which
+follows X down while the pulse lasts. And P falls further behind X than it rises, because X rises slowly. The
+simulation is therefore expected to lie between one and two times the estimate. A simulated pulse twice as long or
+half as long as this one would fall outside that range.
 
 Retention
 ---------
@@ -467,8 +523,8 @@ stopped high and stopped low, each storing a one (Q high, S low) and a zero (Q l
 written with the opposite value at a first clock edge and with its own value at the last edge, at 5 ns. D moves to
 the opposite value at 7 ns and stays there. The clock ramps take 100 ps, the data ramps 50 ps, and Q is unloaded.
 The run lasts 2 ms with a largest time step of 1 us. A case fails if P makes no whole pulse after the last edge,
-if P rises above 10% of the supply afterwards, if the last pulse leaves S further than 10% from its rail, or if S
-or Q has not passed half the supply by the end of the run.
+if P rises above 10% of the supply afterwards, if the last pulse leaves S more than 10% of the supply short of its
+rail, or if S or Q has not passed half the supply by the end of the run.
 
 You run the bench with::
 
@@ -476,7 +532,8 @@ You run the bench with::
 
 It reads build/extracted/wb_detff_1.spice, which ``signoff extract signoff/wb_cells.toml wb_detff_1`` rewrites,
 and takes about 20 s on one core. It exits with a non-zero code if any figure is missing. The table below is its
-output. The last column is the time from the end of the pulse until Q passes half the supply.
+output on the extraction of the generator with the inverter onto PB. The last column is the time from the end of
+the pulse until Q passes half the supply.
 
 .. list-table::
    :header-rows: 1
@@ -489,39 +546,47 @@ output. The last column is the time from the end of the pulse until Q passes hal
      - Q turns over (us)
    * - high
      - one
-     - -0.038
-     - -0.016
-     - 74.81
-     - 59.78
+     - 0.065
+     - 0.082
+     - 71.60
+     - 56.57
    * - high
      - zero
-     - 1.885
-     - 1.863
-     - 191.38
-     - 254.84
+     - 2.033
+     - 2.011
+     - 197.55
+     - 260.98
    * - low
      - one
-     - 0.088
-     - 0.103
-     - 70.74
-     - 55.72
+     - -0.118
+     - -0.093
+     - 76.07
+     - 61.03
    * - low
      - zero
-     - 1.912
-     - 1.893
-     - 193.89
-     - 257.43
+     - 2.088
+     - 2.058
+     - 197.68
+     - 261.22
 
-The shortest retention is 70.74 us, with the clock stopped low and a one stored. With a 50% duty the longest
-time without a clock edge is half a period, so this retention allows a clock of 1 / (2 x 70.74 us) = 7.07 kHz or
-faster. A stored zero lasts more than 2.5 times as long.
+Every write of S comes from the flip-flop's own generator, and nothing in the bench sets S except in the held copies
+of the hand check below, so the decay starts from the level that the real P and PB leave. A node written high ends
+above VPWR, at 2.033 V with the clock stopped high and at 2.088 V with it stopped low (4% and 7% past the supply),
+because PB rises after P has fallen and couples into S after the gate has closed. A node written low ends at
+0.065 V and -0.118 V, in the same order.
+
+The shortest retention is 71.60 us, with the clock stopped high and a one stored. With a 50% duty the longest
+time without a clock edge is half a period, so this retention allows a clock of 1 / (2 x 71.60 us) = 6.98 kHz or
+faster. The pulse of the falling clock edge leaves S below ground, and so the same bit lasts 76.07 us with the clock
+stopped low. A stored zero lasts more than 2.5 times as long.
 
 Note that Q turns over before S reaches half the supply when a one is stored. The output inverter switches when S
-is at 0.877 V, below half the supply, so a rising S passes it first. In the same worst case Q turns over after
-55.72 us, which needs a clock of 1 / (2 x 55.72 us) = 8.97 kHz or faster. You should use this bound for the cell,
-because the next stage reads Q and not S. Neither bound carries a margin.
+is at 0.877 V to 0.878 V, below half the supply, so a rising S passes it first. In the same worst case Q turns over
+after 56.57 us, which needs a clock of 1 / (2 x 56.57 us) = 8.84 kHz or faster. You should use this bound for the
+cell, because the next stage reads Q and not S. Neither bound carries a margin.
 
-A run with a largest step of 0.1 us (``--max-step 1e-7``) changes each time by 0.13% or less.
+A run with a largest step of 0.1 us (``--max-step 1e-7``) lengthens each time by 0.17% or less and takes about
+70 s.
 
 The shortest case is checked once by hand. The same run holds four more flip-flops in the held state of each case
 (CLK at its stopped level, D at its moved value), with S set by a voltage source. After the transient, the source
@@ -532,29 +597,29 @@ capacitance of S from the imaginary part of that current. The command above prin
 .. list-table::
    :header-rows: 1
 
-   * - Input (clock stopped low, one stored)
+   * - Input (clock stopped high, one stored)
      - Value
    * - Stored level of S, after D has moved
-     - 0.103 V
+     - 0.082 V
    * - Leakage current into S at the stored level
-     - 85.57 pA
+     - 88.54 pA
    * - Capacitance of S at the stored level
-     - 3.414 fF
+     - 3.417 fF
    * - Leakage current into S at half the supply
      - 37.68 pA
    * - Mean current over the swing, weighted by time
-     - 55.15 pA
-   * - Largest capacitance of S over the swing, at 0.866 V
-     - 6.874 fF
+     - 55.64 pA
+   * - Largest capacitance of S over the swing, at 0.863 V
+     - 6.861 fF
 
-S must rise from 0.103 V to 0.975 V, which takes 3.414 fF x 0.872 V / 85.57 pA = 34.8 us. The simulation gives
-70.74 us, 2.03 times the estimate, which is more than the factor of 2 that the check is meant to catch. The current
+S must rise from 0.082 V to 0.975 V, which takes 3.417 fF x 0.893 V / 88.54 pA = 34.5 us. The simulation gives
+71.60 us, 2.08 times the estimate, which is more than the factor of 2 that the check is meant to catch. The current
 falls as S rises, to 37.68 pA at half the supply, because the voltage across the off gate shrinks. With the mean
 current over the swing (the swing over the integral of dV / I) the estimate is
-3.414 fF x 0.872 V / 55.15 pA = 54.0 us, and the simulation is 1.31 times that. The rest of the gap is the
+3.417 fF x 0.893 V / 55.64 pA = 54.9 us, and the simulation is 1.30 times that. The rest of the gap is the
 capacitance of S, which rises near the switching point of the output inverter as its gain adds Miller
-capacitance from Q, to 6.874 fF at 0.866 V. The integral of C dV / I with the capacitance at each of the nine
-levels gives 70.0 us, 1% below the simulation.
+capacitance from Q, to 6.861 fF at 0.863 V. The integral of C dV / I with the capacitance at each of the nine
+levels gives 70.8 us, 1.1% below the simulation.
 
 Layout
 ------

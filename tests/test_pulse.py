@@ -2,6 +2,7 @@
 
 import os
 import random
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -633,6 +634,119 @@ def test_written_share_outside_its_range_is_refused():
     for share in ("0.495", "1.0"):
         with pytest.raises(SystemExit):
             pulse.main(["--written", share])
+
+
+# hand check
+
+def hand_log():
+    # trimmed from the log of python3 -m wanderbits.pulse --hand --corners tt_025C_1v80
+    return (INPUTS / "pulse_hand_tt_stdout.txt").read_text()
+
+
+def hand_values(**changes):
+    values = {name: value for name, value in spice.read(hand_log()).items() if name in pulse.HAND_NAMES}
+    values.update(changes)
+    return values
+
+
+def without(text, name):
+    kept = [line for line in text.splitlines() if not line.startswith(f"{name} ")]
+    assert len(kept) == len(text.splitlines()) - 1
+    return "\n".join(kept)
+
+
+def test_hand_deck_holds_and_sweeps_x():
+    text = pulse.hand_deck(TT)
+    assert "\nVx_x xgen_x.x 0 DC {vdd/4} AC 1\n" in text
+    assert "\nVa_x xgen_x.a 0 0\n" in text
+    assert "\nVa_a xgen_a.a 0 DC {vdd/2} AC 1\n" in text
+    assert "\ndc va_switch 0 1.8 0.002\nmeas dc hand_switch_a when v(p_switch)=0.9 rise=1\n" in text
+    assert "\ndc vx_x 0 1.8 0.002\nmeas dc hand_switch_x when v(p_x)=0.9 fall=1\n" in text
+    assert not re.search(r"^V\S* \S*pb", text, re.IGNORECASE | re.MULTILINE)
+    for name in ("a", "x", "switch"):
+        assert f"\nXgen_{name} vpwr 0 0 vpwr vpwr p_{name} pb_{name} wb_pulsegen_1\n" in text
+        assert f"\nXlatch_{name} vpwr p_{name} pb_{name} 0 0 vpwr vpwr q_{name} wb_pulselatch_1\n" in text
+        assert f"\nVckb_{name} xgen_{name}.ckb 0 0\n" in text
+        assert f"\nVc_{name} xgen_{name}.c 0 {{vdd}}\n" in text
+
+
+def test_hand_inputs_from_the_tt_log():
+    hand = pulse.hand_inputs(spice.read(hand_log()), TT.vdd)
+    assert round(hand.current_a * 1e6, 3) == 53.107
+    assert round(hand.capacitance_a * 1e15, 3) == 2.271
+    assert round(hand.switch_a, 3) == 0.738
+    assert round(hand.current_x * 1e6, 3) == 24.673
+    assert round(hand.capacitance_x * 1e15, 3) == 3.982
+    assert round(hand.switch_x, 3) == 0.802
+    assert round(hand.delay_a * 1e12, 1) == 45.4
+    assert round(hand.rise_x * 1e12, 1) == 129.4
+    assert round(hand.width * 1e12, 1) == 174.7
+
+
+def test_hand_estimate_adds_the_fall_of_a_and_the_rise_of_x():
+    hand = pulse.Hand(1.8, current_a=50e-6, capacitance_a=2e-15, switch_a=0.8,
+                      current_x=20e-6, capacitance_x=4e-15, switch_x=0.9)
+    assert hand.delay_a == pytest.approx(2e-15 * 1.0 / 50e-6)
+    assert hand.rise_x == pytest.approx(4e-15 * 0.9 / 20e-6)
+    assert hand.width == pytest.approx(40e-12 + 180e-12)
+
+
+@pytest.mark.parametrize("name", list(pulse.HAND_NAMES))
+def test_hand_inputs_refuse_a_value_that_is_not_positive(name):
+    pulse.hand_inputs(hand_values(**{name: 1e-18}), TT.vdd)
+    for value in (0.0, -1e-18):
+        with pytest.raises(SpiceError, match=f"{pulse.HAND_NAMES[name][0]} is "):
+            pulse.hand_inputs(hand_values(**{name: value}), TT.vdd)
+
+
+@pytest.mark.parametrize("name", ["hand_switch_a", "hand_switch_x"])
+def test_hand_inputs_refuse_a_switching_point_at_the_supply(name):
+    pulse.hand_inputs(hand_values(**{name: TT.vdd - 1e-6}), TT.vdd)
+    for value in (TT.vdd, TT.vdd + 1e-6):
+        with pytest.raises(SpiceError, match="V$"):
+            pulse.hand_inputs(hand_values(**{name: value}), TT.vdd)
+
+
+@pytest.mark.parametrize("name", list(pulse.HAND_NAMES))
+def test_hand_check_fails_on_a_missing_line(monkeypatch, tmp_path, name):
+    monkeypatch.setattr(spice, "run", lambda text, folder: without(hand_log(), name))
+    with pytest.raises(SpiceError, match=f"missing measurement.*{name}"):
+        pulse.hand_check(TT, runs=tmp_path)
+
+
+def test_hand_check_fails_on_a_failed_measurement(monkeypatch, tmp_path):
+    failed = without(hand_log(), "hand_switch_x") + (
+        "\nError: measure  hand_switch_x  when(WHEN) : out of interval"
+        "\n meas dc hand_switch_x when v(p_x)=0.9 fall=1 failed!\n"
+    )
+    monkeypatch.setattr(spice, "run", lambda text, folder: failed)
+    with pytest.raises(SpiceError, match="missing measurement.*hand_switch_x"):
+        pulse.hand_check(TT, runs=tmp_path)
+
+
+@pytest.mark.parametrize("garble", ["hand_capacitance_x = 3.98168920641.7e-15", "hand_current_a = nan"])
+def test_hand_check_fails_on_a_garbled_line(monkeypatch, tmp_path, garble):
+    name = garble.split()[0]
+    garbled = without(hand_log(), name) + f"\n{garble}\n"
+    monkeypatch.setattr(spice, "run", lambda text, folder: garbled)
+    with pytest.raises(SpiceError, match="unreadable result|is nan"):
+        pulse.hand_check(TT, runs=tmp_path)
+
+
+def test_main_prints_the_hand_check(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(spice, "run", lambda text, folder: hand_log())
+    assert pulse.main(["--hand", "--corners", "tt_025C_1v80", "--runs", str(tmp_path)]) == 0
+    output = capsys.readouterr().out
+    assert "tt_025C_1v80  X at which P is at VDD/2: 0.802 V" in output
+    assert "tt_025C_1v80  A falls to its switching point in 45.4 ps" in output
+    assert "tt_025C_1v80  X rises to the switching point of P in 129.4 ps" in output
+    assert "tt_025C_1v80  estimate of the CLK rise pulse width: 174.7 ps" in output
+
+
+def test_main_hand_check_exits_non_zero_on_an_empty_log(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(spice, "run", lambda text, folder: "")
+    assert pulse.main(["--hand", "--corners", "tt_025C_1v80", "--runs", str(tmp_path)]) == 1
+    assert "missing measurement" in capsys.readouterr().err
 
 
 # signoff bench

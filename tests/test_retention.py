@@ -114,22 +114,33 @@ def test_case_figures_refuses_a_pulse_outside_its_window(field, moment):
 def test_figures_from_the_ff_log():
     result = retention.figures(logged())
     assert {case: round(measured.retention * 1e6, 2) for case, measured in result.cases.items()} == {
-        "high_one": 74.81, "high_zero": 191.38, "low_one": 70.74, "low_zero": 193.89,
+        "high_one": 71.60, "high_zero": 197.55, "low_one": 76.07, "low_zero": 197.68,
     }
-    assert result.worst_case == "low_one"
-    assert round(result.minimum_frequency * 1e-3, 2) == 7.07
+    assert result.worst_case == "high_one"
+    assert round(result.minimum_frequency * 1e-3, 2) == 6.98
     assert {case: round(measured.output_held * 1e6, 2) for case, measured in result.cases.items()} == {
-        "high_one": 59.78, "high_zero": 254.84, "low_one": 55.72, "low_zero": 257.43,
+        "high_one": 56.57, "high_zero": 260.98, "low_one": 61.03, "low_zero": 261.22,
     }
-    assert result.first_turnover == "low_one"
-    assert round(result.output_minimum_frequency * 1e-3, 2) == 8.97
-    assert {round(measured.switching, 3) for measured in result.cases.values()} == {0.877}
-    hand = result.hands["low_one"]
-    assert round(hand.currents[0] * 1e12, 2) == 85.57
-    assert round(hand.capacitances[0] * 1e15, 3) == 3.414
-    assert round(hand.simple * 1e6, 2) == 34.81
-    assert round(hand.swept * 1e6, 2) == 54.01
-    assert round(hand.charged * 1e6, 2) == 70.00
+    assert result.first_turnover == "high_one"
+    assert round(result.output_minimum_frequency * 1e-3, 2) == 8.84
+    assert {round(measured.switching, 3) for measured in result.cases.values()} == {0.877, 0.878}
+    hand = result.hands["high_one"]
+    assert round(hand.currents[0] * 1e12, 2) == 88.54
+    assert round(hand.capacitances[0] * 1e15, 3) == 3.417
+    assert round(hand.simple * 1e6, 2) == 34.49
+    assert round(hand.swept * 1e6, 2) == 54.88
+    assert round(hand.charged * 1e6, 2) == 70.79
+
+
+def test_figures_start_from_s_past_the_rail_where_the_real_pulse_leaves_it():
+    # PB rises after P has fallen and lifts a node written high above VPWR
+    result = retention.figures(logged())
+    for case in ("high_zero", "low_zero"):
+        measured = result.cases[case]
+        assert measured.written > VDD and measured.stored > VDD
+        assert result.hands[case].levels[0] == pytest.approx(measured.stored, abs=1e-4)
+    assert round(result.cases["low_zero"].written, 3) == 2.088
+    assert round(result.cases["high_zero"].written, 3) == 2.033
 
 
 @pytest.mark.parametrize("shortest", retention.CASES)
@@ -157,7 +168,7 @@ def test_figures_takes_the_first_turn_of_q_in_both_orders(first, second):
     assert result.first_turnover == ("high_zero" if first < second else "low_zero")
     assert result.output_held == pytest.approx(250e-6)
     assert result.output_minimum_frequency == pytest.approx(1 / 500e-6)
-    assert result.worst_case == "low_one"
+    assert result.worst_case == "high_one"
 
 
 # hand check
@@ -259,6 +270,15 @@ def test_bench_deck_clock_ends_at_the_stop_level_and_d_moves_after_the_write(tmp
     assert "Xhold_high_zero vpwr vpwr 0 0 vpwr vpwr qhold_high_zero wb_detff_1" in text
 
 
+def test_bench_deck_leaves_the_write_to_the_cell_itself(tmp_path):
+    # only the held copies have S set from outside, so the decay starts where the real pulse leaves S
+    text = retention.bench(netlist=stand_in(tmp_path))
+    assert ".ic" not in text.lower() and ".nodeset" not in text.lower()
+    for case in retention.CASES:
+        assert f"x{case}.xl_s 0" not in text
+        assert text.count(f"xhold_{case}.xl_s") == 1
+
+
 # command
 
 def test_main_fails_without_the_extracted_netlist(tmp_path, capsys):
@@ -271,9 +291,9 @@ def test_main_prints_the_report(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(spice, "run", lambda text, folder: (CASES / "retention_stdout.txt").read_text())
     assert retention.main(["--netlist", str(netlist), "--runs", str(tmp_path)]) == 0
     output = capsys.readouterr().out
-    assert "shortest retention 70.74 us (clock stopped low, stored one)" in output
-    assert "7.07 kHz or faster" in output
-    assert "Q turns first after 55.72 us (clock stopped low, stored one), which needs 8.97 kHz or faster" in output
+    assert "shortest retention 71.60 us (clock stopped high, stored one)" in output
+    assert "6.98 kHz or faster" in output
+    assert "Q turns first after 56.57 us (clock stopped high, stored one), which needs 8.84 kHz or faster" in output
 
 
 def test_main_fails_on_a_garbled_log(tmp_path, monkeypatch, capsys):

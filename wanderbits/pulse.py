@@ -98,28 +98,32 @@ Cq_{case} q_{case} 0 {load}
 .ic v(xlatch_{case}.s)={initial}
 """
 
+# hand check: capacitance from the AC current at this frequency, switching points in DC steps of HAND_STEP (V)
+HAND_FREQUENCY = 100e6
+HAND_STEP = 0.002
+
 HAND = """
 * supply
 Vpwr vpwr 0 {vdd}
 
 * three generators held as after a rising clock edge (CLK high, CKB low, C high)
-Xgen_fall vpwr 0 0 vpwr vpwr p_fall pb_fall wb_pulsegen_1
-Xgen_rise vpwr 0 0 vpwr vpwr p_rise pb_rise wb_pulsegen_1
+Xgen_a vpwr 0 0 vpwr vpwr p_a pb_a wb_pulsegen_1
+Xgen_x vpwr 0 0 vpwr vpwr p_x pb_x wb_pulsegen_1
 Xgen_switch vpwr 0 0 vpwr vpwr p_switch pb_switch wb_pulsegen_1
-Xlatch_fall vpwr p_fall pb_fall 0 0 vpwr vpwr q_fall wb_pulselatch_1
-Xlatch_rise vpwr p_rise pb_rise 0 0 vpwr vpwr q_rise wb_pulselatch_1
+Xlatch_a vpwr p_a pb_a 0 0 vpwr vpwr q_a wb_pulselatch_1
+Xlatch_x vpwr p_x pb_x 0 0 vpwr vpwr q_x wb_pulselatch_1
 Xlatch_switch vpwr p_switch pb_switch 0 0 vpwr vpwr q_switch wb_pulselatch_1
-Vckb_fall xgen_fall.ckb 0 0
-Vckb_rise xgen_rise.ckb 0 0
+Vckb_a xgen_a.ckb 0 0
+Vckb_x xgen_x.ckb 0 0
 Vckb_switch xgen_switch.ckb 0 0
-Vc_fall xgen_fall.c 0 {vdd}
-Vc_rise xgen_rise.c 0 {vdd}
+Vc_a xgen_a.c 0 {vdd}
+Vc_x xgen_x.c 0 {vdd}
 Vc_switch xgen_switch.c 0 {vdd}
 
-* A half way down, PB a quarter of the way up, A swept for the AOI's switching point
-Va_fall xgen_fall.a 0 DC {vdd/2} AC 1
-Va_rise xgen_rise.a 0 0
-Vpb_rise pb_rise 0 DC {vdd/4} AC 1
+* A half way down, X a quarter of the way up with A low, A swept with X free
+Va_a xgen_a.a 0 DC {vdd/2} AC 1
+Va_x xgen_x.a 0 0
+Vx_x xgen_x.x 0 DC {vdd/4} AC 1
 Va_switch xgen_switch.a 0 0
 """
 
@@ -661,18 +665,21 @@ def signoff_main(environment=None):
 
 
 def hand_deck(corner, cells=CELLS):
+    vdd, half = number(corner.vdd), number(corner.vdd / 2)
     control = [
         "set numdgt=12",
         "op",
-        "let hand_current_a = -i(va_fall)",
-        "let hand_current_pb = i(vpb_rise)",
-        "print hand_current_a hand_current_pb",
-        "ac lin 1 100meg 100meg",
-        "let hand_capacitance_a = -imag(i(va_fall))/(2*pi*100e6)",
-        "let hand_capacitance_pb = -imag(i(vpb_rise))/(2*pi*100e6)",
-        "print hand_capacitance_a hand_capacitance_pb",
-        f"dc va_switch 0 {number(corner.vdd)} 0.002",
-        f"meas dc hand_switch_a when v(pb_switch)={number(corner.vdd / 2)} fall=1",
+        "let hand_current_a = -i(va_a)",
+        "let hand_current_x = i(vx_x)",
+        "print hand_current_a hand_current_x",
+        f"ac lin 1 {number(HAND_FREQUENCY)} {number(HAND_FREQUENCY)}",
+        f"let hand_capacitance_a = -imag(i(va_a))/(2*pi*{number(HAND_FREQUENCY)})",
+        f"let hand_capacitance_x = -imag(i(vx_x))/(2*pi*{number(HAND_FREQUENCY)})",
+        "print hand_capacitance_a hand_capacitance_x",
+        f"dc va_switch 0 {vdd} {number(HAND_STEP)}",
+        f"meas dc hand_switch_a when v(p_switch)={half} rise=1",
+        f"dc vx_x 0 {vdd} {number(HAND_STEP)}",
+        f"meas dc hand_switch_x when v(p_x)={half} fall=1",
     ]
     title = f"wb_pulsegen_1 currents and node capacitances for the hand check, {corner.name}"
     return spice.deck(title, corner, HAND, "\n".join(control), includes(cells))
@@ -681,16 +688,66 @@ def hand_deck(corner, cells=CELLS):
 HAND_NAMES = {
     "hand_current_a": ("long NMOS current out of A at A = VDD/2", 1e6, "uA"),
     "hand_capacitance_a": ("capacitance of A", 1e15, "fF"),
-    "hand_switch_a": ("A at which the AOI brings PB to VDD/2", 1, "V"),
-    "hand_current_pb": ("pull-up current into PB at PB = VDD/4", 1e6, "uA"),
-    "hand_capacitance_pb": ("capacitance of PB", 1e15, "fF"),
+    "hand_switch_a": ("A at which the AOI brings X to the switching point of P", 1, "V"),
+    "hand_current_x": ("pull-up current into X at X = VDD/4, A low", 1e6, "uA"),
+    "hand_capacitance_x": ("capacitance of X", 1e15, "fF"),
+    "hand_switch_x": ("X at which P is at VDD/2", 1, "V"),
 }
+
+
+@dataclass
+class Hand:
+    """Inputs of the hand check of the rising-edge pulse width."""
+    vdd: float
+    current_a: float
+    capacitance_a: float
+    switch_a: float
+    current_x: float
+    capacitance_x: float
+    switch_x: float
+
+    @property
+    def delay_a(self):
+        """A falls from the supply to the point where the AOI lets X go."""
+        return self.capacitance_a * (self.vdd - self.switch_a) / self.current_a
+
+    @property
+    def rise_x(self):
+        """X rises from ground to the point where P is at half the supply."""
+        return self.capacitance_x * self.switch_x / self.current_x
+
+    @property
+    def width(self):
+        return self.delay_a + self.rise_x
+
+
+def hand_inputs(values, vdd):
+    """The hand check's inputs from the log, each of them positive and each level inside the supply."""
+    missing = [name for name in HAND_NAMES if name not in values]
+    if missing:
+        raise spice.SpiceError(f"missing measurement(s): {', '.join(missing)}")
+    for name, (text, scale, unit) in HAND_NAMES.items():
+        value = values[name]
+        if value <= 0 or name.startswith("hand_switch") and value >= vdd:
+            raise spice.SpiceError(f"{text} is {value * scale:.4g} {unit}")
+    return Hand(vdd, **{name.removeprefix("hand_"): values[name] for name in HAND_NAMES})
 
 
 def hand_check(corner, cells=CELLS, runs=RUNS):
     output = spice.run(hand_deck(corner, cells), Path(runs) / f"hand_{corner.name}")
-    values = spice.read(output, required=HAND_NAMES)
-    return {name: values[name] for name in HAND_NAMES}
+    return hand_inputs(spice.read(output, required=HAND_NAMES), corner.vdd)
+
+
+def hand_lines(name, hand):
+    lines = []
+    for key, (text, scale, unit) in HAND_NAMES.items():
+        lines.append(f"{name}  {text}: {getattr(hand, key.removeprefix('hand_')) * scale:.3f} {unit}")
+    lines += [
+        f"{name}  A falls to its switching point in {hand.delay_a * 1e12:.1f} ps",
+        f"{name}  X rises to the switching point of P in {hand.rise_x * 1e12:.1f} ps",
+        f"{name}  estimate of the CLK rise pulse width: {hand.width * 1e12:.1f} ps",
+    ]
+    return lines
 
 
 def report(results):
@@ -735,9 +792,12 @@ def main(argv=None):
     if args.hand:
         for name in args.corners:
             print(f"{name}: running in {Path(args.runs) / f'hand_{name}'}", flush=True)
-            values = hand_check(spice.CORNERS[name], args.cells, args.runs)
-            for key, (text, scale, unit) in HAND_NAMES.items():
-                print(f"{name}  {text}: {values[key] * scale:.3f} {unit}")
+            try:
+                hand = hand_check(spice.CORNERS[name], args.cells, args.runs)
+            except spice.SpiceError as error:
+                print(f"{name}: {error}", file=sys.stderr, flush=True)
+                return 1
+            print("\n".join(hand_lines(name, hand)), flush=True)
         return 0
 
     def one(name):
