@@ -219,3 +219,12 @@ def test_characterise_unknown_cell_part_or_corner_fails(tmp_path):
         ch.characterise("wb_inv_1", "arcs", "nokit_corner", tmp_path, tmp_path)
     with pytest.raises(CharacteriseError, match="no extracted netlist"):
         ch.characterise("wb_inv_1", "arcs", "tt_025C_1v80", tmp_path, tmp_path)
+
+
+def test_characterise_every_run_sets_the_holding_switch():
+    cell = ch.CELLS["wb_pulselatch_1"]
+    runs = ch.switched(cell, ch.plan(cell, "arcs", VDD))
+    opened = [run for run in runs if run.kind != "leakage" or "&P&" in run.meta["state"]]
+    closed = [run for run in runs if run.kind == "leakage" and "&!P&" in run.meta["state"]]
+    assert opened and all(run.params["hold"] == 0 for run in opened)
+    assert closed and all(run.params["hold"] == 1 for run in closed)

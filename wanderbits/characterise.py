@@ -30,15 +30,15 @@ CAPACITANCE_SLEW = 1  # index of the input slew at which pin capacitance is take
 QUIET = 0.5e-9
 SETTLE = 3e-9
 PREPARE_RAMP = 60e-12
-OPEN = 1.2e-9  # from an edge that prepares a state to the next event, longer than any pulse
+OPEN = 2e-9  # from an edge that prepares a state to the next event; the falling-edge pulse at ss ends 1.2 ns after its edge
 MAX_STEP = 5e-12
 
 # constraint search: a run at each end of the bracket, then bisection
-SEARCH_STEPS = 12
-SEARCH_RANGE = (-1e-9, 1e-9)
+SEARCH_STEPS = 13
+SEARCH_RANGE = (-1.5e-9, 2.5e-9)  # the falling-edge pulse at ss ends over a nanosecond after the edge
 SEARCH_STEP = 20e-12  # largest time step; a pass or fail needs no fine waveform
 SEARCH_SETTLE = 1.5e-9
-ROUNDING = 1e-15  # of an offset printed by the control section
+ROUNDING = 2e-14  # of an offset, which the control section keeps to six digits of ps
 FAR = 2e-9  # unused waveform events sit this far past the end of a run
 
 
@@ -569,13 +569,23 @@ def plan(cell, part, vdd):
     raise CharacteriseError(f"no plan for part {part!r} of {cell.name}")
 
 
+def switched(cell, runs):
+    """The runs, each opening the holding switch unless it closes it.
+
+    A parameter keeps its last value through reset, so a run after a leakage run would still hold the node."""
+    if cell.storage:
+        for run in runs:
+            run.params = dict({"hold": 0, "held": 0}, **run.params)
+    return runs
+
+
 def deck(cell, part, corner, netlist):
     runs = plan(cell, part, corner.vdd)
     keys = [run.key for run in runs]
     if len(set(keys)) != len(keys):
         raise CharacteriseError(f"run keys repeat in {cell.name} {part}")
     control = ["set numdgt=12"]
-    for run in runs:
+    for run in switched(cell, runs):
         control += run.control()
         control.append("destroy all")
     title = f"{cell.name} {part} at {corner.name}"
