@@ -84,7 +84,9 @@ Definitions
        put the floating node near mid-supply.
 
 The flip-flop's table of Q against CLK in the power group is the mean of the two clock edges, because Liberty
-gives one internal power group for each related pin.
+gives one internal power group for each related pin. Note that an output's table holds the whole energy of the
+edge, the clock's part included, as signoff's arcs check measures it. A power tool that adds the CLK pin's table
+on every clock edge counts the clock's part twice on the edges that move Q.
 
 Before every CLK to Q edge of the flip-flop, two clock edges store the opposite value. The second of them
 rewrites the value that the latch already holds, and the end of that pulse kicks the storage node about a tenth
@@ -94,9 +96,11 @@ register that stores the same bit on several edges in a row, the flip-flop meets
 Setup and hold
 --------------
 
-A constraint is found by bisection in one ngspice run, from 2.5 ns down to -1.5 ns in 13 steps (0.49 ps). The search
-checks that its first step passes, its second fails, its results are monotonic and that it closes to its
-resolution, and stops the build otherwise.
+A constraint is found by bisection in one ngspice run, with 6 fF on the output and time steps of at most 10 ps
+(20 ps moved a constraint by up to 5 ps, and 10 ps stays within 1.5 ps of 5 ps). A setup is searched from 1.5 ns
+down to -1 ns and a hold from 2.5 ns down to -1 ns, in 12 steps (0.61 and 0.85 ps), since the pulse of the falling
+clock edge ends over a nanosecond after the edge at ss_100C_1v60. The search checks that its first step passes, its second fails, its results are monotonic and
+that it closes to its resolution, and stops the build otherwise.
 
 .. list-table::
    :header-rows: 1

@@ -2,14 +2,19 @@ Design review table
 ===================
 
 This table holds every failing case found in the design review of the first architecture (R1 to R14) and in the
-second review's cases of issue 6 (S1 to S4), with its severity, its fix and the test or run that covers it. A row
-that is not covered yet reads "open" with the stage that builds its cover, numbered as in the section "Order of
-work" of the wander-bits architecture.
+second review's cases of issue 6 (S1 to S4), and the finding of the characterisation stage (C1), with its
+severity, its fix and the test or run that covers it. A row that is not covered yet reads "open" with the stage
+that builds its cover, numbered as in the section "Order of work" of the wander-bits architecture.
 
 The first stage contains the row template, the cells wb_tap_1, wb_fill_1, wb_fill_2, wb_fill_4, wb_fill_8,
 wb_inv_1, wb_pulsegen_1, wb_pulselatch_1 and wb_detff_1, drawn and passed by ``signoff run`` in its checks drc,
 abutment, lvs, pex, lef, original and logic (the pulse generator's logic aside), and a pulse study on the
 schematics (``python3 -m wanderbits.pulse``).
+
+The second stage characterises wb_inv_1, wb_pulsegen_1, wb_pulselatch_1 and wb_detff_1 on their extracted netlists
+at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 into Liberty and timed Verilog, which ``signoff run`` passes in its
+liberty and arcs checks but for two leakage states that its DC operating point cannot hold (listed in
+signoff/pending with their reason). It also adds the bench ``pulse`` on the extracted cells and the retention bench.
 
 .. list-table::
    :header-rows: 1
@@ -29,8 +34,9 @@ schematics (``python3 -m wanderbits.pulse``).
        ``reset``, on 3 x 3 constraint grids. The macro defaults to K = 4. The study takes each stage's delays from
        two launches a chip and corner, races in full only the bits near a tie and checks the sum with one full race
        a chip. CI runs 8 chips, and a run of 200 is recorded. The first issue of each stage measures its time.
-     - CI prints each stage's time, and the study compares its check race with the summed delays. Open, the
-       characterisation part with stage 2 and the study part with stage 7.
+     - CI prints each stage's time, and the study compares its check race with the summed delays. The
+       characterisation part is built: ``make characterise`` runs one ngspice process for each cell, part and
+       corner (21 in all), and its time on 2 and 8 cores is in the time budget. The study part is open, stage 7.
    * - R2
      - A pulse generator sized for one latch cannot drive the macro's eight latches and their P and PB wires. At ss,
        P stays well short of the supply and the storage node is only partly written after an edge.
@@ -44,7 +50,9 @@ schematics (``python3 -m wanderbits.pulse``).
        set its width speed up most there. The plan ran no fast corner.
      - high
      - The cells are characterised and benched at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95.
-     - Locked row pulse_write_margin at all three corners. Open, stage 2.
+     - Locked row pulse_write_margin at all three corners, judged by ``signoff run signoff/wb_cells.toml`` with the
+       bench ``pulse`` on the extracted cells (built). The bench's worst margin is 2.136, at ff_n40C_1v95. The
+       Liberty files of the three corners pass signoff's liberty and arcs checks.
    * - R4
      - A via1 landing is wider than a met1 wire, so two nets that drop vias onto neighbouring met1 tracks break the
        met1 spacing. A via1 and another net's via2 on the same met2 track can overlap.
@@ -74,8 +82,8 @@ schematics (``python3 -m wanderbits.pulse``).
        itself and a change could land without its new views.
      - medium
      - Views are built under build/views and copied to their committed paths by ``make views``.
-     - ``[[rebuilt]]`` of signoff compares the committed LEF views with build/views (built). Open for Liberty with
-       stage 2 and for the macro SPICE with stage 6.
+     - ``[[rebuilt]]`` of signoff compares the committed LEF, Liberty and timed Verilog views with build/views
+       (built). Open for the macro SPICE with stage 6.
    * - R8
      - With one data sequence for both cells, changes at 25% of the dual-edge cell's edges are a different activity
        at the kit flip-flop's sampling edges, so the two energies are not compared at equal work.
@@ -115,15 +123,16 @@ schematics (``python3 -m wanderbits.pulse``).
        state.
      - low
      - wb_pulselatch_1 declares ``legal = "P ^ PB"``.
-     - signoff logic on the latch, which passes with ``legal = "P ^ PB"`` at the three corners (built). Its
-       Liberty latch group comes with stage 2.
+     - signoff logic on the latch, which passes with ``legal = "P ^ PB"`` at the three corners, and signoff's
+       liberty and arcs checks on its Liberty ``latch`` group enabled by P (built).
    * - R14
      - Retention was planned at ss, where leakage is small. At ff, 1.95 V and 100 C a written node loses its level
        far sooner.
      - low
      - Retention is measured at ff, 1.95 V and 100 C, and the datasheet states it as a minimum clock frequency.
-     - The project's own retention bench, compared once with a hand calculation from the leakage current. Open,
-       stage 2.
+     - The project's own retention bench, ``python3 -m wanderbits.retention``, on the extracted wb_detff_1,
+       compared once with a hand calculation from the leakage current (built). The shortest retention is 71.60 us
+       (6.98 kHz or faster), and Q turns over after 56.57 us (8.84 kHz or faster).
    * - S1
      - The capture latches are dynamic, so CLK keeps running while R is read and every edge captures again. When
        LAUNCH falls after capture to prepare the next challenge, both NAND outputs return high and the next edge
@@ -159,8 +168,20 @@ schematics (``python3 -m wanderbits.pulse``).
      - high
      - A pulse writes when the storage node comes within 10% of its target rail, taken as the worst of both data
        values and both clock edges. Retention is measured from that written level.
-     - The pulse study on the schematics, ``python3 -m wanderbits.pulse``, uses this definition (built). The case
-       holds: at ff_n40C_1v95, ``python3 -m wanderbits.pulse --corners ff_n40C_1v95 --written 0.5`` finds the
-       shortest pulse that takes S past half the supply at 48.6 ps, a ratio of 3.21, against 109.0 ps and 1.43
-       when S must come within 10% of its rail. Open, stage 2, for the locked row pulse_write_margin on the
-       extracted netlists and for the retention bench.
+     - The pulse study on the schematics, ``python3 -m wanderbits.pulse``, and the bench ``pulse`` on the
+       extracted cells use this definition, with the generator's own P and PB (built). The case holds: at
+       ff_n40C_1v95, ``python3 -m wanderbits.pulse --corners ff_n40C_1v95 --written 0.5`` finds the shortest pulse
+       that takes S past half the supply at 24.9 ps, a ratio of 6.752, against 77.8 ps and 2.161 when S must come
+       within 10% of its rail. The retention bench starts from the level that the real pulse leaves.
+   * - C1
+     - Found in the characterisation stage. With PB taken straight from the AOI22, whose pull-up is weak on purpose,
+       PB rose slowly while P was still high, so the pass gate's PMOS was weak for most of the pulse. On the
+       extracted cells a write of S to VPWR ended at 1.27 to 1.38 V at tt_025C_1v80, outside 10% of the rail. The
+       pulse study hid it, because it drove PB as the ideal complement of P and reported a margin of 1.41.
+     - high
+     - wb_pulsegen_1 drives PB from P through its own inverter, which gives it the eighteen devices of the reference
+       paper's generator. The pulse study and the bench play back the generator's own P and PB, and the
+       characterisation starts every CLK to Q write from the level that a rewrite of the stored value leaves.
+     - The bench ``pulse`` prints ``written_high`` and ``written_low``, the levels that the real pulses leave, and
+       its margin is under 1 when the real pulse does not write. On the 16-device generator it gave 0.814, 0.767
+       and 0.855 after extraction (tt, ss, ff), and 2.524, 3.151 and 2.136 with the inverter (built).

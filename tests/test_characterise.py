@@ -9,7 +9,6 @@ from wanderbits.spice import CORNERS
 
 TT = CORNERS["tt_025C_1v80"]
 VDD = TT.vdd
-RESOLUTION = (ch.SEARCH_RANGE[1] - ch.SEARCH_RANGE[0]) / 2 ** ch.SEARCH_STEPS
 
 
 def runs_of(cell, part):
@@ -34,7 +33,7 @@ def edge_values(run, delay=50e-12, slew=30e-12, final=None, energy=10e-15):
 
 def bisection(run, needed):
     """The points of a search as the control section runs it, for a cell that passes from `needed` up."""
-    low, high = ch.SEARCH_RANGE
+    low, high = run.meta["span"]
     values = {}
     for step in range(ch.SEARCH_STEPS + 2):
         middle = {0: high, 1: low}.get(step, (low + high) / 2)
@@ -113,11 +112,19 @@ def test_characterise_leakage_of_an_open_latch_holds_nothing():
 
 # constraint search
 
+@pytest.mark.parametrize("kind", ["setup", "hold"])
 @pytest.mark.parametrize("needed", [-0.4e-9, 0.0, 0.1234e-9, 0.6e-9])
-def test_characterise_search_finds_least_passing(needed):
-    run = next(run for run in runs_of("wb_pulselatch_1", "constraints") if run.kind == "search")
+def test_characterise_search_finds_least_passing(kind, needed):
+    run = next(run for run in runs_of("wb_pulselatch_1", "constraints") if run.meta["constraint"].startswith(kind))
+    low, high = run.meta["span"]
     found = ch.read_search(run, bisection(run, needed))
-    assert needed <= found < needed + RESOLUTION + ch.ROUNDING
+    assert needed <= found < needed + (high - low) / 2 ** ch.SEARCH_STEPS + ch.ROUNDING
+
+
+def test_characterise_search_spans_suit_the_constraint():
+    for run in runs_of("wb_detff_1", "constraints_fall"):
+        expected = ch.HOLD_RANGE if run.meta["constraint"].startswith("hold") else ch.SETUP_RANGE
+        assert tuple(run.meta["span"]) == expected
 
 
 def test_characterise_search_order_of_points_does_not_matter():
@@ -228,3 +235,9 @@ def test_characterise_every_run_sets_the_holding_switch():
     closed = [run for run in runs if run.kind == "leakage" and "&!P&" in run.meta["state"]]
     assert opened and all(run.params["hold"] == 0 for run in opened)
     assert closed and all(run.params["hold"] == 1 for run in closed)
+
+
+def test_characterise_searches_load_the_output_with_the_constraint_load():
+    for cell, part in (("wb_pulselatch_1", "constraints"), ("wb_detff_1", "constraints_fall")):
+        loads = {run.params["load"] for run in runs_of(cell, part)}
+        assert loads == {ch.CONSTRAINT_LOAD * 1e-12}

@@ -703,13 +703,8 @@ def real(tmp_path_factory):
     return {comparison.name: comparison for comparison in found}
 
 
-LOAD_MISS = pytest.mark.xfail(
-    raises=Missed, strict=True,
-    reason="the characteriser's constraint searches put 1 fF on Q instead of its CONSTRAINT_LOAD of 6 fF and take "
-           "a 20 ps time step, which leaves this setup over 5 ps above this run's",
-)
 REAL = [
-    pytest.param("setup_rising rise_constraint", marks=LOAD_MISS),
+    pytest.param("setup_rising rise_constraint"),
     pytest.param("setup_rising fall_constraint"),
     pytest.param("hold_rising rise_constraint"),
     pytest.param("hold_rising fall_constraint"),

@@ -34,9 +34,10 @@ OPEN = 2e-9  # from an edge that prepares a state to the next event; the falling
 MAX_STEP = 5e-12
 
 # constraint search: a run at each end of the bracket, then bisection
-SEARCH_STEPS = 13
-SEARCH_RANGE = (-1.5e-9, 2.5e-9)  # the falling-edge pulse at ss ends over a nanosecond after the edge
-SEARCH_STEP = 20e-12  # largest time step; a pass or fail needs no fine waveform
+SEARCH_STEPS = 12
+SETUP_RANGE = (-1e-9, 1.5e-9)
+HOLD_RANGE = (-1e-9, 2.5e-9)  # the falling-edge pulse at ss ends over a nanosecond after its edge
+SEARCH_STEP = 10e-12  # largest time step; 20 ps moves a setup or hold by up to 5 ps, 10 ps by 1.5 ps from 5 ps
 SEARCH_SETTLE = 1.5e-9
 ROUNDING = 2e-14  # of an offset, which the control section keeps to six digits of ps
 FAR = 2e-9  # unused waveform events sit this far past the end of a run
@@ -247,15 +248,15 @@ def leakage_run(key, vdd, state, cell, levels, output, storage_level=None):
     return Run(key, "leakage", 0, dict(params, load=PIN_LOAD * 1e-12), meta, lines, analysis="option gmin=1e-15\nop")
 
 
-def search_run(key, vdd, meta, params, moving, base, sign, stop, test):
+def search_run(key, vdd, meta, params, moving, base, sign, stop, test, span):
     """Bisection of a setup or hold time in one ngspice run.
 
     The event `moving` (a waveform time parameter) sits at base + sign*offset. Offsets pass from the top of
-    SEARCH_RANGE down to the least passing one. `test(step)` gives the control lines that set the vector ok to 1
+    `span` down to the least passing one. `test(step)` gives the control lines that set the vector ok to 1
     on a pass. Values kept from step to step are variables (set), because a new transient hides the vectors of
     the last one."""
     # offsets are in ps in the control section, since its variables keep six digits
-    low, high = SEARCH_RANGE
+    low, high = span
     lines = [f"set lo = {number(low * 1e12)}", f"set hi = {number(high * 1e12)}"]
     for step in range(SEARCH_STEPS + 2):
         if step == 0:
@@ -279,7 +280,7 @@ def search_run(key, vdd, meta, params, moving, base, sign, stop, test):
         if step >= 1:
             lines += ["if ok > 0.5", "set hi = $mid", "else", "set lo = $mid", "end"]
         lines.append("destroy all")
-    return Run(key, "search", stop, params, dict(meta, vdd=vdd), lines)
+    return Run(key, "search", stop, dict(params, load=CONSTRAINT_LOAD * 1e-12), dict(meta, vdd=vdd, span=span), lines)
 
 
 def final_test(vdd, value, stop):
@@ -419,32 +420,38 @@ def latch_plan(cell, vdd):
 def latch_constraint_plan(cell, vdd):
     """Setup and hold of D against the closing (falling) edge of P."""
     runs = []
-    low, high = SEARCH_RANGE
     for p_index, p_slew in enumerate(constraint_slews(cell, "P")):
         p_ramp = ramp(p_slew * 1e-9)
         for d_index, d_slew in enumerate(constraint_slews(cell, "D")):
             d_ramp = ramp(d_slew * 1e-9)
-            start = QUIET + d_ramp + high + OPEN
-            middle = start + p_ramp / 2
-            stop = middle - low + d_ramp + SEARCH_SETTLE
             index = [p_index, d_index]
             for direction, value in (("rise", 1), ("fall", 0)):
                 # setup: D arrives `offset` before P falls half way
+                low, high = SETUP_RANGE
                 key = f"setup_{direction}_{p_index}_{d_index}"
-                params = stimulus(stop, p=(1, [(start, p_ramp, 0)]), d=(1 - value, [(middle - high - d_ramp / 2, d_ramp, value)]))
-                test = deadline_test(key, vdd, value, stop, middle - high - d_ramp / 2, f"$moved + {number(d_ramp / 2)}")
-                runs.append(search_run(key, vdd, {"constraint": "setup_falling", "related": "P", "direction": direction,
-                                                  "index": index},
-                                       params, "d_t1", middle - d_ramp / 2, -1, stop, test))
+                start = QUIET + d_ramp + high + OPEN
+                middle = start + p_ramp / 2
+                stop = middle - low + d_ramp + SEARCH_SETTLE
+                earliest = middle - high - d_ramp / 2
+                params = stimulus(stop, p=(1, [(start, p_ramp, 0)]), d=(1 - value, [(earliest, d_ramp, value)]))
+                test = deadline_test(key, vdd, value, stop, earliest, f"$moved + {number(d_ramp / 2)}")
+                meta = {"constraint": "setup_falling", "related": "P", "direction": direction, "index": index}
+                runs.append(search_run(key, vdd, meta, params, "d_t1", middle - d_ramp / 2, -1, stop, test,
+                                       SETUP_RANGE))
 
                 # hold: D leaves the stored value `offset` after P falls half way; the table is named by that move
+                low, high = HOLD_RANGE
                 leaving = "fall" if value else "rise"
                 key = f"hold_{leaving}_{p_index}_{d_index}"
-                params = stimulus(stop, p=(1, [(start, p_ramp, 0)]), d=(value, [(middle + high - d_ramp / 2, d_ramp, 1 - value)]))
+                start = QUIET + d_ramp - low + OPEN
+                middle = start + p_ramp / 2
+                stop = middle + high + d_ramp + SEARCH_SETTLE
+                params = stimulus(stop, p=(1, [(start, p_ramp, 0)]),
+                                  d=(value, [(middle + high - d_ramp / 2, d_ramp, 1 - value)]))
                 test = steady_test(vdd, value, middle, stop)
-                runs.append(search_run(key, vdd, {"constraint": "hold_falling", "related": "P", "direction": leaving,
-                                                  "index": index},
-                                       params, "d_t1", middle - d_ramp / 2, 1, stop, test))
+                meta = {"constraint": "hold_falling", "related": "P", "direction": leaving, "index": index}
+                runs.append(search_run(key, vdd, meta, params, "d_t1", middle - d_ramp / 2, 1, stop, test,
+                                       HOLD_RANGE))
     return runs
 
 
@@ -501,7 +508,6 @@ EDGE_NAMES = {"rise": "rising", "fall": "falling"}
 def flop_constraint_plan(cell, vdd, edge):
     """Setup and hold of D against one clock edge, rise or fall."""
     runs = []
-    low, high = SEARCH_RANGE
     clock = 1 if edge == "rise" else 0
     again = QUIET + PREPARE_RAMP + OPEN
     early = again + PREPARE_RAMP + OPEN
@@ -512,6 +518,7 @@ def flop_constraint_plan(cell, vdd, edge):
             index = [c_index, d_index]
             for direction, value in (("rise", 1), ("fall", 0)):
                 # setup: the two edges before store the other value, D arrives `offset` before this edge
+                low, high = SETUP_RANGE
                 key = f"setup_{direction}_{c_index}_{d_index}"
                 start = early + high + d_ramp / 2
                 middle = start + c_ramp / 2
@@ -521,9 +528,10 @@ def flop_constraint_plan(cell, vdd, edge):
                 test = deadline_test(key, vdd, value, stop, start, number(middle))
                 runs.append(search_run(key, vdd, {"constraint": f"setup_{EDGE_NAMES[edge]}", "related": "CLK",
                                                   "direction": direction, "index": index},
-                                       params, "d_t1", middle - d_ramp / 2, -1, stop, test))
+                                       params, "d_t1", middle - d_ramp / 2, -1, stop, test, SETUP_RANGE))
 
                 # hold: D takes the value early and leaves it `offset` after this edge; named by that move
+                low, high = HOLD_RANGE
                 leaving = "fall" if value else "rise"
                 key = f"hold_{leaving}_{c_index}_{d_index}"
                 start = early + 1.5 * d_ramp - low
@@ -535,7 +543,7 @@ def flop_constraint_plan(cell, vdd, edge):
                 test = deadline_test(key, vdd, value, stop, start, number(middle))
                 runs.append(search_run(key, vdd, {"constraint": f"hold_{EDGE_NAMES[edge]}", "related": "CLK",
                                                   "direction": leaving, "index": index},
-                                       params, "d_t2", middle - d_ramp / 2, 1, stop, test))
+                                       params, "d_t2", middle - d_ramp / 2, 1, stop, test, HOLD_RANGE))
     return runs
 
 
@@ -655,7 +663,7 @@ def read_leakage(run, values):
     return power
 
 
-def least_passing(points, span=SEARCH_RANGE, steps=SEARCH_STEPS, name="search"):
+def least_passing(points, span, steps=SEARCH_STEPS, name="search"):
     """Least passing offset of one bisection, from its (offset, passed) points in run order.
 
     The first point must be the top of the range and pass, the second the bottom and fail, and the search must
@@ -685,7 +693,7 @@ def read_search(run, values):
         if passed not in (0.0, 1.0):
             raise CharacteriseError(f"{run.key}: step {step} reads {passed!r}, not a pass or a fail")
         points.append((offset * 1e-12, passed == 1.0))
-    return least_passing(points, name=run.key)
+    return least_passing(points, tuple(run.meta["span"]), name=run.key)
 
 
 def grid(size):
