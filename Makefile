@@ -6,7 +6,8 @@ JOBS ?= $(shell nproc)
 CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 CHARACTERISED := wb_inv_1 wb_pulsegen_1 wb_pulselatch_1 wb_detff_1
 # the longest parts first, so that make -j starts them early
-PARTS := wb_detff_1.constraints_rise wb_detff_1.constraints_fall wb_pulselatch_1.constraints wb_detff_1.arcs \
+PARTS := wb_detff_1.hold_rise wb_detff_1.hold_fall wb_detff_1.setup_rise wb_detff_1.setup_fall \
+         wb_detff_1.arcs wb_pulselatch_1.constraints \
          wb_pulselatch_1.arcs wb_inv_1.arcs wb_pulsegen_1.pins
 RESULTS := $(foreach part,$(PARTS),$(foreach corner,$(CORNERS),build/characterise/$(corner)/$(part).json))
 LIBS := $(foreach corner,$(CORNERS),build/views/lib/wb_$(corner).lib)

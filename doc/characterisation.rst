@@ -37,7 +37,7 @@ process serves one cell, one part of its plan and one corner, and steps through 
 ``reset``. Each process runs in its own folder under build/characterise with one thread, and ``make`` spreads the
 processes over ``JOBS`` cores (default: all). You can run one part alone, for example::
 
-    python3 -m wanderbits.characterise wb_detff_1 constraints_rise tt_025C_1v80
+    python3 -m wanderbits.characterise wb_detff_1 setup_rise tt_025C_1v80
 
 .. list-table:: Parts of the plan
    :header-rows: 1
@@ -51,7 +51,7 @@ processes over ``JOBS`` cores (default: all). You can run one part alone, for ex
    * - wb_pulselatch_1
      - arcs, constraints
    * - wb_detff_1
-     - arcs, constraints_rise, constraints_fall
+     - arcs, setup_rise, hold_rise, setup_fall, hold_fall
 
 Definitions
 -----------
@@ -97,9 +97,11 @@ Setup and hold
 --------------
 
 A constraint is found by bisection in one ngspice run, with 6 fF on the output and time steps of at most 10 ps
-(20 ps moved a constraint by up to 5 ps, and 10 ps stays within 1.5 ps of 5 ps). A setup is searched from 1.5 ns
-down to -1 ns and a hold from 2.5 ns down to -1 ns, in 12 steps (0.61 and 0.85 ps), since the pulse of the falling
-clock edge ends over a nanosecond after the edge at ss_100C_1v60. The search checks that its first step passes, its second fails, its results are monotonic and
+(20 ps moved a constraint by up to 5 ps, and 10 ps stays within 1.5 ps of 5 ps). The search takes 11 steps over a
+range of 2 to 2.4 ns (a resolution of 1 to 1.2 ps), which holds the constraints of the three corners with half a
+nanosecond or more to spare: 1.5 to -0.5 ns for the latch's setup, 0.5 to -1.5 ns for its hold, 1.2 to -1.2 ns
+for the flip-flop's setup and 2 to -0.3 ns for its hold, which reaches 1.2 ns at ss_100C_1v60 because the pulse of
+the falling clock edge ends that long after the edge. The search checks that its first step passes, its second fails, its results are monotonic and
 that it closes to its resolution, and stops the build otherwise.
 
 .. list-table::
@@ -120,6 +122,57 @@ that it closes to its resolution, and stops the build otherwise.
 
 A hold table is named by the move of D that it limits: ``rise_constraint`` of a hold is for D rising after the
 edge, out of a stored zero.
+
+Second simulations of the flip-flop
+-----------------------------------
+
+``signoff`` simulates the Liberty delays, slews, pin capacitance, energy and leakage again, but it skips the
+constraints of a cell with ``clocked_on_also`` and compares leakage only in states that a DC operating point keeps.
+The setup and hold of wb_detff_1, its internal power of Q against CLK and one leakage state with Q unlike D are
+therefore compared with decks of their own, which share no code with the characteriser, on the same netlists at
+tt_025C_1v80. You run the comparison with::
+
+    python3 -m wanderbits.crosscheck
+
+It reads build/views/lib/wb_tt_025C_1v80.lib and the netlists in build/netlists, runs four ngspice processes,
+three at a time, under build/spice/crosscheck, and takes about 80 s. It prints each comparison and exits with a
+non-zero code when one misses, when a run gives no figure, or when the Liberty file is older than the netlists.
+``make check`` runs it through its unit tests. The ss and ff corners are not compared.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Point
+     - Own run
+     - Agrees when
+   * - Setup and hold on both clock edges, for D rising and D falling
+     - CLK 0.1 ns, D 0.01 ns, 6 fF on Q
+     - one flip-flop for each offset from the Liberty value less 5 ps to the value plus 5 ps in steps of 1 ps,
+       and one with D 1 ns clear of the edge for the reference delay
+     - the value plus 5 ps passes and the value less 5 ps fails
+   * - Internal power of Q against CLK, rise_power plus fall_power
+     - CLK 0.01 ns, 6 fF on Q
+     - VPWR integrated over 2 ns from the start of each of four clock edges, which make Q rise and fall on both
+       clock edges, less the load's C V^2 where Q rises, averaged over the two clock edges
+     - within 10%
+   * - Leakage in CLK&!D&Q
+     - DC operating point with gmin at 1e-15
+     - wb_pulsegen_1 with CLK high plus wb_pulselatch_1 closed with D low, each on its own supply
+     - within 15%
+
+A trial passes on the characteriser's definition of a constraint. The margin of 5 ps is tight enough that a
+Liberty file with a likely mistake fails: the command considers one table doubled or halved, the clock edges of
+the setup or of the hold tables swapped, and the moves of D swapped in one timing group, and it refuses the points
+of any such mistake that its own values would let pass. A mistake that moves no value by more than 5 ps is only
+noted. At this point the setups for D rising and D falling lie within 5 ps of each other, so a swap of the D
+moves in a setup table cannot be told from a correct file. The constraints are taken at the second CLK slew,
+because at the first a setup lies within 17 ps of zero, where half its value is within reach of the margin.
+
+For the leakage, the latch's storage node S is held at 0 V by a voltage source, because the operating point would
+otherwise leave the floating node where its leakage currents balance.
+
+CROSSCHECK_TABLE
 
 Liberty
 -------

@@ -113,18 +113,22 @@ def test_characterise_leakage_of_an_open_latch_holds_nothing():
 # constraint search
 
 @pytest.mark.parametrize("kind", ["setup", "hold"])
-@pytest.mark.parametrize("needed", [-0.4e-9, 0.0, 0.1234e-9, 0.6e-9])
-def test_characterise_search_finds_least_passing(kind, needed):
+@pytest.mark.parametrize("share", [0.1, 0.5, 0.6173, 0.9])
+def test_characterise_search_finds_least_passing(kind, share):
     run = next(run for run in runs_of("wb_pulselatch_1", "constraints") if run.meta["constraint"].startswith(kind))
     low, high = run.meta["span"]
+    needed = low + share * (high - low)
     found = ch.read_search(run, bisection(run, needed))
     assert needed <= found < needed + (high - low) / 2 ** ch.SEARCH_STEPS + ch.ROUNDING
 
 
 def test_characterise_search_spans_suit_the_constraint():
-    for run in runs_of("wb_detff_1", "constraints_fall"):
-        expected = ch.HOLD_RANGE if run.meta["constraint"].startswith("hold") else ch.SETUP_RANGE
-        assert tuple(run.meta["span"]) == expected
+    for cell, parts, kind in (("wb_detff_1", ("setup_fall", "hold_fall"), "flop"),
+                              ("wb_pulselatch_1", ("constraints",), "latch")):
+        for part in parts:
+            for run in runs_of(cell, part):
+                expected = ch.SEARCH_RANGES[f"{kind} {run.meta['constraint'].split('_')[0]}"]
+                assert tuple(run.meta["span"]) == expected
 
 
 def test_characterise_search_order_of_points_does_not_matter():
@@ -170,7 +174,7 @@ def test_characterise_search_refuses_a_garbled_pass():
 
 
 def test_characterise_hold_is_named_by_the_leaving_transition():
-    for run in runs_of("wb_detff_1", "constraints_rise"):
+    for run in runs_of("wb_detff_1", "hold_rise"):
         if run.meta["constraint"] == "hold_rising":
             value = run.params["d_v1"]
             assert run.meta["direction"] == ("fall" if value == 1 else "rise")
@@ -238,6 +242,6 @@ def test_characterise_every_run_sets_the_holding_switch():
 
 
 def test_characterise_searches_load_the_output_with_the_constraint_load():
-    for cell, part in (("wb_pulselatch_1", "constraints"), ("wb_detff_1", "constraints_fall")):
+    for cell, part in (("wb_pulselatch_1", "constraints"), ("wb_detff_1", "hold_fall")):
         loads = {run.params["load"] for run in runs_of(cell, part)}
         assert loads == {ch.CONSTRAINT_LOAD * 1e-12}

@@ -86,7 +86,7 @@ def test_liberty_merges_the_parts_of_a_cell(tmp_path):
 
 
 def test_liberty_refuses_a_missing_part(tmp_path):
-    write_results(tmp_path, skip={("wb_detff_1", "constraints_fall")})
+    write_results(tmp_path, skip={("wb_detff_1", "hold_fall")})
     with pytest.raises(LibertyError, match="no characterisation result"):
         liberty.load_results(tmp_path, TT.name, "wb_detff_1")
 

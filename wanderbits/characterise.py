@@ -30,15 +30,24 @@ CAPACITANCE_SLEW = 1  # index of the input slew at which pin capacitance is take
 QUIET = 0.5e-9
 SETTLE = 3e-9
 PREPARE_RAMP = 60e-12
-OPEN = 2e-9  # from an edge that prepares a state to the next event; the falling-edge pulse at ss ends 1.2 ns after its edge
+# from an edge that prepares a state to the next event; the falling-edge pulse at ss ends 1.2 ns after its edge
+OPEN = 1.5e-9
 MAX_STEP = 5e-12
 
 # constraint search: a run at each end of the bracket, then bisection
-SEARCH_STEPS = 12
-SETUP_RANGE = (-1e-9, 1.5e-9)
-HOLD_RANGE = (-1e-9, 2.5e-9)  # the falling-edge pulse at ss ends over a nanosecond after its edge
+SEARCH_STEPS = 11
+
+# Each range holds the constraints of the three corners with half a nanosecond or more to spare, and a search
+# whose answer falls outside stops the build. The flip-flop's hold reaches 1.2 ns at ss, where the pulse of the
+# falling edge ends that long after the edge.
+SEARCH_RANGES = {
+    "latch setup": (-0.5e-9, 1.5e-9),
+    "latch hold": (-1.5e-9, 0.5e-9),
+    "flop setup": (-1.2e-9, 1.2e-9),
+    "flop hold": (-0.3e-9, 2e-9),
+}
 SEARCH_STEP = 10e-12  # largest time step; 20 ps moves a setup or hold by up to 5 ps, 10 ps by 1.5 ps from 5 ps
-SEARCH_SETTLE = 1.5e-9
+SEARCH_SETTLE = 1e-9
 ROUNDING = 2e-14  # of an offset, which the control section keeps to six digits of ps
 FAR = 2e-9  # unused waveform events sit this far past the end of a run
 
@@ -86,7 +95,7 @@ CELLS = {
         Cell(
             "wb_detff_1", ("CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"), ("CLK", "D"), "Q",
             {"CLK": (0.01, 0.04, 0.1, 0.2, 0.4), "D": SLEWS},
-            parts=("arcs", "constraints_rise", "constraints_fall"), storage="xl_s",
+            parts=("arcs", "setup_rise", "hold_rise", "setup_fall", "hold_fall"), storage="xl_s",
         ),
     )
 }
@@ -378,7 +387,8 @@ def latch_plan(cell, vdd):
         change = QUIET + PREPARE_RAMP + OPEN
         start = change + duration + OPEN
         stop = start + duration + SETTLE
-        for direction, events in (("rise", [(start, duration, 1)]), ("fall", [(change, duration, 1), (start, duration, 0)])):
+        moves = {"rise": [(start, duration, 1)], "fall": [(change, duration, 1), (start, duration, 0)]}
+        for direction, events in moves.items():
             params = stimulus(stop, p=(1, [(QUIET, PREPARE_RAMP, 0)]), d=(0, events))
             runs.append(pin_run(f"pin_d_{direction}_{slew_index}", vdd, "D", [], params, (start, duration),
                                 direction, slew_index, 0))
@@ -427,7 +437,7 @@ def latch_constraint_plan(cell, vdd):
             index = [p_index, d_index]
             for direction, value in (("rise", 1), ("fall", 0)):
                 # setup: D arrives `offset` before P falls half way
-                low, high = SETUP_RANGE
+                low, high = SEARCH_RANGES["latch setup"]
                 key = f"setup_{direction}_{p_index}_{d_index}"
                 start = QUIET + d_ramp + high + OPEN
                 middle = start + p_ramp / 2
@@ -437,10 +447,10 @@ def latch_constraint_plan(cell, vdd):
                 test = deadline_test(key, vdd, value, stop, earliest, f"$moved + {number(d_ramp / 2)}")
                 meta = {"constraint": "setup_falling", "related": "P", "direction": direction, "index": index}
                 runs.append(search_run(key, vdd, meta, params, "d_t1", middle - d_ramp / 2, -1, stop, test,
-                                       SETUP_RANGE))
+                                       SEARCH_RANGES["latch setup"]))
 
                 # hold: D leaves the stored value `offset` after P falls half way; the table is named by that move
-                low, high = HOLD_RANGE
+                low, high = SEARCH_RANGES["latch hold"]
                 leaving = "fall" if value else "rise"
                 key = f"hold_{leaving}_{p_index}_{d_index}"
                 start = QUIET + d_ramp - low + OPEN
@@ -451,7 +461,7 @@ def latch_constraint_plan(cell, vdd):
                 test = steady_test(vdd, value, middle, stop)
                 meta = {"constraint": "hold_falling", "related": "P", "direction": leaving, "index": index}
                 runs.append(search_run(key, vdd, meta, params, "d_t1", middle - d_ramp / 2, 1, stop, test,
-                                       HOLD_RANGE))
+                                       SEARCH_RANGES["latch hold"]))
     return runs
 
 
@@ -503,10 +513,11 @@ def flop_plan(cell, vdd):
 
 
 EDGE_NAMES = {"rise": "rising", "fall": "falling"}
+OTHER = {"rise": "fall", "fall": "rise"}
 
 
-def flop_constraint_plan(cell, vdd, edge):
-    """Setup and hold of D against one clock edge, rise or fall."""
+def flop_constraint_plan(cell, vdd, kind, edge):
+    """Setup or hold of D against one clock edge, rise or fall."""
     runs = []
     clock = 1 if edge == "rise" else 0
     again = QUIET + PREPARE_RAMP + OPEN
@@ -517,34 +528,42 @@ def flop_constraint_plan(cell, vdd, edge):
             d_ramp = ramp(d_slew * 1e-9)
             index = [c_index, d_index]
             for direction, value in (("rise", 1), ("fall", 0)):
+                if kind == "hold":
+                    runs.append(flop_hold_run(cell, vdd, edge, clock, again, early, c_ramp, d_ramp, index, value))
+                    continue
+
                 # setup: the two edges before store the other value, D arrives `offset` before this edge
-                low, high = SETUP_RANGE
+                low, high = SEARCH_RANGES["flop setup"]
                 key = f"setup_{direction}_{c_index}_{d_index}"
                 start = early + high + d_ramp / 2
                 middle = start + c_ramp / 2
                 stop = middle - low + d_ramp + SEARCH_SETTLE
-                clk = (1 - clock, [(QUIET, PREPARE_RAMP, clock), (again, PREPARE_RAMP, 1 - clock), (start, c_ramp, clock)])
+                clk = (1 - clock, [(QUIET, PREPARE_RAMP, clock), (again, PREPARE_RAMP, 1 - clock),
+                                   (start, c_ramp, clock)])
                 params = stimulus(stop, clk=clk, d=(1 - value, [(middle - high - d_ramp / 2, d_ramp, value)]))
                 test = deadline_test(key, vdd, value, stop, start, number(middle))
-                runs.append(search_run(key, vdd, {"constraint": f"setup_{EDGE_NAMES[edge]}", "related": "CLK",
-                                                  "direction": direction, "index": index},
-                                       params, "d_t1", middle - d_ramp / 2, -1, stop, test, SETUP_RANGE))
-
-                # hold: D takes the value early and leaves it `offset` after this edge; named by that move
-                low, high = HOLD_RANGE
-                leaving = "fall" if value else "rise"
-                key = f"hold_{leaving}_{c_index}_{d_index}"
-                start = early + 1.5 * d_ramp - low
-                middle = start + c_ramp / 2
-                stop = middle + high + d_ramp + SEARCH_SETTLE
-                clk = (1 - clock, [(QUIET, PREPARE_RAMP, clock), (again, PREPARE_RAMP, 1 - clock), (start, c_ramp, clock)])
-                params = stimulus(stop, clk=clk, d=(1 - value, [(early, d_ramp, value),
-                                                                (middle + high - d_ramp / 2, d_ramp, 1 - value)]))
-                test = deadline_test(key, vdd, value, stop, start, number(middle))
-                runs.append(search_run(key, vdd, {"constraint": f"hold_{EDGE_NAMES[edge]}", "related": "CLK",
-                                                  "direction": leaving, "index": index},
-                                       params, "d_t2", middle - d_ramp / 2, 1, stop, test, HOLD_RANGE))
+                meta = {"constraint": f"setup_{EDGE_NAMES[edge]}", "related": "CLK", "direction": direction,
+                        "index": index}
+                runs.append(search_run(key, vdd, meta, params, "d_t1", middle - d_ramp / 2, -1, stop, test,
+                                       SEARCH_RANGES["flop setup"]))
     return runs
+
+
+def flop_hold_run(cell, vdd, edge, clock, again, early, c_ramp, d_ramp, index, value):
+    """D takes `value` early and leaves it `offset` after the clock edge; the table is named by that move."""
+    low, high = SEARCH_RANGES["flop hold"]
+    leaving = "fall" if value else "rise"
+    key = f"hold_{leaving}_{index[0]}_{index[1]}"
+    start = early + 1.5 * d_ramp - low
+    middle = start + c_ramp / 2
+    stop = middle + high + d_ramp + SEARCH_SETTLE
+    clk = (1 - clock, [(QUIET, PREPARE_RAMP, clock), (again, PREPARE_RAMP, 1 - clock), (start, c_ramp, clock)])
+    params = stimulus(stop, clk=clk, d=(1 - value, [(early, d_ramp, value),
+                                                    (middle + high - d_ramp / 2, d_ramp, 1 - value)]))
+    test = deadline_test(key, vdd, value, stop, start, number(middle))
+    meta = {"constraint": f"hold_{EDGE_NAMES[edge]}", "related": "CLK", "direction": leaving, "index": index}
+    return search_run(key, vdd, meta, params, "d_t2", middle - d_ramp / 2, 1, stop, test,
+                      SEARCH_RANGES["flop hold"])
 
 
 def generator_plan(cell, vdd):
@@ -573,7 +592,8 @@ def plan(cell, part, vdd):
     if cell.name == "wb_detff_1":
         if part == "arcs":
             return flop_plan(cell, vdd)
-        return flop_constraint_plan(cell, vdd, part.split("_")[1])
+        if part in cell.parts:
+            return flop_constraint_plan(cell, vdd, *part.split("_"))
     raise CharacteriseError(f"no plan for part {part!r} of {cell.name}")
 
 
@@ -635,7 +655,8 @@ def read_edge(run, values):
     delay = half - (meta["start"] + DELAY_THRESHOLD * meta["ramp"])
     slew = high - low if rising else low - high
     if slew <= 0:
-        raise CharacteriseError(f"{key}: the output crosses {SLEW_LOWER:g} and {SLEW_UPPER:g} of the supply out of order")
+        raise CharacteriseError(
+            f"{key}: the output crosses {SLEW_LOWER:g} and {SLEW_UPPER:g} of the supply out of order")
     energy = supply_energy(charge, run)
     if rising:
         energy -= meta["load"] * meta["vdd"] ** 2
@@ -720,7 +741,7 @@ def results(cell, part, runs, values):
             index = meta["index"]
             for pin, capacitance in charges.items():
                 # a complement moves the other way
-                direction = meta["direction"] if pin == meta["pin"] else {"rise": "fall", "fall": "rise"}[meta["direction"]]
+                direction = meta["direction"] if pin == meta["pin"] else OTHER[meta["direction"]]
                 entry = pins.setdefault(pin, {"index": list(cell.slews[meta["pin"]])})
                 entry.setdefault(f"{direction}_capacitance", [None] * len(entry["index"]))[index] = capacitance * 1e12
             entry = pins[meta["pin"]]

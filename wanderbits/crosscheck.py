@@ -17,7 +17,8 @@ GENERATOR = "wb_pulsegen_1"
 LATCH = "wb_pulselatch_1"
 CORNER = spice.CORNERS["tt_025C_1v80"]
 LIBRARIES = spice.ROOT / "build" / "views" / "lib"
-EXTRACTED = spice.ROOT / "build" / "extracted"
+# the extracted netlists as characterised; make copies a netlist here only when its extraction changed
+EXTRACTED = spice.ROOT / "build" / "netlists"
 RUNS = spice.RUNS / "crosscheck"
 JOBS = 3
 
@@ -423,7 +424,7 @@ def check_corner(library, corner):
 def ports(netlist, cell):
     path = Path(netlist)
     if not path.is_file():
-        raise CrosscheckError(f"no extracted netlist at {path}; run signoff extract signoff/wb_cells.toml {cell}")
+        raise CrosscheckError(f"no extracted netlist at {path}; run make characterise")
     found = re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\s+(.*)$", path.read_text(), re.I | re.M)
     if found is None:
         raise CrosscheckError(f"{path} holds no subcircuit {cell}")

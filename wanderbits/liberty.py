@@ -161,7 +161,8 @@ def cell_lines(name, area, data, ports):
         lines += group('pin ("A")', ['direction : "input";'] + capacitance_lines(pins["A"]) + input_limits(cell, "A")
                        + related_supplies(), 0)
         lines += group('pin ("Y")', ['direction : "output";', 'function : "!A";'] + output_limits(arc)
-                       + related_supplies() + output_power_lines([arc]) + timing_lines(arc, "combinational", "negative_unate"), 0)
+                       + related_supplies() + output_power_lines([arc])
+                       + timing_lines(arc, "combinational", "negative_unate"), 0)
 
     elif name == "wb_pulselatch_1":
         lines += group('latch ("IQ", "IQN")', ['enable : "P";', 'data_in : "D";'], 0)
