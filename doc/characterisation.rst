@@ -97,8 +97,8 @@ Setup and hold
 --------------
 
 A constraint is found by bisection in one ngspice run, with 6 fF on the output and time steps of at most 10 ps
-(20 ps moved a constraint by up to 5 ps, and 10 ps stays within 1.5 ps of 5 ps). The search takes 11 steps over a
-range of 2 to 2.4 ns (a resolution of 1 to 1.2 ps), which holds the constraints of the three corners with half a
+(20 ps moved a constraint by up to 5 ps, and 10 ps stays within 1.5 ps of 5 ps). The search takes 10 steps over a
+range of 2 to 2.4 ns (a resolution of 2 to 2.4 ps), which holds the constraints of the three corners with half a
 nanosecond or more to spare: 1.5 to -0.5 ns for the latch's setup, 0.5 to -1.5 ns for its hold, 1.2 to -1.2 ns
 for the flip-flop's setup and 2 to -0.3 ns for its hold, which reaches 1.2 ns at ss_100C_1v60 because the pulse of
 the falling clock edge ends that long after the edge. The search checks that its first step passes, its second fails, its results are monotonic and
@@ -172,7 +172,56 @@ because at the first a setup lies within 17 ps of zero, where half its value is 
 For the leakage, the latch's storage node S is held at 0 V by a voltage source, because the operating point would
 otherwise leave the floating node where its leakage currents balance.
 
-CROSSCHECK_TABLE
+All ten comparisons pass. An own run's constraint is its least passing offset, so the threshold lies up to 1 ps
+below it.
+
+.. list-table:: Output of ``python3 -m wanderbits.crosscheck`` on the Liberty that ``make characterise`` wrote
+   :header-rows: 1
+
+   * - Figure
+     - Liberty
+     - Own run
+     - Difference
+   * - setup_rising rise_constraint
+     - -157.03 ps
+     - -156.03 ps
+     - 1.00 ps
+   * - setup_rising fall_constraint
+     - -161.72 ps
+     - -159.72 ps
+     - 2.00 ps
+   * - hold_rising rise_constraint
+     - 416.50 ps
+     - 415.50 ps
+     - -1.00 ps
+   * - hold_rising fall_constraint
+     - 463.67 ps
+     - 461.67 ps
+     - -2.00 ps
+   * - setup_falling rise_constraint
+     - -288.28 ps
+     - -288.28 ps
+     - 0.00 ps
+   * - setup_falling fall_constraint
+     - -290.62 ps
+     - -290.62 ps
+     - 0.00 ps
+   * - hold_falling rise_constraint
+     - 549.02 ps
+     - 549.02 ps
+     - 0.00 ps
+   * - hold_falling fall_constraint
+     - 596.19 ps
+     - 595.19 ps
+     - -1.00 ps
+   * - Internal power of Q against CLK
+     - 159.15 fJ
+     - 159.08 fJ
+     - -0.07 fJ
+   * - Leakage in CLK&!D&Q
+     - 12.93 pW
+     - 12.93 pW (10.047 and 2.883 pW)
+     - 0.00 pW
 
 Liberty
 -------

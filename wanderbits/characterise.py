@@ -35,7 +35,7 @@ OPEN = 1.5e-9
 MAX_STEP = 5e-12
 
 # constraint search: a run at each end of the bracket, then bisection
-SEARCH_STEPS = 11
+SEARCH_STEPS = 10
 
 # Each range holds the constraints of the three corners with half a nanosecond or more to spare, and a search
 # whose answer falls outside stops the build. The flip-flop's hold reaches 1.2 ns at ss, where the pulse of the
