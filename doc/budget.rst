@@ -20,18 +20,18 @@ yet have no measurement.
    * - install and unit tests
      - 5 min
      - 4 min
-     - 9 s + 5 s
-     - 11 s + 7 s
+     - 22 s + 106 s
+     - 21 s + 80 s
    * - draw the cells and write their LEF
      - part of the next row
      - part of the next row
-     - under 1 s
+     - 1 s
      - under 1 s
    * - draw, extract and characterise the cells at three corners
      - 12 min
      - 4 min
-     - not built yet
-     - not built yet
+     - 11 min 15 s (1 s + 3 s + 671 s)
+     - 3 min 10 s (0 s + 2 s + 188 s)
    * - ORFS test block
      - 5 min
      - 3 min
@@ -40,8 +40,8 @@ yet have no measurement.
    * - ``signoff run`` cells
      - 15 min
      - 6 min
-     - 16 s
-     - 9 s
+     - 126 s
+     - 45 s
    * - macro generation
      - 2 min
      - 1 min
@@ -60,10 +60,17 @@ yet have no measurement.
    * - total
      - 57 min
      - 25 min
-     - 31 s
-     - 27 s
+     - 15 min 29 s
+     - 5 min 36 s
 
-The cells' ``signoff run`` covers drc, abutment, lvs, pex, lef, original, logic and rebuilt for the nine cells of
-the first stage; its Liberty, arcs, routed and specification items are open and take no time yet. The unit tests
-include one short ngspice run at tt of the pulse study. The pulse study itself (``python3 -m wanderbits.pulse``,
-three corners on the schematics) takes about 15 s on three cores and is not part of CI.
+The characterisation runs 27 ngspice processes, one for each cell, part of its plan and corner, on ``JOBS`` cores
+(all of them by default), and the four parts of the flip-flop's setup and hold at each corner take 70% of the
+processor time. It was brought under its budget on 2 cores by searching each constraint over a range that fits
+it, in 10 steps, with time steps of at most 10 ps (see the characterisation guide). On 8 cores the longest single
+process, a setup or hold part of the flip-flop, sets the stage's time.
+
+The unit tests include the second simulations of the flip-flop at tt_025C_1v80 (about 80 s of ngspice on three
+cores) and short ngspice runs of the spice module and of one search deck of the pulse study. The cells' ``signoff run`` covers every
+check of the nine cells, the bench ``pulse`` at the three corners among them; the routed block and the paper bench
+are open and take no time yet. The pulse study itself (``python3 -m wanderbits.pulse``, three corners on the
+schematics) and the retention bench are not part of CI.
