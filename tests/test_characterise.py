@@ -91,7 +91,8 @@ def test_characterise_edge_fails_on_missing_measurement():
 def test_characterise_leakage_refuses_current_into_the_supply():
     run = next(run for run in runs_of("wb_inv_1", "arcs") if run.kind == "leakage")
     output = VDD if run.meta["output"] else 0
-    assert ch.read_leakage(run, {f"{run.key}_current": -1e-12, f"{run.key}_final": output}) == pytest.approx(VDD * 1e-12)
+    power = ch.read_leakage(run, {f"{run.key}_current": -1e-12, f"{run.key}_final": output})
+    assert power == pytest.approx(VDD * 1e-12)
     with pytest.raises(CharacteriseError, match="returns"):
         ch.read_leakage(run, {f"{run.key}_current": 1e-12, f"{run.key}_final": output})
 

@@ -16,7 +16,8 @@ def square(rows, columns, value):
 
 
 def timing(cell, related, kind, value):
-    entry = {"related": related, "kind": kind, "index_1": list(cell.slews[related]), "index_2": list(characterise.LOADS)}
+    entry = {"related": related, "kind": kind, "index_1": list(cell.slews[related]),
+             "index_2": list(characterise.LOADS)}
     for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power"):
         entry[name] = square(5, 5, value)
     return entry

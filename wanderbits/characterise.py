@@ -46,7 +46,7 @@ SEARCH_RANGES = {
     "flop setup": (-1.2e-9, 1.2e-9),
     "flop hold": (-0.3e-9, 2e-9),
 }
-SEARCH_STEP = 10e-12  # largest time step; 20 ps moves a setup or hold by up to 5 ps, 10 ps by 1.5 ps from 5 ps
+SEARCH_STEP = 10e-12  # largest time step; against 5 ps, 20 ps moved a constraint by up to 5 ps and 10 ps by 1.5 ps
 SEARCH_SETTLE = 1e-9
 ROUNDING = 2e-14  # of an offset, which the control section keeps to six digits of ps
 FAR = 2e-9  # unused waveform events sit this far past the end of a run
@@ -106,9 +106,9 @@ def constraint_slews(cell, pin):
     return (index[0], index[2], index[4])
 
 
-# Stimulus: every input is a PWL source of a start level and three ramps, set by parameters
+# Stimulus: every input is a PWL source of a start level and EVENTS ramps, set by parameters
 
-EVENTS = 4
+EVENTS = 3
 
 
 def source(pin, node, inverted=False):
@@ -123,7 +123,7 @@ def source(pin, node, inverted=False):
 
 
 def waveform(pin, start, events, stop):
-    """Parameters of one input: a start level (0 or 1) and up to three (time, ramp, level) events."""
+    """Parameters of one input: a start level (0 or 1) and up to EVENTS (time, ramp, level) events."""
     if len(events) > EVENTS:
         raise CharacteriseError(f"{pin} has {len(events)} events, the bench drives {EVENTS}")
     values = {f"{pin}_v0": start}
@@ -179,7 +179,7 @@ def body(cell, netlist):
 
 @dataclass
 class Run:
-    """One transient: the parameters that it sets, what it measures and how the result is read."""
+    """One analysis, a transient unless it says otherwise: the parameters it sets and what it measures."""
     key: str
     kind: str  # edge, pin, leakage or search
     stop: float
@@ -289,7 +289,8 @@ def search_run(key, vdd, meta, params, moving, base, sign, stop, test, span):
         if step >= 1:
             lines += ["if ok > 0.5", "set hi = $mid", "else", "set lo = $mid", "end"]
         lines.append("destroy all")
-    return Run(key, "search", stop, dict(params, load=CONSTRAINT_LOAD * 1e-12), dict(meta, vdd=vdd, span=span), lines)
+    params = dict(params, load=CONSTRAINT_LOAD * 1e-12)
+    return Run(key, "search", stop, params, dict(meta, vdd=vdd, span=span), lines)
 
 
 def final_test(vdd, value, stop):
