@@ -64,8 +64,8 @@ yet have no measurement.
      - 5 min 36 s
 
 The characterisation runs 27 ngspice processes, one for each cell, part of its plan and corner, on ``JOBS`` cores
-(all of them by default), and the four parts of the flip-flop's setup and hold at each corner take 70% of the
-processor time. It was brought under its budget on 2 cores by searching each constraint over a range that fits
+(all of them by default), and the four parts of the flip-flop's setup and hold at each corner take two thirds of
+the processor time (889 of 1333 s in the 2-core run). It was brought under its budget on 2 cores by searching each constraint over a range that fits
 it, in 10 steps, with time steps of at most 10 ps (see the characterisation guide). On 8 cores the longest single
 process, a setup or hold part of the flip-flop, sets the stage's time.
 

@@ -96,8 +96,9 @@ register that stores the same bit on several edges in a row, the flip-flop meets
 Setup and hold
 --------------
 
-A constraint is found by bisection in one ngspice run, with 6 fF on the output and time steps of at most 10 ps
-(20 ps moved a constraint by up to 5 ps, and 10 ps stays within 1.5 ps of 5 ps). The search takes 10 steps over a
+A constraint is found by bisection in one ngspice run, with 6 fF on the output and time steps of at most 10 ps.
+The parts setup_rise and hold_rise of wb_detff_1 at tt_025C_1v80, run with the largest step set to 5, 10 and 20 ps,
+gave tables that differ from those of 5 ps by up to 1.5 ps at 10 ps and up to 5.4 ps at 20 ps. The search takes 10 steps over a
 range of 2 to 2.4 ns (a resolution of 2 to 2.4 ps), which holds the constraints of the three corners with half a
 nanosecond or more to spare: 1.5 to -0.5 ns for the latch's setup, 0.5 to -1.5 ns for its hold, 1.2 to -1.2 ns
 for the flip-flop's setup and 2 to -0.3 ns for its hold, which reaches 1.2 ns at ss_100C_1v60 because the pulse of

@@ -176,8 +176,9 @@ signoff/pending with their reason). It also adds the bench ``pulse`` on the extr
    * - C1
      - Found in the characterisation stage. With PB taken straight from the AOI22, whose pull-up is weak on purpose,
        PB rose slowly while P was still high, so the pass gate's PMOS was weak for most of the pulse. On the
-       extracted cells a write of S to VPWR ended at 1.27 to 1.38 V at tt_025C_1v80, outside 10% of the rail. The
-       pulse study hid it, because it drove PB as the ideal complement of P and reported a margin of 1.41.
+       extracted cells the real pulse left S at 1.495 V at tt_025C_1v80 after a write to VPWR, outside 10% of the
+       rail (the bench ``pulse`` with the generator's own P and PB, in the flip-flop guide). The earlier bench hid
+       it, because it drove PB as the ideal complement of P, and reported a margin of 1.411.
      - high
      - wb_pulsegen_1 drives PB from P through its own inverter, which gives it the eighteen devices of the reference
        paper's generator. The pulse study and the bench play back the generator's own P and PB, and the

@@ -17,6 +17,21 @@ TT = CORNERS["tt_025C_1v80"]
 RAMP = 40e-12
 
 
+
+# the figures that the bench prints for the logs in tests/cases, on the generator with 16 devices
+LOGGED_FIGURES = [
+    "width_rise_ps = 348.54",
+    "width_fall_ps = 364.63",
+    "write_rise_high_ps = 428.19",
+    "write_rise_low_ps = 87.68",
+    "write_fall_high_ps = 407.72",
+    "write_fall_low_ps = 85.91",
+    "shortest_write_ps = 428.19",
+    "written_high = 1.4953",
+    "written_low = -0.0208",
+    "write_margin = 0.8140",
+]
+
 def crossings(case, rise, fall, ramp=RAMP):
     """Crossing times of a P pulse with straight edges of `ramp` from 0 to 100% of the supply."""
     return {
@@ -423,18 +438,7 @@ def test_deck_sources_follow_cut_pulse(tmp_path):
 def test_figures_from_an_extracted_tt_run():
     # trimmed from the logs of the bench at tt_025C_1v80 on the extracted cells of the 16-device generator
     result = pulse.figures(logged_pulses(), spice.read((INPUTS / "pulse_search_tt_stdout.txt").read_text()), TT)
-    assert pulse.signoff_lines(result) == [
-        "width_rise_ps = 348.54",
-        "width_fall_ps = 364.63",
-        "write_rise_high_ps = 428.19",
-        "write_rise_low_ps = 87.68",
-        "write_fall_high_ps = 407.72",
-        "write_fall_low_ps = 85.91",
-        "shortest_write_ps = 428.19",
-        "written_high = 1.4953",
-        "written_low = -0.0208",
-        "write_margin = 0.8140",
-    ]
+    assert pulse.signoff_lines(result) == LOGGED_FIGURES
     assert result.worst_case == "rise_high"
 
 
@@ -872,18 +876,7 @@ def test_signoff_main_prints_the_figures(tmp_path, monkeypatch, capsys):
     assert pulse.signoff_main(signoff_environment(tmp_path)) == 0
     captured = capsys.readouterr()
     assert folders == [tmp_path / "record", tmp_path / "search"]
-    assert captured.out.splitlines() == [
-        "width_rise_ps = 348.54",
-        "width_fall_ps = 364.63",
-        "write_rise_high_ps = 428.19",
-        "write_rise_low_ps = 87.68",
-        "write_fall_high_ps = 407.72",
-        "write_fall_low_ps = 85.91",
-        "shortest_write_ps = 428.19",
-        "written_high = 1.4953",
-        "written_low = -0.0208",
-        "write_margin = 0.8140",
-    ]
+    assert captured.out.splitlines() == LOGGED_FIGURES
     assert "searching the shortest writes" in captured.err
     assert "the longest write is S high with the P and PB of the CLK rise edge" in captured.err
 

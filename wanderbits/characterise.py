@@ -46,7 +46,7 @@ SEARCH_RANGES = {
     "flop setup": (-1.2e-9, 1.2e-9),
     "flop hold": (-0.3e-9, 2e-9),
 }
-SEARCH_STEP = 10e-12  # largest time step; against 5 ps, 20 ps moved a constraint by up to 5 ps and 10 ps by 1.5 ps
+SEARCH_STEP = 10e-12  # largest time step; against 5 ps, 20 ps moved a constraint by up to 5.4 ps and 10 ps by 1.5 ps
 SEARCH_SETTLE = 1e-9
 ROUNDING = 2e-14  # of an offset, which the control section keeps to six digits of ps
 FAR = 2e-9  # unused waveform events sit this far past the end of a run

@@ -44,7 +44,7 @@ ENERGY_POINT = (0, 2)
 # constraint bench timing (s) and load (F)
 PREPARE = 0.3e-9
 PREPARE_RAMP = 50e-12
-OPEN = 1.2e-9  # after the first edge, longer than any pulse
+OPEN = 1.2e-9  # after the first edge, three times the longest pulse at tt_025C_1v80
 FAR = 1e-9  # D ends its ramp this long before the edge, or starts it this long after, for the reference delay
 REACH = 0.8e-9  # largest offset of D from the edge that the bench runs
 MAX_STEP = 5e-12
