@@ -7,7 +7,8 @@ You build them with::
 
     make characterise
 
-which draws the cells, extracts wb_inv_1, wb_pulsegen_1, wb_pulselatch_1 and wb_detff_1, characterises them at
+which draws the cells, extracts the logic cells (the tie cells, inverters, buffers, wb_pulsegen_1, wb_pulselatch_1
+and wb_detff_1), characterises them at
 the three corners and writes build/views/lib/wb_CORNER.lib and build/views/verilog/CELL.v. ``make views`` copies
 them to lib/ and verilog/, where they are committed, and ``[[rebuilt]]`` compares the two. A netlist that did not
 change is not characterised again.
@@ -44,7 +45,9 @@ processes over ``JOBS`` cores (default: all). You can run one part alone, for ex
 
    * - Cell
      - Parts
-   * - wb_inv_1
+   * - wb_tiehi_1, wb_tielo_1
+     - leakage
+   * - wb_inv_1, wb_inv_2, wb_inv_4, wb_buf_1, wb_buf_4
      - arcs
    * - wb_pulsegen_1
      - pins
@@ -67,7 +70,8 @@ Definitions
      - the output's 20% to 80% time. An input of slew s is a straight ramp from rail to rail over s / 0.6.
    * - Delay and slew index
      - input slews 0.01, 0.04, 0.15, 0.5 and 1.5 ns (CLK of the flip-flop and generator: 0.01, 0.04, 0.1, 0.2
-       and 0.4 ns, P of the latch: 0.01, 0.02, 0.04, 0.08 and 0.15 ns), loads 0.5, 2, 6, 20 and 60 fF
+       and 0.4 ns, P of the latch: 0.01, 0.02, 0.04, 0.08 and 0.15 ns), loads 0.5, 2, 6, 20 and 60 fF, times
+       the drive for the inverters and buffers (up to 240 fF for wb_inv_4 and wb_buf_4)
    * - Setup and hold index
      - the first, third and fifth slew of the clock pin and of D
    * - Pin capacitance
@@ -81,7 +85,9 @@ Definitions
    * - Leakage
      - VPWR current times the supply at the DC operating point of each state, with gmin at 1e-15. A closed
        latch's storage node is held at its level through a switch, because the operating point would otherwise
-       put the floating node near mid-supply.
+       put the floating node near mid-supply. A reading under 0.1 fW, where the operating point gives noise of
+       either sign, is written as 0.1 fW. The tie cells read there, since none of their devices has a voltage
+       across it.
 
 The flip-flop's table of Q against CLK in the power group is the mean of the two clock edges, because Liberty
 gives one internal power group for each related pin. Note that an output's table holds the whole energy of the
@@ -227,7 +233,8 @@ below it.
 Liberty
 -------
 
-wb_inv_1 has its A to Y arc. wb_pulselatch_1 is a ``latch`` group enabled by P, with a D to Q arc while P is high,
+The inverters have their A to Y arc and the buffers their A to X arc. The tie cells have one output, HI or LO,
+with the function "1" or "0" and no arc. wb_pulselatch_1 is a ``latch`` group enabled by P, with a D to Q arc while P is high,
 a ``rising_edge`` arc from P to Q, and setup and hold of D against the falling edge of P. PB is an input with a
 capacitance and no arc, since it always moves against P. wb_detff_1 is an ``ff`` group with
 ``clocked_on : "CLK"`` and ``clocked_on_also : "!CLK"``, with ``rising_edge`` and ``falling_edge`` arcs from CLK to Q

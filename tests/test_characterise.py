@@ -97,6 +97,21 @@ def test_characterise_leakage_refuses_current_into_the_supply():
         ch.read_leakage(run, {f"{run.key}_current": 1e-12, f"{run.key}_final": output})
 
 
+@pytest.mark.parametrize("power", [4.6e-17, -1.25e-17])
+def test_characterise_leakage_below_the_resolution_is_its_bound(power):
+    [run] = runs_of("wb_tielo_1", "leakage")
+    values = {f"{run.key}_current": -power / VDD, f"{run.key}_final": 0.0}
+    assert ch.read_leakage(run, values) == ch.LEAKAGE_RESOLUTION
+
+
+def test_characterise_leakage_just_past_the_resolution():
+    [run] = runs_of("wb_tiehi_1", "leakage")
+    above = 1.01 * ch.LEAKAGE_RESOLUTION
+    assert ch.read_leakage(run, {f"{run.key}_current": -above / VDD, f"{run.key}_final": VDD}) == pytest.approx(above)
+    with pytest.raises(ch.CharacteriseError, match="returns"):
+        ch.read_leakage(run, {f"{run.key}_current": above / VDD, f"{run.key}_final": VDD})
+
+
 def test_characterise_leakage_holds_the_storage_node_opposite_q():
     for run in runs_of("wb_detff_1", "arcs"):
         if run.kind == "leakage":
@@ -246,3 +261,32 @@ def test_characterise_searches_load_the_output_with_the_constraint_load():
     for cell, part in (("wb_pulselatch_1", "constraints"), ("wb_detff_1", "hold_fall")):
         loads = {run.params["load"] for run in runs_of(cell, part)}
         assert loads == {ch.CONSTRAINT_LOAD * 1e-12}
+
+
+# one-input gates and ties
+
+@pytest.mark.parametrize("name, inverting", [("wb_inv_4", True), ("wb_buf_1", False), ("wb_buf_4", False)])
+def test_characterise_gate_edges_follow_the_sense(name, inverting):
+    cell = ch.CELLS[name]
+    for run in runs_of(name, "arcs"):
+        if run.kind != "edge":
+            continue
+        rising_output = run.meta["direction"] == "rise"
+        # the input starts at the level from which it moves to give this output edge
+        assert run.params["a_v0"] == (1 if rising_output == inverting else 0)
+        assert run.params["a_v1"] == 1 - run.params["a_v0"]
+        assert run.meta["table"] == f"{cell.output}:A:combinational"
+
+
+def test_characterise_loads_grow_with_drive():
+    assert ch.CELLS["wb_inv_1"].loads == ch.LOADS
+    assert ch.CELLS["wb_inv_4"].loads == tuple(round(4 * load, 6) for load in ch.LOADS)
+    assert max(ch.CELLS["wb_buf_4"].loads) == pytest.approx(0.24)
+    loads = {run.meta["load"] for run in runs_of("wb_inv_2", "arcs") if run.kind == "edge"}
+    assert max(loads) == pytest.approx(0.12e-12)
+
+
+@pytest.mark.parametrize("name, level", [("wb_tiehi_1", 1), ("wb_tielo_1", 0)])
+def test_characterise_tie_leakage_at_its_constant(name, level):
+    [run] = runs_of(name, "leakage")
+    assert run.kind == "leakage" and run.meta["output"] == level and run.meta["state"] == ""

@@ -39,10 +39,12 @@ def results(name):
     """Result sections of one cell, as the characteriser writes them, with made-up figures."""
     cell = characterise.CELLS[name]
     tables, pins, constraints = {}, {}, {}
-    if name == "wb_inv_1":
-        tables["Y:A:combinational"] = timing(cell, "A", "combinational", 0.05)
+    if cell.sense:
+        tables[f"{cell.output}:A:combinational"] = timing(cell, "A", "combinational", 0.05)
         pins["A"] = pin(cell, "A")
         leakage = {"A": 0.003, "!A": 0.001}
+    elif cell.constant is not None:
+        leakage = {"": 0.004}
     elif name == "wb_pulsegen_1":
         pins["CLK"] = pin(cell, "CLK")
         leakage = {"CLK": 0.02, "!CLK": 0.01}
@@ -133,6 +135,23 @@ def test_liberty_library_holds_every_cell(tmp_path):
     assert 'clocked_on_also : "!CLK";' in text
     assert 'timing_type : "falling_edge";' in text and 'timing_type : "hold_falling";' in text
     assert 'enable : "P";' in text
+
+
+@pytest.mark.parametrize("name, function, sense", [("wb_inv_2", "!A", "negative_unate"),
+                                                   ("wb_buf_4", "A", "positive_unate")])
+def test_liberty_gate_function_and_sense(name, function, sense):
+    cell = characterise.CELLS[name]
+    text = "\n".join(liberty.cell_lines(name, 1.0, results(name), list(cell.ports)))
+    assert f'pin ("{cell.output}")' in text
+    assert f'function : "{function}";' in text and f'timing_sense : "{sense}";' in text
+
+
+def test_liberty_tie_has_a_constant_and_no_state():
+    text = "\n".join(liberty.cell_lines("wb_tielo_1", 1.0, results("wb_tielo_1"),
+                                         list(characterise.CELLS["wb_tielo_1"].ports)))
+    assert 'pin ("LO")' in text and 'function : "0";' in text
+    assert "cell_leakage_power : 0.004000;" in text
+    assert "when" not in text and "timing ()" not in text
 
 
 def test_liberty_leakage_mean_of_states():

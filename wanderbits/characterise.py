@@ -17,6 +17,9 @@ DELAY_THRESHOLD = 0.5
 SLEW_LOWER = 0.2
 SLEW_UPPER = 0.8
 SETTLED = 0.1  # an output within this share of the swing from its rail has settled
+# Below this the operating point gives noise of either sign (+4.6e-17 and -1.25e-17 W on the tie cells, whose
+# devices have no voltage across them), so such a reading is written as this bound.
+LEAKAGE_RESOLUTION = 1e-16  # W
 DEGRADE = 0.10  # a constraint holds while the delay to the output grows by no more than this share
 
 # index grids: input slews (20% to 80%, ns) and loads (pF)
@@ -77,12 +80,31 @@ class Cell:
     complement: dict = field(default_factory=dict)  # pin: the driven pin whose complement it gets
     parts: tuple = ("arcs",)
     storage: str = ""  # the dynamic storage node, held while leakage is taken
+    sense: str = ""  # of a one-input gate: negative_unate or positive_unate
+    loads: tuple = LOADS  # index of output loads (pF)
+    constant: int = None  # the level of a tie cell's output
+
+
+def gate(name, output, sense, drive):
+    """A one-input gate A to `output`, whose load grid grows with its drive."""
+    ports = ("A", "VGND", "VNB", "VPB", "VPWR", output)
+    return Cell(name, ports, ("A",), output, {"A": SLEWS}, sense=sense, loads=tuple(round(load * drive, 6) for load in LOADS))
+
+
+def tie(name, output, constant):
+    return Cell(name, ("VGND", "VNB", "VPB", "VPWR", output), (), output, {}, parts=("leakage",), constant=constant)
 
 
 CELLS = {
     cell.name: cell
     for cell in (
-        Cell("wb_inv_1", ("A", "VGND", "VNB", "VPB", "VPWR", "Y"), ("A",), "Y", {"A": SLEWS}),
+        gate("wb_inv_1", "Y", "negative_unate", 1),
+        gate("wb_inv_2", "Y", "negative_unate", 2),
+        gate("wb_inv_4", "Y", "negative_unate", 4),
+        gate("wb_buf_1", "X", "positive_unate", 1),
+        gate("wb_buf_4", "X", "positive_unate", 4),
+        tie("wb_tiehi_1", "HI", 1),
+        tie("wb_tielo_1", "LO", 0),
         Cell(
             "wb_pulselatch_1", ("D", "P", "PB", "VGND", "VNB", "VPB", "VPWR", "Q"), ("D", "P"), "Q",
             {"D": SLEWS, "P": (0.01, 0.02, 0.04, 0.08, 0.15)}, complement={"PB": "P"},
@@ -346,17 +368,21 @@ def steady_test(vdd, value, start, stop):
 
 # Measurement plans
 
-def inverter_plan(cell, vdd):
+def gate_plan(cell, vdd):
+    """A one-input gate: A to the output over the slew and load grid, the input's charge, and leakage."""
     runs = []
-    pin = cell.inputs[0]
+    pin, output = cell.inputs[0], cell.output
+    inverting = cell.sense == "negative_unate"
+    table = f"{output}:{pin}:combinational"
     for slew_index, slew in enumerate(cell.slews[pin]):
         duration = ramp(slew * 1e-9)
         stop = QUIET + duration + SETTLE
-        for load_index, load in enumerate(LOADS):
+        for load_index, load in enumerate(cell.loads):
             for direction, value in (("rise", 1), ("fall", 0)):
-                params = stimulus(stop, a=(value, [(QUIET, duration, 1 - value)]))
-                key = f"y_{direction}_{slew_index}_{load_index}"
-                runs.append(edge_run(key, vdd, f"Y:{pin}:combinational", params, (QUIET, duration), direction,
+                start = value if inverting else 1 - value
+                params = stimulus(stop, a=(start, [(QUIET, duration, 1 - start)]))
+                key = f"{output.lower()}_{direction}_{slew_index}_{load_index}"
+                runs.append(edge_run(key, vdd, table, params, (QUIET, duration), direction,
                                      load * 1e-12, [slew_index, load_index]))
 
         # the input's charge at every slew; its energy belongs to the output's table
@@ -366,8 +392,14 @@ def inverter_plan(cell, vdd):
                                 direction, slew_index, None))
 
     for level in (0, 1):
-        runs.append(leakage_run(f"leak_a{level}", vdd, f"{'' if level else '!'}A", cell, {"a": level}, 1 - level))
+        runs.append(leakage_run(f"leak_a{level}", vdd, f"{'' if level else '!'}A", cell, {"a": level},
+                                1 - level if inverting else level))
     return runs
+
+
+def tie_plan(cell, vdd):
+    """A tie cell has one state; its leakage is taken with the output at its constant."""
+    return [leakage_run("leak", vdd, "", cell, {}, cell.constant)]
 
 
 def latch_plan(cell, vdd):
@@ -586,8 +618,10 @@ def generator_plan(cell, vdd):
 def plan(cell, part, vdd):
     if cell.name == "wb_pulsegen_1" and part == "pins":
         return generator_plan(cell, vdd)
-    if cell.name == "wb_inv_1" and part == "arcs":
-        return inverter_plan(cell, vdd)
+    if cell.sense and part == "arcs":
+        return gate_plan(cell, vdd)
+    if cell.constant is not None and part == "leakage":
+        return tie_plan(cell, vdd)
     if cell.name == "wb_pulselatch_1":
         return {"arcs": latch_plan, "constraints": latch_constraint_plan}[part](cell, vdd)
     if cell.name == "wb_detff_1":
@@ -680,6 +714,8 @@ def read_leakage(run, values):
     current, final = require(values, [f"{run.key}_current", f"{run.key}_final"])
     check_final(run, final, run.meta["output"])
     power = -run.meta["vdd"] * current
+    if abs(power) < LEAKAGE_RESOLUTION:
+        return LEAKAGE_RESOLUTION
     if power < 0:
         raise CharacteriseError(f"{run.key}: the cell returns {-power:.3g} W to VPWR in state {run.meta['state']}")
     return power
@@ -731,12 +767,12 @@ def results(cell, part, runs, values):
             delay, slew, energy = read_edge(run, values)
             table = tables.setdefault(meta["table"], {})
             output, related, kind = meta["table"].split(":")
-            table.update(related=related, kind=kind, index_1=list(cell.slews[related]), index_2=list(LOADS))
+            table.update(related=related, kind=kind, index_1=list(cell.slews[related]), index_2=list(cell.loads))
             i, j = meta["index"]
             for name, value in ((f"cell_{meta['direction']}", delay * 1e9),
                                 (f"{meta['direction']}_transition", slew * 1e9),
                                 (f"{meta['direction']}_power", energy * 1e12)):
-                table.setdefault(name, grid((len(cell.slews[related]), len(LOADS))))[i][j] = value
+                table.setdefault(name, grid((len(cell.slews[related]), len(cell.loads))))[i][j] = value
         elif run.kind == "pin":
             charges, energy = read_pin(run, values)
             index = meta["index"]

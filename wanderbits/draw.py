@@ -2,6 +2,7 @@
 
 import contextlib
 import math
+from dataclasses import dataclass
 from pathlib import Path
 
 import gdstk
@@ -24,6 +25,18 @@ def on_grid(value):
 def snap(value):
     """Round to the manufacturing grid, for values computed from rules."""
     return round(round(value / tech.GRID) * tech.GRID, 3)
+
+
+@dataclass
+class Stage:
+    """Where Cell.inverter put its fingers: gate and drain x, drain and source li1 boxes, diffusion edges."""
+    gates: list
+    drains: list
+    strips: list
+    n_sources: list
+    p_sources: list
+    left: float
+    right: float
 
 
 class Cell:
@@ -185,6 +198,105 @@ class Cell:
             return self.rect("li1", x0, 0, x1, y0)
         return self.rect("li1", x0, y1, x1, self.height)
 
+    def inverter(self, x, count, n_width, p_width, output=None):
+        """An inverter of count fingers packed on one N and one P diffusion, from a source column at x.
+
+        The sources go to the rails, a poly bar joins the gates and li1 joins the drains across the middle of the
+        row, drawn as pin shapes of output when it is given. Contact columns keep the least licon-to-gate space
+        from the gates, a pitch tighter than that of Cell.devices.
+        """
+        if count < 1 or int(count) != count:
+            raise DrawError(f"{self.name}: an inverter has a whole number of fingers, not {count}")
+        check_band(self.name, "XMN", n_width)
+        check_band(self.name, "XMP", p_width)
+        reach = packed_reach()
+        columns = [snap(x + 2 * index * reach) for index in range(int(count) + 1)]
+        gates = [snap(column + reach) for column in columns[:-1]]
+        side = snap(R["licon.size"] / 2 + R["licon.diff_enclosure"])
+        left, right = snap(columns[0] - side), snap(columns[-1] + side)
+
+        # draw diffusions and contacts, sources on the even columns
+        n_bottom, n_top = tech.NDIFF_BOTTOM, snap(tech.NDIFF_BOTTOM + n_width)
+        p_bottom, p_top = snap(tech.PDIFF_TOP - p_width), tech.PDIFF_TOP
+        self.diffusion(left, n_bottom, right, n_top)
+        self.diffusion(left, p_bottom, right, p_top)
+        n_boxes = [self.contact_column(column, n_bottom, n_top)[0] for column in columns]
+        p_boxes = [self.contact_column(column, p_bottom, p_top)[0] for column in columns]
+        for box in n_boxes[::2]:
+            self.to_rail(box, "VGND")
+        for box in p_boxes[::2]:
+            self.to_rail(box, "VPWR")
+
+        # draw the gates and join them across the middle
+        for gate in gates:
+            self.gate(gate, snap(n_bottom - R["poly.endcap"]), snap(p_top + R["poly.endcap"]))
+        half = tech.L_MIN / 2
+        if len(gates) > 1:
+            self.rect("poly", snap(gates[0] - half), snap(tech.POLY_CONTACT_Y - half),
+                      snap(gates[-1] + half), snap(tech.POLY_CONTACT_Y + half))
+
+        # join each N drain straight up to its P drain, then the drains to each other
+        def wire(x0, y0, x1, y1):
+            if output:
+                self.pin(output, "li1", x0, y0, x1, y1, direction="OUTPUT")
+            else:
+                self.rect("li1", x0, y0, x1, y1)
+            return (x0, y0, x1, y1)
+
+        n_drains, p_drains = n_boxes[1::2], p_boxes[1::2]
+        strips = [wire(n_box[0], n_box[1], p_box[2], p_box[3]) for n_box, p_box in zip(n_drains, p_drains)]
+        if len(strips) > 1:
+            half = R["li1.width"] / 2
+            wire(strips[0][0], snap(tech.POLY_CONTACT_Y - half), strips[-1][2], snap(tech.POLY_CONTACT_Y + half))
+        return Stage(gates, columns[1::2], strips, n_boxes[::2], p_boxes[::2], left, right)
+
+    def input_pin(self, name, stage, x=None):
+        """Pin name on li1 left of stage, over a poly contact at x that meets the stage's first gate.
+
+        The pin covers the first li1 track and the contact, and runs up the middle of the row between the first
+        source strips, across at least two met1 tracks. By default the contact's npc keeps half the npc space
+        from the left edge.
+        """
+        half, space = R["licon.size"] / 2, R["li1.space"]
+        if x is None:
+            x = snap(R["npc.space"] / 2 + R["npc.licon_enclosure"] + half)
+        gate_left = snap(stage.gates[0] - tech.L_MIN / 2)
+        side = R["licon.poly_enclosure"]
+        self.poly_contact(x, tech.POLY_CONTACT_Y, pad=(side, max(side, snap(gate_left - x - half))))
+        track = tech.li1_tracks(self.width)[0]
+        x0, x1 = snap(min(track, x) - half), snap(max(track, x) + half)
+        if stage.drains[0] - half - x1 < space - 1e-9:
+            raise DrawError(f"{self.name}: pin {name} ends at x {x1:g}, too close to the drain at {stage.drains[0]:g}")
+        low, high = snap(stage.n_sources[0][3] + space), snap(stage.p_sources[0][1] - space)
+        mcon = R["mcon.size"] / 2
+        crossed = [track for track in tech.met1_tracks() if low + mcon <= track + 1e-9 and track + mcon <= high + 1e-9]
+        if len(crossed) < 2:
+            raise DrawError(f"{self.name}: the sources leave {name} only {low:g} to {high:g}, under two met1 tracks")
+        self.pin(name, "li1", x0, low, x1, high)
+
+    def drive(self, stage, load):
+        """Join the drains of stage to the gates of load, over a poly contact on load's first source column."""
+        half, space = R["licon.size"] / 2, R["li1.space"]
+        x = snap(load.n_sources[0][0] + half)
+        landing = snap(half + R["li1.licon_enclosure_end"])
+        y = tech.POLY_CONTACT_Y
+        if snap(x + half + space) > snap(load.drains[0] - half) + 1e-9:
+            raise DrawError(f"{self.name}: the contact at x {x:g} crowds the drain at {load.drains[0]:g}")
+        pad = snap(x - half - R["licon.poly_enclosure"])
+        if pad - (stage.gates[-1] + tech.L_MIN / 2) < R["poly.space"] - 1e-9:
+            raise DrawError(f"{self.name}: the contact at x {x:g} crowds the gate at {stage.gates[-1]:g}")
+        span = (snap(stage.drains[-1] - half), snap(x + half))
+        below = [box[3] for box in stage.n_sources + load.n_sources if box[0] < span[1] and box[2] > span[0]]
+        above = [box[1] for box in stage.p_sources + load.p_sources if box[0] < span[1] and box[2] > span[0]]
+        if any(top + space > y - landing + 1e-9 for top in below) or \
+                any(y + landing + space > bottom + 1e-9 for bottom in above):
+            raise DrawError(f"{self.name}: the source strips leave no room for the contact at x {x:g}")
+        gate_left = snap(load.gates[0] - tech.L_MIN / 2)
+        side = R["licon.poly_enclosure"]
+        self.poly_contact(x, y, pad=(side, max(side, snap(gate_left - x - half))))
+        strip = R["li1.width"] / 2
+        self.rect("li1", snap(stage.drains[-1] - half), snap(y - strip), x, snap(y + strip))
+
     # Output
 
     def library(self):
@@ -208,6 +320,26 @@ def licon_centres(low, high):
     count = int(math.floor((room - size) / (size + space) + 1e-9)) + 1
     start = snap(low + (room - count * size - (count - 1) * space) / 2)
     return [snap(start + size / 2 + index * (size + space)) for index in range(count)]
+
+
+def packed_reach(length=tech.L_MIN):
+    """Contact column centre to gate centre at the least licon-to-gate space, rounded up to the grid."""
+    reach = R["licon.size"] / 2 + R["licon.gate_space"] + length / 2
+    return snap(math.ceil(reach / tech.GRID - 1e-6) * tech.GRID)
+
+
+def finger_width(owner, size, devices):
+    """The one width of devices drawn as fingers of a diffusion at the shortest length."""
+    missing = [device for device in devices if device not in size]
+    if missing:
+        raise DrawError(f"{owner}: the schematic lacks {', '.join(missing)}")
+    widths = {snap(size[device][0]) for device in devices}
+    if len(widths) > 1:
+        raise DrawError(f"{owner}: {', '.join(devices)} are fingers of one diffusion, so they need one width")
+    for device in devices:
+        if abs(size[device][1] - tech.L_MIN) > 1e-9:
+            raise DrawError(f"{owner}: {device} has l={size[device][1]:g}; its finger is drawn at l={tech.L_MIN}")
+    return widths.pop()
 
 
 def check_band(owner, device, width):

@@ -89,7 +89,8 @@ def related_supplies():
 def leakage_lines(leakage):
     lines = []
     for state, value in sorted(leakage.items()):
-        lines += group("leakage_power ()", [f"value : {number(value)};", f'when : "{state}";'], 0)
+        if state:
+            lines += group("leakage_power ()", [f"value : {number(value)};", f'when : "{state}";'], 0)
     if leakage:
         lines.append(f"cell_leakage_power : {number(sum(leakage.values()) / len(leakage))};")
     return lines
@@ -156,13 +157,19 @@ def cell_lines(name, area, data, ports):
     lines += leakage_lines(data["leakage"])
     tables, pins, constraints = data["tables"], data["pins"], data["constraints"]
 
-    if name == "wb_inv_1":
-        arc = tables["Y:A:combinational"]
+    if cell.sense:
+        output = cell.output
+        arc = tables[f"{output}:A:combinational"]
+        function = "!A" if cell.sense == "negative_unate" else "A"
         lines += group('pin ("A")', ['direction : "input";'] + capacitance_lines(pins["A"]) + input_limits(cell, "A")
                        + related_supplies(), 0)
-        lines += group('pin ("Y")', ['direction : "output";', 'function : "!A";'] + output_limits(arc)
-                       + related_supplies() + output_power_lines([arc])
-                       + timing_lines(arc, "combinational", "negative_unate"), 0)
+        lines += group(f'pin ("{output}")', ['direction : "output";', f'function : "{function}";']
+                       + output_limits(arc) + related_supplies() + output_power_lines([arc])
+                       + timing_lines(arc, "combinational", cell.sense), 0)
+
+    elif cell.constant is not None:
+        lines += group(f'pin ("{cell.output}")', ['direction : "output";', f'function : "{cell.constant}";']
+                       + related_supplies(), 0)
 
     elif name == "wb_pulselatch_1":
         lines += group('latch ("IQ", "IQN")', ['enable : "P";', 'data_in : "D";'], 0)
@@ -293,8 +300,9 @@ def specify(name, data):
         entry = constraints[kind]
         return number(max(middle(entry["rise_constraint"]), middle(entry["fall_constraint"])))
 
-    if name == "wb_inv_1":
-        lines = [f"(A => Y) = {delays(tables['Y:A:combinational'])};"]
+    cell = characterise.CELLS[name]
+    if cell.sense:
+        lines = [f"(A => {cell.output}) = {delays(tables[f'{cell.output}:A:combinational'])};"]
     elif name == "wb_pulselatch_1":
         lines = [
             f"(D => Q) = {delays(tables['Q:D:combinational'])};",

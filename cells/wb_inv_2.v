@@ -1,0 +1,18 @@
+// wb_inv_2 functional model
+`timescale 1ns / 1ps
+`default_nettype none
+
+module wb_inv_2 (
+    input  wire A,
+`ifdef USE_POWER_PINS
+    inout  wire VGND,
+    inout  wire VNB,
+    inout  wire VPB,
+    inout  wire VPWR,
+`endif
+    output wire Y
+);
+    assign Y = ~A;
+endmodule
+
+`default_nettype wire
