@@ -18,9 +18,9 @@ define stage
 start=$$(date +%s); $(2); status=$$?; printf 'stage %-26s %5d s\n' "$(1)" $$(( $$(date +%s) - start )); exit $$status
 endef
 
-.PHONY: all layouts extract characterise liberty views check test signoff pending clean
+.PHONY: all layouts extract characterise liberty views platform block check test signoff pending clean
 
-all: characterise
+all: block
 
 # draw every cell of wanderbits.build and write its abstract under build/
 layouts:
@@ -62,10 +62,10 @@ views: characterise
 	cp $(LIBS) lib/
 	cp build/views/verilog/wb_*.v verilog/
 
-test: characterise
+test: platform
 	@$(call stage,unit tests,$(PYTHON) -m pytest -q)
 
-signoff: characterise
+signoff: block
 	@$(call stage,signoff run cells,signoff run signoff/wb_cells.toml)
 
 pending:
@@ -75,4 +75,31 @@ pending:
 check: test signoff pending
 
 clean:
-	rm -rf build/gds build/views build/extracted build/netlists build/characterise build/spice build/signoff
+	rm -rf build/gds build/views build/extracted build/netlists build/characterise build/spice build/signoff \
+	    build/platform build/orfs build/block
+
+# ORFS platform and routed test block
+
+FLOW_HOME ?= /opt/orfs/flow
+OPENROAD ?= openroad
+NUM_CORES ?= $(shell nproc)
+BLOCK_ORFS = $(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/block/config.mk \
+             FLOW_VARIANT=base WORK_HOME=$(CURDIR)/build/orfs NUM_CORES=$(NUM_CORES)
+BLOCK_RESULTS = build/orfs/results/wanderbits/wb_block/base
+
+# the platform writes only the files that changed, so the block is routed again only when an input changed
+platform: characterise
+	@$(PYTHON) -m wanderbits.platform
+
+block: platform
+	@$(MAKE) --no-print-directory build/block/6_final.odb
+
+# ORFS starts afresh on every run; the log of each of its steps is in build/orfs/logs
+build/block/6_final.odb: $(shell find build/platform -type f 2>/dev/null) $(wildcard flow/block/*)
+	@rm -rf build/orfs build/block
+	@mkdir -p build/block
+	@$(call stage,ORFS test block,{ $(BLOCK_ORFS) > build/block/orfs.log 2>&1 || { tail -40 build/block/orfs.log; false; }; })
+	@cp $(foreach view,gds def v sdc spef odb,$(BLOCK_RESULTS)/6_final.$(view)) build/block/
+	@$(OPENROAD) -no_init -exit flow/block/report.tcl > build/block/report.log 2>&1 || \
+	    { cat build/block/report.log; rm build/block/6_final.odb; exit 1; }
+	@tail -4 build/block/report.log

@@ -16,6 +16,10 @@ at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 into Liberty and timed Verilog, w
 liberty and arcs checks but for two leakage states that its DC operating point cannot hold (listed in
 signoff/pending with their reason). It also adds the bench ``pulse`` on the extracted cells and the retention bench.
 
+The third stage adds wb_inv_2, wb_inv_4, wb_buf_1, wb_buf_4, wb_tiehi_1 and wb_tielo_1 through every check of the
+cells, an ORFS platform of the project's own views, and the test block flow/block, which ORFS places and routes and
+which ``signoff run`` passes in its routed check.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 33 8 32 22
@@ -76,7 +80,8 @@ signoff/pending with their reason). It also adds the bench ``pulse`` on the extr
      - medium
      - The platform lists wb_detff_1 and wb_pulselatch_1 in DONT_USE_CELLS, and designs instantiate them by name.
        A single-edge flip-flop comes with the later cells.
-     - A unit test that synthesises a one-register module and expects Yosys to refuse it. Open, stage 3.
+     - tests/test_synthesis.py synthesises a one-register module with dfflibmap against the platform's Liberty and
+       DONT_USE_CELLS and expects Yosys to refuse it; without the list the same run maps it onto wb_detff_1.
    * - R7
      - The build wrote its views straight into their committed paths, so ``[[rebuilt]]`` compared each view with
        itself and a change could land without its new views.

@@ -5,7 +5,7 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from wanderbits import tech
+from wanderbits import build, tech
 from wanderbits.draw import Cell, DrawError, check_band, licon_centres, sizes, stripe
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -255,3 +255,9 @@ def test_licon_centres_counts_and_centres():
     assert licon_centres(0.0, 0.17) == [0.085]
     assert len(licon_centres(0.0, 0.505)) == 1
     assert licon_centres(0.0, 0.51) == [0.085, 0.425]
+
+
+def test_draw_writes_the_same_bytes_twice(tmp_path):
+    first = build.load("wb_inv_1").draw().write(tmp_path / "first")
+    second = build.load("wb_inv_1").draw().write(tmp_path / "second")
+    assert first.read_bytes() == second.read_bytes()

@@ -1,6 +1,7 @@
 """Drawing helpers for row cells"""
 
 import contextlib
+import datetime
 import math
 from dataclasses import dataclass
 from pathlib import Path
@@ -11,6 +12,7 @@ from . import tech
 from .tech import RULES
 
 R = RULES
+STAMP = datetime.datetime(2000, 1, 1)
 
 
 class DrawError(ValueError):
@@ -307,7 +309,8 @@ class Cell:
     def write(self, folder):
         path = Path(folder) / f"{self.name}.gds"
         path.parent.mkdir(parents=True, exist_ok=True)
-        self.library().write_gds(str(path))
+        # a fixed timestamp, so that an unchanged drawing writes the same bytes and nothing after it runs again
+        self.library().write_gds(str(path), timestamp=STAMP)
         return path
 
 

@@ -28,17 +28,20 @@ project's design review in doc/design_review.rst.
 ## Use
 
 You need the SKY130 kit under `$PDK_ROOT` (sky130A), OpenROAD-flow-scripts under `$FLOW_HOME` (for the kit's
-high-speed tech LEF), ngspice, Magic, Netgen and KLayout, Python 3.11, and the sign-off command `signoff`, which the
-project needs and does not ship. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means
+high-speed tech LEF and the flow), OpenROAD, Yosys, ngspice, Magic, Netgen and KLayout, Python 3.11, and the
+sign-off command `signoff`, which the project needs and does not ship. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means
 that every failing item is listed in `signoff/pending`.
 
     pip install -e '.[test]'
-    make            # draw, extract and characterise every cell; LEF, Liberty and timed Verilog under build/views
+    make            # draw, extract and characterise every cell, write the ORFS platform and route the test block
     make check      # the unit tests, then signoff run on the cell library; prints signoff/pending
 
-`make` runs the characterisation on all cores; `make JOBS=2` limits it. `make views` copies the LEF abstracts,
-the Liberty files and the timed Verilog models built under build/views to lef/, lib/ and verilog/, where they are
-committed; the sign-off compares the two. Run it after a change to a drawing, a schematic or the characteriser,
+`make` writes LEF, Liberty and timed Verilog under build/views, an OpenROAD-flow-scripts platform of the project's
+own views under build/platform (`make platform`), and routes the test block flow/block with it into build/block
+(`make block`), with its hold and setup reports. It runs the characterisation on all cores; `make JOBS=2` limits
+it, and `NUM_CORES` sets the cores of the flow. `make views` copies the LEF abstracts, the Liberty files and the
+timed Verilog models built under build/views to lef/, lib/ and verilog/, where they are committed; the sign-off
+compares the two. Run it after a change to a drawing, a schematic or the characteriser,
 and commit the views with the change.
 
 | Path | Contents |
@@ -52,6 +55,8 @@ and commit the views with the change.
 | `wanderbits/pulse.py`, `benches/` | the pulse study and the signoff bench `pulse` |
 | `wanderbits/retention.py` | retention of the flip-flop's storage node at ff, 1.95 V, 100 C |
 | `wanderbits/crosscheck.py` | second simulations of the flip-flop's setup, hold, energy and leakage |
+| `wanderbits/platform.py` | the ORFS platform: tech and cell LEF, Liberty, tracks, power grid, taps, fill, ties, clock buffer |
+| `flow/block/` | the test block: structural Verilog, SDC, ORFS configuration and its timing report |
 | `cells/` | one drawing, schematic and Verilog model for each cell |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `lef/`, `lib/`, `verilog/` | committed LEF abstracts, Liberty files and timed models, copied by `make views` |
