@@ -92,7 +92,7 @@ platform: characterise
 	@$(PYTHON) -m wanderbits.platform
 
 block: platform
-	@$(MAKE) --no-print-directory build/block/6_final.odb
+	@$(MAKE) --no-print-directory build/block/6_final.odb build/block/taps.txt
 
 # ORFS starts afresh on every run; the log of each of its steps is in build/orfs/logs
 build/block/6_final.odb: $(shell find build/platform -type f 2>/dev/null) $(wildcard flow/block/*)
@@ -102,4 +102,8 @@ build/block/6_final.odb: $(shell find build/platform -type f 2>/dev/null) $(wild
 	@cp $(foreach view,gds def v sdc spef odb,$(BLOCK_RESULTS)/6_final.$(view)) build/block/
 	@$(OPENROAD) -no_init -exit flow/block/report.tcl > build/block/report.log 2>&1 || \
 	    { cat build/block/report.log; rm build/block/6_final.odb; exit 1; }
-	@tail -4 build/block/report.log
+	@tail -3 build/block/report.log
+
+# no diffusion of the placed block may lie farther from a tap of its well than the row template allows
+build/block/taps.txt: build/block/6_final.odb wanderbits/block.py
+	@$(PYTHON) -m wanderbits.block build/block/6_final.def > $@.part && mv $@.part $@; status=$$?; cat $@* ; exit $$status

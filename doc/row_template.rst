@@ -176,9 +176,10 @@ run`` compares the port order with the LEF's pins.
 Taps
 ----
 
-Leaf cells contain no taps. wb_tap_1 ties the N-well to VPWR and the substrate to VGND. The flow's tapcell and the macro placer, which come
-in later stages, will put it into the rows. No point of any diffusion may lie farther from a tap of its well than the kit's latch-up distance. The
-flow's tapcell is given a shorter distance to leave room for rounding.
+Leaf cells contain no taps. wb_tap_1 ties the N-well to VPWR and the substrate to VGND. The flow's tapcell puts it
+into the rows of a block, in a checkerboard, and the macro placer will do the same for the macro. No point of any
+diffusion may lie farther from a tap of its well than the kit's latch-up distance. The flow's tapcell is given a
+shorter distance to leave room for rounding.
 
 .. list-table::
    :header-rows: 1
@@ -192,6 +193,17 @@ flow's tapcell is given a shorter distance to leave room for rounding.
    * - Distance given to the flow's tapcell
      - 14 um
      - ``TAP_DISTANCE_FLOW``
+
+The rows of a block share their rails in pairs, so an N-well strip spans the upper half of one row and the lower
+half of the row above, and the taps of both rows tie it. ``make block`` checks the placed test block with::
+
+    python -m wanderbits.block build/block/6_final.def
+
+which reads every cell's diffusions and taps from its layout, places them as the DEF does, and measures from every
+point of each diffusion (on a 0.05 um grid) to the nearest well tie of its own N-well strip, or, for an N diffusion,
+to the nearest substrate tie. It fails when one lies past ``TAP_DISTANCE``. In the test block of this stage's
+landing, the farthest is a P diffusion of a clock buffer at the left edge of the core, 14.027 um from the tie in the
+row below, which is also the hand figure of its unit test (13.91 um across and 1.805 um up).
 
 A tap takes the implant opposite to the logic cells', with psdm over the substrate tie in the lower half and nsdm
 over the well tie in the upper half. Its rail bands keep the neighbours' implants, so that the rows still merge at the
