@@ -230,6 +230,65 @@ below it.
      - 12.93 pW (10.047 and 2.883 pW)
      - 0.00 pW
 
+Beside the kit's cells
+----------------------
+
+You compare the inverters and buffers with the kit's cells of the same function and drive with::
+
+    python -m wanderbits.compare
+
+It extracts sky130_fd_sc_hd__inv_1, inv_2, inv_4, buf_1 and buf_4 with ``signoff extract``, characterises them at
+tt_025C_1v80 with the same plan as the project's cells, on the same grid, and prints both at an input slew of
+0.15 ns and 6 fF for each unit of drive (24 fF for the cells of drive 4). It takes about 18 s on five cores and is not
+part of CI. The kit's figures come from the very plan whose results for the project's cells the arcs check of
+``signoff run`` simulates again. The run on this stage's characterisation gave (ours / kit's, and their ratio):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area (um2)
+     - Rise delay (ps)
+     - Fall delay (ps)
+     - Energy of an edge (fJ)
+     - A capacitance (fF)
+   * - wb_inv_1
+     - 4.80 / 3.75
+     - 131.5 / 130.5 (1.01)
+     - 75.4 / 74.7 (1.01)
+     - 3.0 / 2.8 (1.06)
+     - 2.6 / 2.4 (1.06)
+   * - wb_inv_2
+     - 4.80 / 3.75
+     - 127.4 / 127.4 (1.00)
+     - 72.4 / 72.3 (1.00)
+     - 4.3 / 4.3 (1.00)
+     - 4.9 / 4.7 (1.04)
+   * - wb_inv_4
+     - 7.99 / 6.26
+     - 127.4 / 127.9 (1.00)
+     - 72.3 / 72.7 (0.99)
+     - 8.5 / 8.8 (0.97)
+     - 9.5 / 9.6 (0.99)
+   * - wb_buf_1
+     - 6.39 / 3.75
+     - 144.9 / 146.5 (0.99)
+     - 168.5 / 159.7 (1.05)
+     - 9.2 / 8.5 (1.09)
+     - 2.1 / 2.2 (0.93)
+   * - wb_buf_4
+     - 11.19 / 7.51
+     - 194.2 / 171.1 (1.13)
+     - 210.4 / 215.8 (0.98)
+     - 26.8 / 26.9 (1.00)
+     - 2.5 / 2.6 (0.97)
+
+The devices are those of the kit's cells, so the delays and energies agree within a few percent. The area is
+larger because the row is 3.33 um high against the high-density library's 2.72 um, and the cells of the kit's
+high-speed library on the same row and site (its LEF in the flow's sky130hs platform) have exactly the areas of
+ours. wb_buf_4 rises 13% slower than the kit's buf_4: its first stage is one inverter with the widest PMOS the
+row allows, and its rise and fall delays lie within 16 ps of each other at this point, which the clock tree wants.
+
 Liberty
 -------
 

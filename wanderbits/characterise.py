@@ -123,6 +123,19 @@ CELLS = {
 }
 
 
+# the kit's cells of the same functions, characterised alike to compare with
+KIT = {
+    cell.name: cell
+    for cell in (
+        gate("sky130_fd_sc_hd__inv_1", "Y", "negative_unate", 1),
+        gate("sky130_fd_sc_hd__inv_2", "Y", "negative_unate", 2),
+        gate("sky130_fd_sc_hd__inv_4", "Y", "negative_unate", 4),
+        gate("sky130_fd_sc_hd__buf_1", "X", "positive_unate", 1),
+        gate("sky130_fd_sc_hd__buf_4", "X", "positive_unate", 4),
+    )
+}
+
+
 def constraint_slews(cell, pin):
     index = cell.slews[pin]
     return (index[0], index[2], index[4])
@@ -810,7 +823,7 @@ def results(cell, part, runs, values):
 # Running
 
 def characterise(cell_name, part, corner_name, netlists=EXTRACTED, out=RESULTS):
-    cell = CELLS.get(cell_name)
+    cell = CELLS.get(cell_name) or KIT.get(cell_name)
     if cell is None:
         raise CharacteriseError(f"no characterisation plan for {cell_name}")
     if part not in cell.parts:
@@ -833,7 +846,7 @@ def characterise(cell_name, part, corner_name, netlists=EXTRACTED, out=RESULTS):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m wanderbits.characterise")
-    parser.add_argument("cell", choices=sorted(CELLS))
+    parser.add_argument("cell", choices=sorted(CELLS) + sorted(KIT))
     parser.add_argument("part")
     parser.add_argument("corner", choices=list(spice.CORNERS))
     parser.add_argument("--netlists", default=str(EXTRACTED), help="folder of the extracted netlists")

@@ -57,6 +57,7 @@ and commit the views with the change.
 | `wanderbits/crosscheck.py` | second simulations of the flip-flop's setup, hold, energy and leakage |
 | `wanderbits/platform.py` | the ORFS platform: tech and cell LEF, Liberty, tracks, power grid, taps, fill, ties, clock buffer |
 | `flow/block/` | the test block: structural Verilog, SDC, ORFS configuration and its timing report |
+| `wanderbits/compare.py` | the inverters and buffers beside the kit's, characterised alike from `signoff extract` |
 | `wanderbits/block.py` | the tap reach of the placed test block against the row template's latch-up distance |
 | `cells/` | one drawing, schematic and Verilog model for each cell |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
