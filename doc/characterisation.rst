@@ -33,9 +33,13 @@ change is not characterised again.
      - 1.95 V
      - -40 C
 
-The device models are the kit's combined models (libs.tech/combined). Loading them takes about 5 s, so one ngspice
-process serves one cell, one part of its plan and one corner, and steps through the plan with ``alterparam`` and
-``reset``. Each process runs in its own folder under build/characterise with one thread, and ``make`` spreads the
+The device models are the kit's combined models (libs.tech/combined). ngspice takes about 6 s to read the combined
+library for a ``.lib`` line, because it reads every section, while the files of one section load in half a second.
+Each deck therefore includes build/spice/models/sky130_PROCESS.spice, the lines of the kit library's section for
+the corner's process with its includes made absolute, which wanderbits.spice writes. The unit tests check that an
+operating point through the section equals the one through the ``.lib`` line, and the whole characterisation of
+this stage, run both ways, wrote byte-identical Liberty files. Loading still costs time, so one ngspice process serves one cell, one part of its plan and one
+corner, and steps through the plan with ``alterparam`` and ``reset``. Each process runs in its own folder under build/characterise with one thread, and ``make`` spreads the
 processes over ``JOBS`` cores (default: all). You can run one part alone, for example::
 
     python3 -m wanderbits.characterise wb_detff_1 setup_rise tt_025C_1v80

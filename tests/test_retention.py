@@ -249,7 +249,7 @@ def test_bench_deck_holds_four_written_and_four_held_cells(tmp_path):
     text = retention.bench(netlist=netlist)
     assert f'.include "{netlist}"' in text
     assert "\n.temp 100\n" in text and "\n.param vdd=1.95\n" in text
-    assert text.split("\n")[1].endswith(" ff")
+    assert text.split("\n")[1].endswith('sky130_ff.spice"')
     assert "tran 10p 0.002 0 1e-06\n" in text
     for case in retention.CASES:
         assert f"\nX{case} clk_{case} d_{case} 0 0 vpwr vpwr q_{case} wb_detff_1\n" in text

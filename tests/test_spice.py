@@ -102,13 +102,53 @@ def test_deck_selects_the_corner(tmp_path):
     text = spice.deck("title line", CORNERS["ss_100C_1v60"], "R1 a 0 1", "op", [include])
     lines = text.splitlines()
     assert lines[0] == "* title line"
-    assert lines[1].endswith('sky130.lib.spice" ss')
+    assert lines[1].startswith(".include") and lines[1].endswith('sky130_ss.spice"')
+    assert "parameters_fet_ss.spice" in Path(lines[1].split('"')[1]).read_text()
     assert f'.include "{include.resolve()}"' in lines
     assert ".temp 100" in lines
     assert ".param vdd=1.6" in lines
     assert any(line.startswith(".options") and "itl1=" in line and "itl4=" in line for line in lines)
     assert lines.index("set num_threads=1") == lines.index(".control") + 1
     assert text.endswith(".endc\n.end\n")
+
+
+LIBRARY = """* models
+.lib tt
+.param corner_factor=1
+.include continuous/parameters_fet_tt.spice
+* a comment
+.include "continuous/models_fet.spice"
+.endl tt
+
+.lib ss
+.lib other.lib.spice tt
+.endl ss
+
+.lib ff
+.param corner_factor=1
+"""
+
+
+def test_section_copies_one_section_with_absolute_includes(tmp_path):
+    library = tmp_path / "kit" / "sky130.lib.spice"
+    library.parent.mkdir()
+    library.write_text(LIBRARY)
+    path = spice.section("tt", library, tmp_path / "out")
+    lines = path.read_text().splitlines()
+    print(lines)
+    assert lines[1:] == [".param corner_factor=1", f'.include "{library.parent}/continuous/parameters_fet_tt.spice"',
+                         "* a comment", f'.include "{library.parent}/continuous/models_fet.spice"']
+    before = path.stat().st_mtime_ns
+    assert spice.section("tt", library, tmp_path / "out").stat().st_mtime_ns == before
+
+
+@pytest.mark.parametrize("process, message", [("nokit", "no section nokit"), ("ss", "holds .lib"),
+                                              ("ff", "no .endl")])
+def test_section_refuses_what_it_cannot_copy(tmp_path, process, message):
+    library = tmp_path / "sky130.lib.spice"
+    library.write_text(LIBRARY)
+    with pytest.raises(SpiceError, match=message):
+        spice.section(process, library, tmp_path / "out")
 
 
 def test_deck_fails_on_a_missing_include(tmp_path):
@@ -154,6 +194,27 @@ def test_run_fails_on_a_failed_measurement_with_a_zero_exit(tmp_path):
     deck = RC_DECK.format(extra="meas tran never when v(b)=2 rise=1")
     with pytest.raises(SpiceError, match="failed!"):
         spice.run(deck, tmp_path)
+
+
+def test_section_simulates_as_the_library_line(tmp_path):
+    # the same operating point through the kit's .lib line and through the copied section
+    print("loading the SKY130 models twice (about 7 s)")
+    cells = Path(__file__).resolve().parent.parent / "cells"
+    corner = CORNERS["ff_n40C_1v95"]
+    body = "Vpwr vpwr 0 {vdd}\nVa a 0 0.8\nX1 a 0 0 vpwr vpwr y wb_inv_1"
+    control = "op\nlet current = -i(vpwr)\nlet level = v(y)\nprint level current"
+    found = []
+    for name in ("section", "library"):
+        text = spice.deck(name, corner, body, control, [cells / "wb_inv_1.spice"])
+        if name == "library":
+            lines = text.splitlines()
+            lines[1] = f'.lib "{spice.models()}" {corner.process}'
+            text = "\n".join(lines) + "\n"
+        values = spice.read(spice.run(text, tmp_path / name), required=["level", "current"])
+        found.append((values["level"], values["current"]))
+    print(found)
+    assert 0.1 < found[0][0] < 1.9 and found[0][1] > 1e-6
+    assert found[0] == found[1]
 
 
 def test_run_with_the_kit_models(tmp_path):

@@ -58,9 +58,45 @@ def models():
     return path
 
 
+def section(process, library=None, out=None):
+    """The kit library's section of one process as a file of its own, with the section's includes made absolute.
+
+    ngspice takes about 6 s to read the combined library for a .lib line and under a second for the files that
+    one section includes, which hold the same models."""
+    library = Path(library) if library else models()
+    out = Path(out) if out else RUNS / "models"
+    lines, inside, found = [], False, False
+    for line in library.read_text().splitlines():
+        words = line.split()
+        if words[:1] == [".lib"] and words[1:] == [process]:
+            inside = found = True
+        elif words[:1] == [".endl"] and inside:
+            inside = False
+        elif inside and words and words[0] == ".include":
+            lines.append(f'.include "{library.parent / line.split(None, 1)[1].strip().strip(chr(34))}"')
+        elif inside and words and words[0].startswith(".") and words[0] != ".param":
+            raise SpiceError(f"section {process} of {library} holds {words[0]}, which is not copied")
+        elif inside:
+            lines.append(line)
+    if not found:
+        raise SpiceError(f"{library} has no section {process}")
+    if inside:
+        raise SpiceError(f"section {process} of {library} has no .endl")
+    text = "\n".join([f"* section {process} of {library}, written by wanderbits.spice", *lines]) + "\n"
+
+    # write it only when it changed, through a file of this process's own, since runs start in parallel
+    path = out / f"sky130_{process}.spice"
+    if not path.is_file() or path.read_text() != text:
+        out.mkdir(parents=True, exist_ok=True)
+        part = out / f".{path.name}.{os.getpid()}"
+        part.write_text(text)
+        os.replace(part, path)
+    return path
+
+
 def deck(title, corner, body, control, includes=()):
     options = " ".join(f"{key}={value}" for key, value in ITERATION_LIMITS.items())
-    lines = [f"* {title}", f'.lib "{models()}" {corner.process}']
+    lines = [f"* {title}", f'.include "{section(corner.process)}"']
     for path in includes:
         path = Path(path)
         if not path.is_file():
