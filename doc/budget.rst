@@ -20,8 +20,8 @@ yet have no measurement.
    * - install and unit tests
      - 5 min
      - 4 min
-     - 22 s + 106 s
-     - 21 s + 80 s
+     - 19 s + 94 s
+     - 19 s + 77 s
    * - draw the cells and write their LEF
      - part of the next row
      - part of the next row
@@ -30,18 +30,18 @@ yet have no measurement.
    * - draw, extract and characterise the cells at three corners
      - 12 min
      - 4 min
-     - 11 min 15 s (1 s + 3 s + 671 s)
-     - 3 min 10 s (0 s + 2 s + 188 s)
+     - 10 min 24 s (1 s + 5 s + 618 s)
+     - 2 min 55 s (0 s + 3 s + 172 s)
    * - ORFS test block
      - 5 min
      - 3 min
-     - not built yet
-     - not built yet
+     - 60 s
+     - 56 s
    * - ``signoff run`` cells
      - 15 min
      - 6 min
-     - 126 s
-     - 45 s
+     - 153 s
+     - 50 s
    * - macro generation
      - 2 min
      - 1 min
@@ -60,17 +60,22 @@ yet have no measurement.
    * - total
      - 57 min
      - 25 min
-     - 15 min 29 s
-     - 5 min 36 s
+     - 15 min 53 s
+     - 6 min 18 s
 
-The characterisation runs 27 ngspice processes, one for each cell, part of its plan and corner, on ``JOBS`` cores
-(all of them by default), and the four parts of the flip-flop's setup and hold at each corner take two thirds of
-the processor time (889 of 1333 s in the 2-core run). It was brought under its budget on 2 cores by searching each constraint over a range that fits
-it, in 10 steps, with time steps of at most 10 ps (see the characterisation guide). On 8 cores the longest single
-process, a setup or hold part of the flip-flop, sets the stage's time.
+The characterisation runs 45 ngspice processes, one for each cell, part of its plan and corner, on ``JOBS`` cores
+(all of them by default). This stage's new cells (four inverters and buffers and two ties) first took it to 838 s
+on 2 cores, past its budget, and 6 s of every process went to reading the kit's whole combined model library. Each
+deck now includes only the section of its process (see the characterisation guide), which gives the same Liberty
+files byte for byte and brought the stage to 618 s. The four parts of the flip-flop's setup and hold at each
+corner take two thirds of the processor time (827 of 1230 s in the 2-core run). On 8 cores the longest single process, a setup or hold part of the flip-flop, sets
+the stage's time.
 
-The unit tests include the second simulations of the flip-flop at tt_025C_1v80 (about 80 s of ngspice on three
-cores) and short ngspice runs of the spice module and of one search deck of the pulse study. The cells' ``signoff run`` covers every
-check of the nine cells, the bench ``pulse`` at the three corners among them; the routed block and the paper bench
-are open and take no time yet. The pulse study itself (``python3 -m wanderbits.pulse``, three corners on the
+The ORFS stage places and routes the test block on ``NUM_CORES`` cores (all by default), writes its reports with
+OpenROAD and checks its tap reach. It routes again only when the platform or flow/block changed.
+
+The unit tests include the second simulations of the flip-flop at tt_025C_1v80 (ngspice on three cores), short
+ngspice runs of the spice module, the tie cells and one search deck of the pulse study, and Yosys runs against the
+platform. The cells' ``signoff run`` covers every check of the fifteen cells, the bench ``pulse`` at the three
+corners and the routed block among them; the paper bench is open and takes no time yet. The pulse study itself (``python3 -m wanderbits.pulse``, three corners on the
 schematics) and the retention bench are not part of CI.

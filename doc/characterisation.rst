@@ -134,6 +134,14 @@ that it closes to its resolution, and stops the build otherwise.
 A hold table is named by the move of D that it limits: ``rise_constraint`` of a hold is for D rising after the
 edge, out of a stored zero.
 
+A limit of these definitions was found in this stage, in a trial with narrower search ranges that was not kept.
+The reference delay is taken at the first step of the search, at the top of its range. With the slowest D slew
+(1.5 ns, a ramp of 2.5 ns), D still moves within the pulse even there, so the reference at that slew already
+carries some of the degradation. In the trial, whose first steps lay 0.8 to 0.85 ns closer to the edge, the
+flip-flop's setup and hold at that slew moved by up to 74 ps at ss_100C_1v60, while the faster slews moved by under 2 ps, the search's
+resolution. The constraints at the slowest D slew therefore depend on where the search starts, and a reference
+taken with D settled before the edge would give other values there.
+
 Second simulations of the flip-flop
 -----------------------------------
 
