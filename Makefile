@@ -106,4 +106,5 @@ build/block/6_final.odb: $(shell find build/platform -type f 2>/dev/null) $(wild
 
 # no diffusion of the placed block may lie farther from a tap of its well than the row template allows
 build/block/taps.txt: build/block/6_final.odb wanderbits/block.py
-	@$(PYTHON) -m wanderbits.block build/block/6_final.def > $@.part && mv $@.part $@; status=$$?; cat $@* ; exit $$status
+	@$(PYTHON) -m wanderbits.block build/block/6_final.def > $@.part; status=$$?; cat $@.part; \
+	    [ $$status -eq 0 ] && mv $@.part $@

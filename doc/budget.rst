@@ -65,11 +65,11 @@ yet have no measurement.
 
 The characterisation runs 45 ngspice processes, one for each cell, part of its plan and corner, on ``JOBS`` cores
 (all of them by default). This stage's new cells (four inverters and buffers and two ties) first took it to 838 s
-on 2 cores, past its budget, and 6 s of every process went to reading the kit's whole combined model library. Each
+on 2 cores, past its budget, and about 6 s of every process went to reading the kit's combined model library. Each
 deck now includes only the section of its process (see the characterisation guide), which gives the same Liberty
 files byte for byte and brought the stage to 618 s. The four parts of the flip-flop's setup and hold at each
-corner take two thirds of the processor time (827 of 1230 s in the 2-core run). On 8 cores the longest single process, a setup or hold part of the flip-flop, sets
-the stage's time.
+corner take two thirds of the processor time (827 of 1230 s in the 2-core run). On 8 cores the longest single
+process, a setup or hold part of the flip-flop, sets the stage's time.
 
 The ORFS stage places and routes the test block on ``NUM_CORES`` cores (all by default), writes its reports with
 OpenROAD and checks its tap reach. It routes again only when the platform or flow/block changed.
@@ -77,5 +77,5 @@ OpenROAD and checks its tap reach. It routes again only when the platform or flo
 The unit tests include the second simulations of the flip-flop at tt_025C_1v80 (ngspice on three cores), short
 ngspice runs of the spice module, the tie cells and one search deck of the pulse study, and Yosys runs against the
 platform. The cells' ``signoff run`` covers every check of the fifteen cells, the bench ``pulse`` at the three
-corners and the routed block among them; the paper bench is open and takes no time yet. The pulse study itself (``python3 -m wanderbits.pulse``, three corners on the
-schematics) and the retention bench are not part of CI.
+corners and the routed block among them; the paper bench is open and takes no time yet. The pulse study itself
+(``python3 -m wanderbits.pulse``, three corners on the schematics) and the retention bench are not part of CI.

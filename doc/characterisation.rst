@@ -33,13 +33,14 @@ change is not characterised again.
      - 1.95 V
      - -40 C
 
-The device models are the kit's combined models (libs.tech/combined). ngspice takes about 6 s to read the combined
-library for a ``.lib`` line, because it reads every section, while the files of one section load in half a second.
-Each deck therefore includes build/spice/models/sky130_PROCESS.spice, the lines of the kit library's section for
-the corner's process with its includes made absolute, which wanderbits.spice writes. The unit tests check that an
-operating point through the section equals the one through the ``.lib`` line, and the whole characterisation of
-this stage, run both ways, wrote byte-identical Liberty files. Loading still costs time, so one ngspice process serves one cell, one part of its plan and one
-corner, and steps through the plan with ``alterparam`` and ``reset``. Each process runs in its own folder under build/characterise with one thread, and ``make`` spreads the
+The device models are the kit's combined models (libs.tech/combined). A deck of one resistor took 6.2 s in ngspice
+with the kit's ``.lib`` line and 0.5 s with the files of that one section included directly. Each deck therefore
+includes build/spice/models/sky130_PROCESS.spice, the lines of the kit library's section for the corner's process
+with its includes made absolute, which wanderbits.spice writes. The unit tests check that an operating point
+through the section equals the one through the ``.lib`` line, and the whole characterisation of this stage, run
+both ways, wrote byte-identical Liberty files. Loading still costs time, so one ngspice process serves one cell,
+one part of its plan and one corner, and steps through the plan with ``alterparam`` and ``reset``. Each process
+runs in its own folder under build/characterise with one thread, and ``make`` spreads the
 processes over ``JOBS`` cores (default: all). You can run one part alone, for example::
 
     python3 -m wanderbits.characterise wb_detff_1 setup_rise tt_025C_1v80
@@ -107,8 +108,9 @@ Setup and hold
 --------------
 
 A constraint is found by bisection in one ngspice run, with 6 fF on the output and time steps of at most 10 ps.
-The parts setup_rise and hold_rise of wb_detff_1 at tt_025C_1v80, run with the largest step set to 5, 10 and 20 ps,
-gave tables that differ from those of 5 ps by up to 1.5 ps at 10 ps and up to 5.4 ps at 20 ps. The search takes 10 steps over a
+The parts setup_rise and hold_rise of wb_detff_1 at tt_025C_1v80, run with the largest step set to 5, 10 and
+20 ps, gave tables that differ from those of 5 ps by up to 1.5 ps at 10 ps and up to 5.4 ps at 20 ps. The search
+takes 10 steps over a
 range of 2 to 2.4 ns (a resolution of 2 to 2.4 ps), which holds the constraints of the three corners with half a
 nanosecond or more to spare: 1.5 to -0.5 ns for the latch's setup, 0.5 to -1.5 ns for its hold, 1.2 to -1.2 ns
 for the flip-flop's setup and 2 to -0.3 ns for its hold, which reaches 1.2 ns at ss_100C_1v60 because the pulse of
@@ -137,10 +139,10 @@ edge, out of a stored zero.
 A limit of these definitions was found in this stage, in a trial with narrower search ranges that was not kept.
 The reference delay is taken at the first step of the search, at the top of its range. With the slowest D slew
 (1.5 ns, a ramp of 2.5 ns), D still moves within the pulse even there, so the reference at that slew already
-carries some of the degradation. In the trial, whose first steps lay 0.8 to 0.85 ns closer to the edge, the
-flip-flop's setup and hold at that slew moved by up to 74 ps at ss_100C_1v60, while the faster slews moved by under 2 ps, the search's
-resolution. The constraints at the slowest D slew therefore depend on where the search starts, and a reference
-taken with D settled before the edge would give other values there.
+carries some of the degradation. In the trial of setup_fall and hold_rise at ss_100C_1v60, whose first steps lay
+0.8 to 0.85 ns closer to the edge, the flip-flop's setup and hold at that slew moved by up to 74 ps, while the
+faster slews moved by under 2 ps, the search's resolution. The constraints at the slowest D slew therefore depend
+on where the search starts, and a reference taken with D settled before the edge would give other values there.
 
 Second simulations of the flip-flop
 -----------------------------------
@@ -299,13 +301,14 @@ The devices are those of the kit's cells, so the delays and energies agree withi
 larger because the row is 3.33 um high against the high-density library's 2.72 um, and the cells of the kit's
 high-speed library on the same row and site (its LEF in the flow's sky130hs platform) have exactly the areas of
 ours. wb_buf_4 rises 13% slower than the kit's buf_4: its first stage is one inverter with the widest PMOS the
-row allows, and its rise and fall delays lie within 16 ps of each other at this point, which the clock tree wants.
+row allows, and its rise and fall delays lie 16 ps apart at this point, which the clock tree wants.
 
 Liberty
 -------
 
 The inverters have their A to Y arc and the buffers their A to X arc. The tie cells have one output, HI or LO,
-with the function "1" or "0" and no arc. wb_pulselatch_1 is a ``latch`` group enabled by P, with a D to Q arc while P is high,
+with the function "1" or "0" and no arc. wb_pulselatch_1 is a ``latch`` group enabled by P, with a D to Q arc while
+P is high,
 a ``rising_edge`` arc from P to Q, and setup and hold of D against the falling edge of P. PB is an input with a
 capacitance and no arc, since it always moves against P. wb_detff_1 is an ``ff`` group with
 ``clocked_on : "CLK"`` and ``clocked_on_also : "!CLK"``, with ``rising_edge`` and ``falling_edge`` arcs from CLK to Q

@@ -41,7 +41,8 @@ which ``signoff run`` passes in its routed check.
      - CI prints each stage's time, and the study compares its check race with the summed delays. The
        characterisation part is built: ``make characterise`` runs one ngspice process for each cell, part and
        corner (45 in all), each deck includes the kit library's section of its process rather than the whole
-       library (half a second to load instead of six), and its time on 2 and 8 cores is in the time budget. The study part is open, stage 7.
+       library (half a second to load instead of six), and its time on 2 and 8 cores is in the time budget. The
+       study part is open, stage 7.
    * - R2
      - A pulse generator sized for one latch cannot drive the macro's eight latches and their P and PB wires. At ss,
        P stays well short of the supply and the storage node is only partly written after an edge.

@@ -633,9 +633,9 @@ block flow/block does.
 The latch is transparent for the whole pulse, so the flip-flop's hold time is long: the data must stay until the
 pulse has closed the latch. In a shift register, where one flip-flop's Q drives the next one's D on the same clock,
 the path from Q to D must be slower than the hold time less the clock-to-Q delay and the clock skew. The test block
-holds such a register of eight flip-flops. ``make block`` routes it with ORFS, repairs hold at ss_100C_1v60 and
-ff_n40C_1v95 with wb_buf_1 hold buffers, and writes build/block/hold_ff.txt from OpenROAD with the routed
-parasitics. The run of this stage's landing gave:
+holds such a register of eight flip-flops. ``make block`` routes it with ORFS on the Liberty of ss_100C_1v60 and
+ff_n40C_1v95, whose timing repair inserts wb_buf_1 hold buffers, and writes build/block/hold_ff.txt from OpenROAD
+with the routed parasitics. The run of this stage's landing gave:
 
 .. list-table:: Shift register of the test block, stage shift4 to shift5, the tightest on each edge (ns)
    :header-rows: 1
@@ -679,9 +679,10 @@ parasitics. The run of this stage's landing gave:
 The least Q to D delay is the hold time less the clock-to-Q delay and the clock skew. Over all seven stages, the
 report gives 0.125 ns at ff_n40C_1v95 and 0.417 ns at ss_100C_1v60 (stage shift3 to shift4 on the falling edge,
 with a few picoseconds of skew), so a data path needs at least 0.42 ns from Q to the next D. The falling edge's
-pulse is the longer one, so that edge sets the figure. A direct wire between two flip-flops gives far less, so the flow inserts 21 wb_buf_1 hold buffers, three
-of them on the path from shift4 to shift5. The worst hold slack of the block is 0.086 ns at ff_n40C_1v95 and 0.044 ns at
-ss_100C_1v60, and the worst setup slack at ss_100C_1v60 is 0.956 ns with the 8 ns clock.
+pulse is the longer one, so that edge sets the figure. A direct wire between two flip-flops gives far less, so
+the flow inserts 21 wb_buf_1 hold buffers, three of them on the path from shift4 to shift5. The worst hold slack
+of the block is 0.086 ns at ff_n40C_1v95 and 0.044 ns at ss_100C_1v60, and the worst setup slack at
+ss_100C_1v60 is 0.956 ns with the 8 ns clock.
 
 The block's three pulse latches are not timed. The Liberty of wb_pulsegen_1 has no arc from CLK to P, so OpenSTA
 finds no clock at their P pins and leaves their D and Q paths unconstrained. The shared generator is judged by the

@@ -4,8 +4,9 @@ import json
 
 import pytest
 
-from wanderbits import characterise, compare
+from wanderbits import characterise, compare, liberty
 from wanderbits.compare import CompareError
+from wanderbits.liberty import LibertyError
 
 CORNER = compare.CORNER
 
@@ -21,7 +22,7 @@ def result(name, rise, fall, corner=CORNER):
     table["rise_power"][i][j], table["fall_power"][i][j] = 0.004, 0.002
     pin = {"rise_capacitance": [0.002] * 5, "fall_capacitance": [0.004] * 5}
     return {"cell": name, "part": "arcs", "corner": corner, "tables": {f"{cell.output}:A:combinational": table},
-            "pins": {"A": pin}, "leakage": {"A": 0.002, "!A": 0.004}}
+            "pins": {"A": pin}, "leakage": {"A": 0.002, "!A": 0.004}, "constraints": {}}
 
 
 def write(folder, data):
@@ -38,7 +39,7 @@ def test_compare_pairs_cells_of_one_function():
 
 def test_compare_takes_the_middle_point(tmp_path):
     write(tmp_path, result("wb_buf_4", 0.19, 0.21))
-    found = compare.figures(compare.read(tmp_path, "wb_buf_4"), "wb_buf_4")
+    found = compare.figures(liberty.load_results(tmp_path, CORNER, "wb_buf_4"), "wb_buf_4")
     print(found)
     assert (found["slew"], found["load"]) == (0.15, pytest.approx(0.024))
     assert (found["rise"], found["fall"]) == (0.19, 0.21)
@@ -60,17 +61,17 @@ def test_compare_refuses_other_points(tmp_path):
 
 
 def test_compare_refuses_missing_garbled_or_foreign_results(tmp_path):
-    with pytest.raises(CompareError, match="no characterisation"):
-        compare.read(tmp_path, "wb_inv_2")
-    write(tmp_path, result("wb_inv_2", 0.1, 0.1, corner="ss_100C_1v60"))
-    path = tmp_path / "ss_100C_1v60" / "wb_inv_2.arcs.json"
+    with pytest.raises(LibertyError, match="no characterisation result"):
+        liberty.load_results(tmp_path, CORNER, "sky130_fd_sc_hd__inv_2")
+    write(tmp_path, result("sky130_fd_sc_hd__inv_2", 0.1, 0.1, corner="ss_100C_1v60"))
+    path = tmp_path / "ss_100C_1v60" / "sky130_fd_sc_hd__inv_2.arcs.json"
     (tmp_path / CORNER).mkdir()
-    (tmp_path / CORNER / "wb_inv_2.arcs.json").write_text(path.read_text())
-    with pytest.raises(CompareError, match="at ss_100C_1v60"):
-        compare.read(tmp_path, "wb_inv_2")
-    (tmp_path / CORNER / "wb_inv_2.arcs.json").write_text('{"cell": "wb_inv_2", "tables"')
-    with pytest.raises(CompareError, match="not readable"):
-        compare.read(tmp_path, "wb_inv_2")
+    (tmp_path / CORNER / path.name).write_text(path.read_text())
+    with pytest.raises(LibertyError, match="at ss_100C_1v60"):
+        liberty.load_results(tmp_path, CORNER, "sky130_fd_sc_hd__inv_2")
+    (tmp_path / CORNER / path.name).write_text('{"cell": "sky130_fd_sc_hd__inv_2", "tables"')
+    with pytest.raises(LibertyError, match="not readable"):
+        liberty.load_results(tmp_path, CORNER, "sky130_fd_sc_hd__inv_2")
     data = result("wb_inv_2", 0.1, 0.1)
     del data["pins"]
     with pytest.raises(CompareError, match="lacks"):

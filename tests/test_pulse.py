@@ -16,8 +16,6 @@ INPUTS = Path(__file__).resolve().parent / "cases"
 TT = CORNERS["tt_025C_1v80"]
 RAMP = 40e-12
 
-
-
 # the figures that the bench prints for the logs in tests/cases, on the generator with 16 devices
 LOGGED_FIGURES = [
     "width_rise_ps = 348.54",
@@ -31,6 +29,7 @@ LOGGED_FIGURES = [
     "written_low = -0.0208",
     "write_margin = 0.8140",
 ]
+
 
 def crossings(case, rise, fall, ramp=RAMP):
     """Crossing times of a P pulse with straight edges of `ramp` from 0 to 100% of the supply."""

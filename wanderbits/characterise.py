@@ -88,7 +88,8 @@ class Cell:
 def gate(name, output, sense, drive):
     """A one-input gate A to `output`, whose load grid grows with its drive."""
     ports = ("A", "VGND", "VNB", "VPB", "VPWR", output)
-    return Cell(name, ports, ("A",), output, {"A": SLEWS}, sense=sense, loads=tuple(round(load * drive, 6) for load in LOADS))
+    loads = tuple(round(load * drive, 6) for load in LOADS)
+    return Cell(name, ports, ("A",), output, {"A": SLEWS}, sense=sense, loads=loads)
 
 
 def tie(name, output, constant):

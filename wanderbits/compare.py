@@ -1,7 +1,6 @@
 """Inverters and buffers beside the kit's"""
 
 import argparse
-import json
 import os
 import subprocess
 import sys
@@ -33,20 +32,6 @@ def cell_of(name):
     if cell is None or not cell.sense:
         raise CompareError(f"{name} is no one-input gate of the characteriser")
     return cell
-
-
-def read(results, name, corner=CORNER):
-    """The arcs result of one cell at one corner, as the characteriser wrote it."""
-    path = Path(results) / corner / f"{name}.arcs.json"
-    if not path.is_file():
-        raise CompareError(f"no characterisation of {name} at {path}")
-    try:
-        data = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise CompareError(f"{path} is not readable: {error}") from None
-    if data.get("cell") != name or data.get("corner") != corner:
-        raise CompareError(f"{path} holds {data.get('cell')} at {data.get('corner')}")
-    return data
 
 
 def figures(data, name):
@@ -122,7 +107,8 @@ def main(argv=None):
         run_kit(list(PAIRS.values()), args.jobs)
         rows = []
         for ours, kit in PAIRS.items():
-            mine, theirs = figures(read(args.results, ours), ours), figures(read(OUT, kit), kit)
+            mine = figures(liberty.load_results(args.results, CORNER, ours), ours)
+            theirs = figures(liberty.load_results(OUT, CORNER, kit), kit)
             mine["area"] = area(Path(args.lef) / f"{ours}.lef", ours)
             theirs["area"] = area(KIT_LEF, kit)
             rows.append((ours, kit, pair(mine, theirs)))

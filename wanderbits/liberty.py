@@ -52,7 +52,7 @@ def size(lef_path, name):
 
 def load_results(results, corner, name):
     """Merge the result files of every part of one cell at one corner."""
-    cell = characterise.CELLS[name]
+    cell = characterise.CELLS.get(name) or characterise.KIT[name]
     merged = {"tables": {}, "pins": {}, "leakage": {}, "constraints": {}}
     for part in cell.parts:
         path = Path(results) / corner / f"{name}.{part}.json"

@@ -73,7 +73,8 @@ def section(process, library=None, out=None):
         elif words[:1] == [".endl"] and inside:
             inside = False
         elif inside and words and words[0] == ".include":
-            lines.append(f'.include "{library.parent / line.split(None, 1)[1].strip().strip(chr(34))}"')
+            name = line.split(None, 1)[1].strip().strip('"')
+            lines.append(f'.include "{library.parent / name}"')
         elif inside and words and words[0].startswith(".") and words[0] != ".param":
             raise SpiceError(f"section {process} of {library} holds {words[0]}, which is not copied")
         elif inside:

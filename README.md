@@ -29,7 +29,8 @@ project's design review in doc/design_review.rst.
 
 You need the SKY130 kit under `$PDK_ROOT` (sky130A), OpenROAD-flow-scripts under `$FLOW_HOME` (for the kit's
 high-speed tech LEF and the flow), OpenROAD, Yosys, ngspice, Magic, Netgen and KLayout, Python 3.11, and the
-sign-off command `signoff`, which the project needs and does not ship. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means
+sign-off command `signoff`, which the project needs and does not ship. Only a run whose last line is
+`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means
 that every failing item is listed in `signoff/pending`.
 
     pip install -e '.[test]'
@@ -41,8 +42,8 @@ own views under build/platform (`make platform`), and routes the test block flow
 (`make block`), with its hold and setup reports. It runs the characterisation on all cores; `make JOBS=2` limits
 it, and `NUM_CORES` sets the cores of the flow. `make views` copies the LEF abstracts, the Liberty files and the
 timed Verilog models built under build/views to lef/, lib/ and verilog/, where they are committed; the sign-off
-compares the two. Run it after a change to a drawing, a schematic or the characteriser,
-and commit the views with the change.
+compares the two. Run it after a change to a drawing, a schematic or the characteriser, and commit the views
+with the change.
 
 | Path | Contents |
 |---|---|
