@@ -274,7 +274,7 @@ def test_read_recording_of_a_real_run():
 
 
 def test_read_recording_fails_without_the_file(tmp_path):
-    with pytest.raises(SpiceError, match="no recording at"):
+    with pytest.raises(SpiceError, match="no waveforms at"):
         pulse.read_recording(tmp_path / pulse.RECORDING)
     with pytest.raises(SpiceError, match="is empty"):
         pulse.read_recording(write(tmp_path, ""))
@@ -896,7 +896,7 @@ def test_signoff_main_fails_without_the_recording(tmp_path, monkeypatch, capsys)
     assert pulse.signoff_main(signoff_environment(tmp_path)) == 1
     captured = capsys.readouterr()
     assert captured.out == ""
-    assert "no recording at" in captured.err
+    assert "no waveforms at" in captured.err
     assert folders == [tmp_path / "record"]
 
 

@@ -313,34 +313,7 @@ def recorded_pulses(values, corner):
 
 def read_recording(path):
     """Time and the recorded vectors of a wrdata file, by vector name."""
-    path = Path(path)
-    if not path.is_file():
-        raise spice.SpiceError(f"no recording at {path}")
-    lines = path.read_text().splitlines()
-    if not lines:
-        raise spice.SpiceError(f"{path} is empty")
-    names = lines[0].split()
-    expected = ["time"] + [f"v({net}_{case})" for case in CASES for net in ("p", "pb")]
-    if names != expected:
-        raise spice.SpiceError(f"{path} holds {' '.join(names)!r}, not {' '.join(expected)!r}")
-
-    # every row holds finite numbers, with time strictly increasing
-    columns = [[] for _ in names]
-    for line_number, line in enumerate(lines[1:], 2):
-        fields = line.split()
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            row = []
-        if len(row) != len(names) or not all(math.isfinite(value) for value in row):
-            raise spice.SpiceError(f"unreadable line {line_number} of {path}: {line.strip()!r}")
-        if columns[0] and row[0] <= columns[0][-1]:
-            raise spice.SpiceError(f"time does not increase on line {line_number} of {path}")
-        for column, value in zip(columns, row):
-            column.append(value)
-    if len(columns[0]) < 2:
-        raise spice.SpiceError(f"{path} holds fewer than two time points")
-    return dict(zip(names, columns))
+    return spice.read_waves(path, [f"v({net}_{case})" for case in CASES for net in ("p", "pb")])
 
 
 def interpolate(times, values, moment):
@@ -540,23 +513,7 @@ def assemble(parts, corner=None, cells=None, setup=None):
     title, body, control = parts
     if setup is None:
         return spice.deck(title, corner, body, control, includes(cells))
-    options = " ".join(f"{key}={value}" for key, value in spice.ITERATION_LIMITS.items())
-    lines = [
-        f"* {title}",
-        f'.include "{setup.header}"',
-        f'.include "{setup.netlist}"',
-        f".options {options}",
-        "",
-        body.strip(),
-        "",
-        ".control",
-        "set num_threads=1",
-        control,
-        ".endc",
-        ".end",
-        "",
-    ]
-    return "\n".join(lines)
+    return spice.signoff_deck(title, setup, body, control)
 
 
 def measure(corner, folder, cells=CELLS, setup=None, note=print):
@@ -585,56 +542,9 @@ def say(text, stream=None):
     stream.flush()
 
 
-SIGNOFF_SETTINGS = ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP",
-                    "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
-SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
-SUPPLY = re.compile(r"^\s*\.param\b.*?\bvdd\s*=\s*(\S+)", re.IGNORECASE | re.MULTILINE)
-
-
-@dataclass(frozen=True)
-class Setup:
-    corner: spice.Corner
-    header: Path
-    netlist: Path
-    folder: Path
-
-
 def signoff_setup(environment):
-    """Corner, header, extracted cells and run folder that signoff hands to a command bench."""
-    missing = [name for name in SIGNOFF_SETTINGS if not environment.get(name, "").strip()]
-    if missing:
-        raise spice.SpiceError(f"${', $'.join(missing)} not set; the pulse bench runs under signoff")
-    try:
-        vdd = float(environment["SIGNOFF_VDD"])
-        temp = float(environment["SIGNOFF_TEMP"])
-    except ValueError:
-        vdd = temp = math.nan
-    if not (vdd > 0 and math.isfinite(vdd) and math.isfinite(temp)):
-        raise spice.SpiceError(
-            f"unreadable $SIGNOFF_VDD ({environment['SIGNOFF_VDD']!r}) or $SIGNOFF_TEMP ({environment['SIGNOFF_TEMP']!r})"
-        )
-    corner = spice.Corner(environment["SIGNOFF_CORNER"], environment["SIGNOFF_PROCESS"], vdd, temp)
-    header = Path(environment["SIGNOFF_HEADER"]).resolve()
-    netlist = Path(environment["SIGNOFF_NETLIST"]).resolve()
-    for name, path in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist)):
-        if not path.is_file():
-            raise spice.SpiceError(f"no file at ${name} ({path})")
-
-    # check that every cell of the bench comes extracted
-    defined = {name.lower() for name in SUBCKT.findall(netlist.read_text())}
-    absent = [name for name in SCHEMATICS if name not in defined]
-    if absent:
-        raise spice.SpiceError(f"{netlist} holds no {', '.join(absent)}; the bench's cell list must name it")
-
-    # The deck's write limits are worked out from $SIGNOFF_VDD, so the header must feed the same supply.
-    supplies = SUPPLY.findall(header.read_text())
-    try:
-        supply = float(supplies[-1])
-    except (IndexError, ValueError):
-        raise spice.SpiceError(f"{header} sets no readable vdd") from None
-    if not math.isclose(supply, vdd, rel_tol=1e-9):
-        raise spice.SpiceError(f"{header} sets vdd={supply:g}, but $SIGNOFF_VDD is {vdd:g}")
-    return Setup(corner, header, netlist, Path(environment["SIGNOFF_DIR"]))
+    """Corner, header, extracted cells and run folder that signoff hands to the pulse bench."""
+    return spice.signoff_setup(environment, SCHEMATICS, "pulse")
 
 
 def signoff_lines(result):

@@ -190,3 +190,110 @@ def read(text, required=()):
     if missing:
         raise SpiceError(f"missing measurement(s): {', '.join(missing)}")
     return values
+
+
+# command benches under signoff
+
+SIGNOFF_SETTINGS = ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP",
+                    "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+SUPPLY = re.compile(r"^\s*\.param\b.*?\bvdd\s*=\s*(\S+)", re.IGNORECASE | re.MULTILINE)
+
+
+@dataclass(frozen=True)
+class Setup:
+    corner: Corner
+    header: Path
+    netlist: Path
+    folder: Path
+
+
+def signoff_setup(environment, cells, bench):
+    """Corner, header, extracted cells and run folder that signoff hands to a command bench."""
+    missing = [name for name in SIGNOFF_SETTINGS if not environment.get(name, "").strip()]
+    if missing:
+        raise SpiceError(f"${', $'.join(missing)} not set; the {bench} bench runs under signoff")
+    try:
+        vdd = float(environment["SIGNOFF_VDD"])
+        temp = float(environment["SIGNOFF_TEMP"])
+    except ValueError:
+        vdd = temp = math.nan
+    if not (vdd > 0 and math.isfinite(vdd) and math.isfinite(temp)):
+        raise SpiceError(
+            f"unreadable $SIGNOFF_VDD ({environment['SIGNOFF_VDD']!r}) or $SIGNOFF_TEMP ({environment['SIGNOFF_TEMP']!r})"
+        )
+    corner = Corner(environment["SIGNOFF_CORNER"], environment["SIGNOFF_PROCESS"], vdd, temp)
+    header = Path(environment["SIGNOFF_HEADER"]).resolve()
+    netlist = Path(environment["SIGNOFF_NETLIST"]).resolve()
+    for name, path in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist)):
+        if not path.is_file():
+            raise SpiceError(f"no file at ${name} ({path})")
+
+    # check that every cell of the bench comes extracted
+    defined = {name.lower() for name in SUBCKT.findall(netlist.read_text())}
+    absent = [name for name in cells if name.lower() not in defined]
+    if absent:
+        raise SpiceError(f"{netlist} holds no {', '.join(absent)}; the bench's cell list must name it")
+
+    # Levels are judged from $SIGNOFF_VDD, so the header must feed the same supply.
+    supplies = SUPPLY.findall(header.read_text())
+    try:
+        supply = float(supplies[-1])
+    except (IndexError, ValueError):
+        raise SpiceError(f"{header} sets no readable vdd") from None
+    if not math.isclose(supply, vdd, rel_tol=1e-9):
+        raise SpiceError(f"{header} sets vdd={supply:g}, but $SIGNOFF_VDD is {vdd:g}")
+    return Setup(corner, header, netlist, Path(environment["SIGNOFF_DIR"]))
+
+
+def signoff_deck(title, setup, body, control, netlists=None):
+    """A deck on signoff's header, with its extracted cells or the netlists given instead."""
+    options = " ".join(f"{key}={value}" for key, value in ITERATION_LIMITS.items())
+    netlists = [setup.netlist] if netlists is None else netlists
+    lines = [f"* {title}", f'.include "{setup.header}"']
+    lines += [f'.include "{Path(path).resolve()}"' for path in netlists]
+    lines += [
+        f".options {options}",
+        "",
+        body.strip(),
+        "",
+        ".control",
+        "set num_threads=1",
+        control.strip(),
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def read_waves(path, names, stop=None):
+    """Time and the named vectors of a wrdata file of one scale, by name; the run must reach `stop`."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"no waveforms at {path}")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise SpiceError(f"{path} is empty")
+    expected = ["time", *names]
+    if lines[0].split() != expected:
+        raise SpiceError(f"{path} holds {lines[0].strip()!r}, not {' '.join(expected)!r}")
+
+    # every row holds finite numbers, with time strictly increasing
+    columns = [[] for _ in expected]
+    for line_number, line in enumerate(lines[1:], 2):
+        try:
+            row = [float(field) for field in line.split()]
+        except ValueError:
+            row = []
+        if len(row) != len(expected) or not all(math.isfinite(value) for value in row):
+            raise SpiceError(f"unreadable line {line_number} of {path}: {line.strip()!r}")
+        if columns[0] and row[0] <= columns[0][-1]:
+            raise SpiceError(f"time does not increase on line {line_number} of {path}")
+        for column, value in zip(columns, row):
+            column.append(value)
+    if len(columns[0]) < 2:
+        raise SpiceError(f"{path} holds fewer than two time points")
+    if stop is not None and columns[0][-1] < stop * (1 - 1e-9):
+        raise SpiceError(f"{path} ends at {columns[0][-1]:g} s, before {stop:g} s")
+    return dict(zip(expected, columns))
