@@ -1,6 +1,10 @@
 # wander-bits
 
-PYTHON ?= python3
+VENV_PYTHON := build/venv/bin/python
+PYTHON ?= $(VENV_PYTHON)
+BASE_PYTHON ?= python3.11
+# the venv is made and used only while PYTHON is left at its default
+VENV := $(if $(filter $(VENV_PYTHON),$(PYTHON)),build/venv/.installed)
 JOBS ?= $(shell nproc)
 
 CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
@@ -22,8 +26,15 @@ endef
 
 all: block
 
+# create the venv when missing and install the pinned packages into it
+VENV_INSTALL = { [ -x $(VENV_PYTHON) ] || $(BASE_PYTHON) -m venv build/venv; } && \
+               $(VENV_PYTHON) -m pip install -q --disable-pip-version-check -c constraints.txt \
+               -e '.[test,plot]' && touch build/venv/.installed
+build/venv/.installed: pyproject.toml constraints.txt
+	@$(call stage,python environment,$(VENV_INSTALL))
+
 # draw every cell of wanderbits.build and write its abstract under build/
-layouts:
+layouts: $(VENV)
 	@$(call stage,draw and abstract,$(PYTHON) -m wanderbits.build all)
 
 # the netlists that signoff simulates, which characterisation must use too; a netlist is copied on only when
@@ -41,18 +52,18 @@ characterise: extract
 liberty: $(RESULTS) $(LIBS) build/views/verilog/.done
 
 .SECONDEXPANSION:
-build/characterise/%.json: build/netlists/$$(basename $$(notdir $$*)).spice wanderbits/characterise.py wanderbits/spice.py
+build/characterise/%.json: build/netlists/$$(basename $$(notdir $$*)).spice wanderbits/characterise.py wanderbits/spice.py | $(VENV)
 	@mkdir -p $(dir $@)
 	@$(PYTHON) -m wanderbits.characterise $(subst ., ,$(notdir $*)) $(notdir $(patsubst %/,%,$(dir $*))) \
 	    --netlists build/netlists --out build/characterise
 
 define corner_library
-build/views/lib/wb_$(1).lib: $(filter build/characterise/$(1)/%,$(RESULTS)) wanderbits/liberty.py $(wildcard build/views/lef/wb_*.lef)
+build/views/lib/wb_$(1).lib: $(filter build/characterise/$(1)/%,$(RESULTS)) wanderbits/liberty.py $(wildcard build/views/lef/wb_*.lef) | $(VENV)
 	@$$(PYTHON) -m wanderbits.liberty lib --corner $(1)
 endef
 $(foreach corner,$(CORNERS),$(eval $(call corner_library,$(corner))))
 
-build/views/verilog/.done: $(filter build/characterise/tt_025C_1v80/%,$(RESULTS)) wanderbits/liberty.py
+build/views/verilog/.done: $(filter build/characterise/tt_025C_1v80/%,$(RESULTS)) wanderbits/liberty.py | $(VENV)
 	@$(PYTHON) -m wanderbits.liberty verilog --corner tt_025C_1v80 && touch $@
 
 # copy the built cell views, not the tech LEF, to their committed paths
@@ -62,7 +73,7 @@ views: characterise
 	cp $(LIBS) lib/
 	cp build/views/verilog/wb_*.v verilog/
 
-test: platform
+test: platform $(VENV)
 	@$(call stage,unit tests,$(PYTHON) -m pytest -q)
 
 signoff: block
@@ -88,7 +99,7 @@ BLOCK_ORFS = $(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR
 BLOCK_RESULTS = build/orfs/results/wanderbits/wb_block/base
 
 # the platform writes only the files that changed, so the block is routed again only when an input changed
-platform: characterise
+platform: characterise $(VENV)
 	@$(PYTHON) -m wanderbits.platform
 
 block: platform
@@ -105,6 +116,6 @@ build/block/6_final.odb: $(shell find build/platform -type f 2>/dev/null) $(wild
 	@tail -3 build/block/report.log
 
 # no diffusion of the placed block may lie farther from a tap of its well than the row template allows
-build/block/taps.txt: build/block/6_final.odb wanderbits/block.py
+build/block/taps.txt: build/block/6_final.odb wanderbits/block.py | $(VENV)
 	@$(PYTHON) -m wanderbits.block build/block/6_final.def > $@.part; status=$$?; cat $@.part; \
 	    [ $$status -eq 0 ] && mv $@.part $@

@@ -33,9 +33,12 @@ sign-off command `signoff`, which the project needs and does not ship. Only a ru
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means
 that every failing item is listed in `signoff/pending`.
 
-    pip install -e '.[test]'
     make            # draw, extract and characterise every cell, write the ORFS platform and route the test block
     make check      # the unit tests, then signoff run on the cell library; prints signoff/pending
+
+When build/venv is missing, `make` creates it with Python 3.11 and installs the packages pinned in pyproject.toml
+and constraints.txt into it, and it installs them again after a change to either file. To use another interpreter
+that has those packages, set `PYTHON=` on the command line (for example `make PYTHON=python3.11`).
 
 `make` writes LEF, Liberty and timed Verilog under build/views, an OpenROAD-flow-scripts platform of the project's
 own views under build/platform (`make platform`), and routes the test block flow/block with it into build/block
@@ -66,5 +69,6 @@ with the change.
 | `doc/` | row template, characterisation, flip-flop, budget and design review |
 | `tests/` | pytest; `tests/cases/` holds inputs the project writes |
 
-The packages that the architecture names are all served. Those the code imports so far, gdstk and pytest, are
-pinned in pyproject.toml; numpy and ortools come with the stages that use them.
+The packages that the architecture names are all served. Those the code imports so far, gdstk, pytest and
+matplotlib (for the datasheet plots), are pinned in pyproject.toml, and constraints.txt pins every package that
+they bring along. numpy and ortools come with the stages that use them.
