@@ -259,6 +259,21 @@ class Table:
             raise LibertyError(f"grid point {point} is outside a {len(self.index_1)} x {len(self.index_2)} table")
         return self.values[first][second]
 
+    def interpolate(self, first, second):
+        """Bilinear value between the grid points; a point outside the grid is refused."""
+        def place(index, value, name):
+            if not index[0] <= value <= index[-1]:
+                raise LibertyError(f"{name} {value:g} lies outside the table ({index[0]:g} to {index[-1]:g})")
+            upper = next(position for position in range(1, len(index)) if value <= index[position])
+            share = (value - index[upper - 1]) / (index[upper] - index[upper - 1])
+            return upper - 1, upper, share
+
+        low_1, high_1, share_1 = place(self.index_1, first, "index_1")
+        low_2, high_2, share_2 = place(self.index_2, second, "index_2")
+        row = lambda position: (self.values[position][low_2] * (1 - share_2)
+                                + self.values[position][high_2] * share_2)
+        return row(low_1) * (1 - share_1) + row(high_1) * share_1
+
 
 TIME_UNITS = {"1ps": 1e-12, "1ns": 1e-9}
 VOLTAGE_UNITS = {"1mV": 1e-3, "1V": 1.0}

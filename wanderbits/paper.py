@@ -11,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-from . import spice
+from . import crosscheck, spice
 
 RUNS = spice.RUNS / "paper"
 FLOP = "wb_detff_1"
@@ -424,6 +424,62 @@ def drivers_only(netlist, folder):
     return path
 
 
+# clock-to-Q against the Liberty file, at the slews the driver gives and the bench's load
+
+LIBERTY = spice.ROOT / "lib"
+LIBERTY_TOLERANCE = 0.05
+ARCS = {"rise": "rising_edge", "fall": "falling_edge"}
+TABLES = {"rise": "cell_rise", "fall": "cell_fall"}
+
+
+def liberty_delays(library, slews, load=LOAD, cell=FLOP):
+    """Clock-to-Q of each CLK and Q edge from the cell's tables, by "CLK edge_Q edge"."""
+    pin = library.cell(cell).find("pin", "Q")
+    delays = {}
+    for clock, timing_type in ARCS.items():
+        if clock not in slews:
+            raise spice.SpiceError(f"no CLK {clock} slew to look up the {timing_type} arc with")
+        timing = pin.find("timing", related_pin="CLK", timing_type=timing_type)
+        for way, name in TABLES.items():
+            table = library.table(timing, name, ("input_net_transition", "total_output_net_capacitance"))
+            value = table.interpolate(slews[clock] / library.time, load / library.capacitance)
+            delays[f"{clock}_{way}"] = value * library.time
+    return delays
+
+
+def liberty_misses(measured, predicted, tolerance=LIBERTY_TOLERANCE):
+    """Edges whose measured clock-to-Q is off the Liberty delay by more than `tolerance` of it."""
+    absent = sorted(set(predicted) - set(measured))
+    if absent:
+        raise spice.SpiceError(f"no measured clock-to-Q for {', '.join(absent)}")
+    return [key for key in sorted(predicted) if abs(measured[key] / predicted[key] - 1) > tolerance]
+
+
+def liberty_lines(measured, predicted):
+    lines = []
+    for key in sorted(predicted):
+        name = key.replace("_", "_q_")
+        lines.append(f"detff_liberty_clk_{name}_ps = {predicted[key] * 1e12:.2f}")
+        lines.append(f"detff_liberty_clk_{name}_ratio = {measured[key] / predicted[key]:.4f}")
+    return lines
+
+
+def against_liberty(figures, folder=LIBERTY):
+    """Lines comparing the flip-flop's clock-to-Q with its Liberty file; a miss past the tolerance fails."""
+    path = Path(folder) / f"wb_{figures.corner}.lib"
+    try:
+        library = crosscheck.Library.read(path)
+        predicted = liberty_delays(library, figures.flop.slews)
+    except crosscheck.LibertyError as error:
+        raise spice.SpiceError(f"{path}: {error}") from None
+    misses = liberty_misses(figures.flop.delays, predicted)
+    if misses:
+        shown = ", ".join(f"CLK {key.replace('_', ' to Q ')} {figures.flop.delays[key] * 1e12:.1f} ps against "
+                          f"{predicted[key] * 1e12:.1f} ps" for key in misses)
+        raise spice.SpiceError(f"clock-to-Q off the Liberty delay by more than {LIBERTY_TOLERANCE:.0%}: {shown}")
+    return liberty_lines(figures.flop.delays, predicted)
+
+
 # the bench at one corner
 
 def bench(corner, folder, extracted, kit, jobs=None, note=print):
@@ -455,7 +511,7 @@ def signoff_main(environment=None):
         spice_netlist = lambda title, body, control: spice.signoff_deck(title, setup, body, control, [drivers, kit])
         figures, listed = bench(setup.corner, setup.folder, extracted, spice_netlist,
                                 note=lambda text: say(text, sys.stderr))
-        lines = figure_lines(figures) + figure_lines(listed, "_spice")
+        lines = figure_lines(figures) + figure_lines(listed, "_spice") + against_liberty(figures)
     except (spice.SpiceError, ValueError) as error:
         say(f"paper bench failed: {error}", sys.stderr)
         return 1
@@ -522,7 +578,13 @@ def main(argv=None):
             say(f"{name}: paper bench failed: {error}")
             failed += 1
             continue
-        for line in figure_lines(figures) + figure_lines(kit, "_spice"):
+        try:
+            lines = figure_lines(figures) + figure_lines(kit, "_spice") + against_liberty(figures)
+        except spice.SpiceError as error:
+            say(f"{name}: paper bench failed: {error}")
+            failed += 1
+            continue
+        for line in lines:
             say(f"{name}: {line}")
         say(f"{name}: wrote {save(figures, kit, args.out)}")
     return 1 if failed else 0
