@@ -22,7 +22,8 @@ define stage
 start=$$(date +%s); $(2); status=$$?; printf 'stage %-26s %5d s\n' "$(1)" $$(( $$(date +%s) - start )); exit $$status
 endef
 
-.PHONY: all layouts extract characterise liberty views platform block check test signoff pending clean
+.PHONY: all layouts extract characterise liberty views platform block check test signoff pending clean \
+        paper datasheet
 
 all: block
 
@@ -79,6 +80,20 @@ test: platform $(VENV)
 signoff: block
 	@$(call stage,signoff run cells,signoff run signoff/wb_cells.toml)
 
+# the paper bench at the three corners on the cells as signoff extracts them, the kit's flip-flop among them
+PAPER_CELLS := wb_inv_1 wb_detff_1 wb_pulsegen_1 wb_pulselatch_1 sky130_fd_sc_hd__dfxtp_1
+paper: layouts
+	@signoff extract signoff/wb_cells.toml $(PAPER_CELLS) >/dev/null
+	@$(call stage,paper bench,$(PYTHON) -m wanderbits.paper)
+
+# the flip-flop's datasheet tables and plots, into build/doc
+datasheet: paper
+	@mkdir -p build/doc
+	@$(PYTHON) -m wanderbits.energy
+	@$(PYTHON) -m wanderbits.datasheet tables > build/doc/detff_tables.rst
+	@$(PYTHON) -m wanderbits.datasheet plots --corners tt_025C_1v80
+	@echo "wrote build/doc/detff_tables.rst"
+
 pending:
 	@echo "signoff/pending:"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending
@@ -87,7 +102,7 @@ check: test signoff pending
 
 clean:
 	rm -rf build/gds build/views build/extracted build/netlists build/characterise build/spice build/signoff \
-	    build/platform build/orfs build/block
+	    build/platform build/orfs build/block build/paper build/energy build/doc
 
 # ORFS platform and routed test block
 
