@@ -262,8 +262,11 @@ class Table:
     def interpolate(self, first, second):
         """Bilinear value between the grid points; a point outside the grid is refused."""
         def place(index, value, name):
-            if not index[0] <= value <= index[-1]:
+            # a value a rounding step off either end is taken as that end
+            span = (index[-1] - index[0]) * 1e-9
+            if not index[0] - span <= value <= index[-1] + span:
                 raise LibertyError(f"{name} {value:g} lies outside the table ({index[0]:g} to {index[-1]:g})")
+            value = min(max(value, index[0]), index[-1])
             upper = next(position for position in range(1, len(index)) if value <= index[position])
             share = (value - index[upper - 1]) / (index[upper] - index[upper - 1])
             return upper - 1, upper, share

@@ -242,7 +242,9 @@ def stored_wrong(level, bit, vdd, rail=RAIL):
     if not math.isfinite(level):
         raise ValueError(f"stored level {level!r} is not a number")
     wrong_side = level <= vdd / 2 if bit else level >= vdd / 2
-    off_rail = abs(level - bit * vdd) > rail * vdd
+
+    # round both sides, so that a level exactly at the limit is judged alike at every supply
+    off_rail = round(abs(level - bit * vdd), 9) > round(rail * vdd, 9)
     return wrong_side or off_rail
 
 
@@ -335,6 +337,8 @@ def result(run, bits, values, waves, vdd):
             raise spice.SpiceError(f"{run.name}: no {name} measured")
         # supplies deliver negative current in ngspice's sense; the load's is counted while it charges
         charge = values[name] if part == "load" else -values[name]
+        if charge <= 0:
+            raise spice.SpiceError(f"{run.name}: {part} takes {charge:g} C over the window, not a positive charge")
         energy[part] = charge * vdd / counted
     delays, slews, activity, data_activity = measure_waves(run, bits, waves, vdd)
     return Result(run.name, run.cell, run.slot, counted, len(misses), energy, activity, data_activity, delays, slews, misses)
@@ -519,9 +523,11 @@ def signoff_main(environment=None):
     # figures on stdout, each wrong bit on stderr
     for line in lines:
         print(line, flush=True)
-    for result in (figures.flop, figures.rate, figures.clock, listed.rate, listed.clock):
+    runs_shown = [("", figures.flop), ("", figures.rate), ("", figures.clock), ("_spice", listed.rate),
+                  ("_spice", listed.clock)]
+    for suffix, result in runs_shown:
         for index, level in result.misses:
-            say(f"{setup.corner.name}: {result.name} stored bit {index} reads {level:.3f} V", sys.stderr)
+            say(f"{setup.corner.name}: {result.name}{suffix} stored bit {index} reads {level:.3f} V", sys.stderr)
     return 0
 
 
