@@ -86,9 +86,10 @@ paper: layouts
 	@signoff extract signoff/wb_cells.toml $(PAPER_CELLS) >/dev/null
 	@$(call stage,paper bench,$(PYTHON) -m wanderbits.paper)
 
-# the flip-flop's datasheet tables and plots, into build/doc
+# the flip-flop's datasheet tables and plots, into build/doc, with the kit's flip-flop characterised alike
 datasheet: paper
 	@mkdir -p build/doc
+	@$(call stage,kit flip-flop,$(PYTHON) -m wanderbits.compare --flop --jobs $(JOBS))
 	@$(PYTHON) -m wanderbits.energy
 	@$(PYTHON) -m wanderbits.datasheet tables > build/doc/detff_tables.rst
 	@$(PYTHON) -m wanderbits.datasheet plots --corners tt_025C_1v80

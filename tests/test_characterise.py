@@ -1,5 +1,9 @@
 """Characteriser tests"""
 
+import hashlib
+import json
+from pathlib import Path
+
 import pytest
 
 from wanderbits import characterise as ch
@@ -290,3 +294,105 @@ def test_characterise_loads_grow_with_drive():
 def test_characterise_tie_leakage_at_its_constant(name, level):
     [run] = runs_of(name, "leakage")
     assert run.kind == "leakage" and run.meta["output"] == level and run.meta["state"] == ""
+
+
+# the kit's flip-flop beside wb_detff_1
+
+KIT_FLOP = "sky130_fd_sc_hd__dfxtp_1"
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def kit_runs(part):
+    return ch.plan(ch.KIT[KIT_FLOP], part, VDD)
+
+
+def test_characterise_detff_plans_are_unchanged():
+    # written from the plans before the kit's flip-flop joined the characteriser
+    expected = json.loads((CASES / "characterise_detff_plans.json").read_text())
+    cell = ch.CELLS["wb_detff_1"]
+    assert set(expected) == set(cell.parts)
+    for part in cell.parts:
+        runs = ch.switched(cell, ch.plan(cell, part, VDD))
+        control = "\n".join(line for run in runs for line in run.control())
+        print(part, len(runs), "runs")
+        assert [run.key for run in runs] == expected[part]["keys"]
+        assert hashlib.sha256(control.encode()).hexdigest() == expected[part]["control_sha256"]
+
+
+def test_characterise_kit_flop_takes_the_rising_edge_only():
+    cell = ch.KIT[KIT_FLOP]
+    assert cell.parts == ("setup_rise", "hold_rise", "leakage")
+    for part in ("setup_fall", "hold_fall", "arcs"):
+        with pytest.raises(CharacteriseError, match="no plan"):
+            kit_runs(part)
+    for part in ("setup_rise", "hold_rise"):
+        ours, kit = runs_of("wb_detff_1", part), kit_runs(part)
+        assert [run.key for run in kit] == [run.key for run in ours]
+        assert [run.meta["index"] for run in kit] == [run.meta["index"] for run in ours]
+        assert {run.meta["constraint"] for run in kit} == {part.replace("_rise", "_rising")}
+        assert {(run.params["clk_v0"], run.params["clk_v3"]) for run in kit} == {(0, 1)}
+        assert len(kit) == 18
+
+    # setup is searched as wb_detff_1's; hold over a range of the same width, moved down
+    assert [run.control() for run in kit_runs("setup_rise")] == [run.control() for run in runs_of("wb_detff_1",
+                                                                                                   "setup_rise")]
+    low, high = ch.SEARCH_RANGES["flop hold"]
+    spans = {tuple(run.meta["span"]) for run in kit_runs("hold_rise")}
+    assert spans == {ch.KIT_SEARCH_RANGES[f"{KIT_FLOP} hold"]}
+    [(kit_low, kit_high)] = spans
+    assert kit_low < low and kit_high - kit_low == pytest.approx(high - low)
+
+
+def test_characterise_kit_flop_leakage_names_each_state():
+    runs = kit_runs("leakage")
+    ours = [run for run in runs_of("wb_detff_1", "arcs") if run.kind == "leakage"]
+    assert [run.key for run in runs] == [run.key for run in ours]
+    assert len({run.meta["state"] for run in runs}) == 8
+    for run in runs:
+        state = run.meta["state"].split("&")
+        assert run.kind == "leakage" and "hold" not in run.params
+        assert run.params["stored"] == run.meta["output"]
+        # the master holds Q while CLK is high and passes D while it is low
+        assert run.params["master"] == (run.params["stored"] if run.params["clk_v0"] else run.params["d_v0"])
+        assert state[2] == ("Q" if run.meta["output"] else "!Q")
+        assert state[0] == ("CLK" if run.params["clk_v0"] else "!CLK")
+        assert state[1] == ("D" if run.params["d_v0"] else "!D")
+
+
+def test_characterise_kit_flop_steers_both_latches_only_in_leakage_runs():
+    cell = ch.KIT[KIT_FLOP]
+    text = ch.body(cell, "dfxtp.spice", "leakage")
+    assert (".nodeset v(xdut.a_1059_315)={(1 - stored)*vdd} v(xdut.a_466_413)={(1 - master)*vdd} "
+            "v(xdut.a_634_159)={master*vdd} v(xdut.a_891_413)={stored*vdd}") in text
+    assert " master=0 stored=0" in text
+    for part in ("setup_rise", "hold_rise"):
+        assert "nodeset" not in ch.body(cell, "dfxtp.spice", part)
+    assert "nodeset" not in ch.body(ch.CELLS["wb_detff_1"], "detff.spice", "leakage")
+
+
+def test_characterise_kit_flop_refuses_a_netlist_without_the_steered_nodes(tmp_path):
+    netlist = tmp_path / f"{KIT_FLOP}.spice"
+    netlist.write_text(f".subckt {KIT_FLOP} CLK D VGND VNB VPB VPWR Q\nX0 Q a_1059_315 VGND VNB nfet\n"
+                       "X1 a_634_159 a_466_413 VGND VNB nfet\nX2 a_891_4130 a_1059_315 VGND VNB nfet\n.ends\n")
+    with pytest.raises(CharacteriseError, match="has no node a_891_413 to steer"):
+        ch.deck(ch.KIT[KIT_FLOP], "leakage", TT, netlist)
+
+
+def test_characterise_kit_flop_reads_its_leakage_log():
+    # the operating points that ngspice printed for the leakage part at tt_025C_1v80
+    cell = ch.KIT[KIT_FLOP]
+    runs = kit_runs("leakage")
+    values = spice.read((CASES / "characterise_dfxtp_leakage_stdout.txt").read_text())
+    result = ch.results(cell, "leakage", runs, values)
+    print(result["leakage"])
+    assert set(result["leakage"]) == {run.meta["state"] for run in runs}
+    assert all(0.001 < value < 0.1 for value in result["leakage"].values())  # nW
+
+
+@pytest.mark.parametrize("stored", [0, 1])
+def test_characterise_kit_flop_refuses_a_state_that_lost_q(stored):
+    run = next(run for run in kit_runs("leakage") if run.meta["output"] == stored)
+    kept = VDD if stored else 0.0
+    assert ch.read_leakage(run, {f"{run.key}_current": -1e-11, f"{run.key}_final": kept}) > 0
+    with pytest.raises(CharacteriseError, match="ends at"):
+        ch.read_leakage(run, {f"{run.key}_current": -1e-11, f"{run.key}_final": VDD - kept})

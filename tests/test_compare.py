@@ -1,10 +1,11 @@
 """Kit comparison tests"""
 
 import json
+import subprocess
 
 import pytest
 
-from wanderbits import characterise, compare, liberty
+from wanderbits import characterise, compare, liberty, spice
 from wanderbits.compare import CompareError
 from wanderbits.liberty import LibertyError
 
@@ -78,3 +79,70 @@ def test_compare_refuses_missing_garbled_or_foreign_results(tmp_path):
         compare.figures(data, "wb_inv_2")
     with pytest.raises(CompareError, match="no one-input gate"):
         compare.cell_of("nokit_inv_1")
+
+
+# the kit's flip-flop
+
+def test_compare_flop_runs_every_part_at_every_corner():
+    tasks = compare.flop_tasks()
+    print(tasks)
+    assert len(tasks) == 9 and len(set(tasks)) == 9
+    assert {corner for _, _, corner in tasks} == set(spice.CORNERS)
+    assert {part for _, part, _ in tasks} == {"setup_rise", "hold_rise", "leakage"}
+    assert [part for _, part, _ in tasks][-3:] == ["leakage"] * 3
+
+
+class Pool:
+    """A ThreadPoolExecutor stand-in that records its size and runs in order."""
+    sizes = []
+
+    def __init__(self, jobs):
+        Pool.sizes.append(jobs)
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        return False
+
+    def map(self, function, items):
+        return [function(item) for item in items]
+
+
+def fake_runs(monkeypatch, failing=None):
+    commands, extracted = [], []
+    Pool.sizes = []
+
+    def run(command, **options):
+        commands.append(command)
+        code = 1 if failing and failing in command else 0
+        return subprocess.CompletedProcess(command, code, stdout="characterise ...\n", stderr="no convergence")
+
+    monkeypatch.setattr(compare, "extract", extracted.extend)
+    monkeypatch.setattr(compare.subprocess, "run", run)
+    monkeypatch.setattr(compare, "ThreadPoolExecutor", Pool)
+    return commands, extracted
+
+
+def test_compare_flop_writes_under_build_compare_three_at_a_time(monkeypatch):
+    commands, extracted = fake_runs(monkeypatch)
+    assert compare.main(["--flop"]) == 0
+    assert extracted == [compare.FLOP] and Pool.sizes == [3]
+    assert len(commands) == 9
+    for command in commands:
+        assert command[command.index("--out") + 1] == str(compare.OUT)
+        assert command[command.index("-m") + 1:command.index("-m") + 3] == ["wanderbits.characterise", compare.FLOP]
+    assert compare.main(["--flop", "--jobs", "2"]) == 0 and Pool.sizes[-1] == 2
+
+
+def test_compare_flop_fails_with_a_failed_part(monkeypatch, capsys):
+    fake_runs(monkeypatch, failing="hold_rise")
+    assert compare.main(["--flop"]) == 1
+    assert "hold_rise at tt_025C_1v80 failed: no convergence" in capsys.readouterr().err
+
+
+def test_compare_refuses_no_jobs(monkeypatch):
+    fake_runs(monkeypatch)
+    with pytest.raises(SystemExit):
+        compare.main(["--flop", "--jobs", "0"])
+    assert compare.main(["--flop", "--jobs", "1"]) == 0

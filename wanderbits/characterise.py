@@ -49,6 +49,10 @@ SEARCH_RANGES = {
     "flop setup": (-1.2e-9, 1.2e-9),
     "flop hold": (-0.3e-9, 2e-9),
 }
+# The kit's flip-flop has a hold down to -0.67 ns (D falling in 1.5 ns at ss_100C_1v60), below the project's range,
+# so its hold is searched over a range of the same width moved down. Its setup reaches 0.91 ns there, which leaves
+# 0.29 ns of the project's range to spare.
+KIT_SEARCH_RANGES = {"sky130_fd_sc_hd__dfxtp_1 hold": (-1.5e-9, 0.8e-9)}
 SEARCH_STEP = 10e-12  # largest time step; against 5 ps, 20 ps moved a constraint by up to 5.4 ps and 10 ps by 1.5 ps
 SEARCH_SETTLE = 1e-9
 ROUNDING = 2e-14  # of an offset, which the control section keeps to six digits of ps
@@ -83,6 +87,8 @@ class Cell:
     sense: str = ""  # of a one-input gate: negative_unate or positive_unate
     loads: tuple = LOADS  # index of output loads (pF)
     constant: int = None  # the level of a tie cell's output
+    # of a static flip-flop: internal node, (parameter of its level, inverted), to guide leakage runs
+    nodeset: dict = field(default_factory=dict)
 
 
 def gate(name, output, sense, drive):
@@ -90,6 +96,10 @@ def gate(name, output, sense, drive):
     ports = ("A", "VGND", "VNB", "VPB", "VPWR", output)
     loads = tuple(round(load * drive, 6) for load in LOADS)
     return Cell(name, ports, ("A",), output, {"A": SLEWS}, sense=sense, loads=loads)
+
+
+def flop_slews():
+    return {"CLK": (0.01, 0.04, 0.1, 0.2, 0.4), "D": SLEWS}
 
 
 def tie(name, output, constant):
@@ -116,8 +126,7 @@ CELLS = {
             {"CLK": (0.01, 0.04, 0.1, 0.2, 0.4)}, parts=("pins",),
         ),
         Cell(
-            "wb_detff_1", ("CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"), ("CLK", "D"), "Q",
-            {"CLK": (0.01, 0.04, 0.1, 0.2, 0.4), "D": SLEWS},
+            "wb_detff_1", ("CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"), ("CLK", "D"), "Q", flop_slews(),
             parts=("arcs", "setup_rise", "hold_rise", "setup_fall", "hold_fall"), storage="xl_s",
         ),
     )
@@ -133,6 +142,14 @@ KIT = {
         gate("sky130_fd_sc_hd__inv_4", "Y", "negative_unate", 4),
         gate("sky130_fd_sc_hd__buf_1", "X", "positive_unate", 1),
         gate("sky130_fd_sc_hd__buf_4", "X", "positive_unate", 4),
+        # Magic's names of the latch nodes: the slave's a_891_413 follows Q and a_1059_315 is its inverse, the
+        # master's a_634_159 and a_466_413 (its inverse) follow D while CLK is low and hold Q while it is high
+        Cell(
+            "sky130_fd_sc_hd__dfxtp_1", ("CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"), ("CLK", "D"), "Q",
+            flop_slews(), parts=("setup_rise", "hold_rise", "leakage"),
+            nodeset={"a_891_413": ("stored", False), "a_1059_315": ("stored", True),
+                     "a_634_159": ("master", False), "a_466_413": ("master", True)},
+        ),
     )
 }
 
@@ -184,7 +201,7 @@ def stimulus(stop, **pins):
     return values
 
 
-def body(cell, netlist):
+def body(cell, netlist, part=""):
     lines = [f'.include "{Path(netlist).resolve()}"', "Vpwr vpwr 0 {vdd}"]
     for pin in cell.inputs:
         lines.append(source(pin.lower(), pin.lower()))
@@ -205,6 +222,15 @@ def body(cell, netlist):
             ".model holder sw vt=0.5 vh=0.2 ron=1 roff=1e15",
         ]
         defaults.update(hold=0, held=0)
+
+    # guide the operating point of a static flip-flop's leakage runs into the state that the parameters name
+    if cell.nodeset and part == "leakage":
+        levels = []
+        for node, (parameter, inverted) in sorted(cell.nodeset.items()):
+            level = f"(1 - {parameter})" if inverted else parameter
+            levels.append(f"v(xdut.{node})={{{level}*vdd}}")
+            defaults[parameter] = 0
+        lines.append(".nodeset " + " ".join(levels))
     for pin in cell.inputs:
         defaults.update(waveform(pin.lower(), 0, [], 0))
     lines.append(".param " + " ".join(f"{name}={number(value)}" for name, value in sorted(defaults.items())))
@@ -550,12 +576,33 @@ def flop_plan(cell, vdd):
                                 slew_index, 1 - value))
 
     # leakage in each state of CLK, D and Q
+    for clock, data, stored, key, state in flop_states():
+        runs.append(leakage_run(key, vdd, state, cell, {"clk": clock, "d": data}, stored, 1 - stored))
+    return runs
+
+
+def flop_states():
+    """Each state of CLK, D and Q: the levels, the run key and the state as Liberty's when."""
     for clock in (0, 1):
         for stored in (0, 1):
             for data in (0, 1):
                 state = f"{'' if clock else '!'}CLK&{'' if data else '!'}D&{'' if stored else '!'}Q"
-                runs.append(leakage_run(f"leak_c{clock}_d{data}_q{stored}", vdd, state, cell,
-                                        {"clk": clock, "d": data}, stored, 1 - stored))
+                yield clock, data, stored, f"leak_c{clock}_d{data}_q{stored}", state
+
+
+def static_flop_leakage_plan(cell, vdd):
+    """Leakage of a static rising-edge flip-flop in each state of CLK, D and Q.
+
+    No node is held, because the latch that stores keeps its level itself. Its operating point is bistable,
+    though, so a nodeset puts the nodes of both latches at their levels in the state for the first iterations,
+    and ngspice then releases them and solves the cell alone. The slave's nodes are at Q. The master's are at
+    Q while CLK is high and it stores, and at D while CLK is low and it passes D. Steering the slave alone let
+    the state CLK&!D&Q fall to !Q at ss_100C_1v60, and the output check of each run refuses such a solution."""
+    runs = []
+    for clock, data, stored, key, state in flop_states():
+        run = leakage_run(key, vdd, state, cell, {"clk": clock, "d": data}, stored)
+        run.params.update(stored=stored, master=stored if clock else data)
+        runs.append(run)
     return runs
 
 
@@ -580,7 +627,7 @@ def flop_constraint_plan(cell, vdd, kind, edge):
                     continue
 
                 # setup: the two edges before store the other value, D arrives `offset` before this edge
-                low, high = SEARCH_RANGES["flop setup"]
+                low, high = search_range(cell, "setup")
                 key = f"setup_{direction}_{c_index}_{d_index}"
                 start = early + high + d_ramp / 2
                 middle = start + c_ramp / 2
@@ -592,13 +639,18 @@ def flop_constraint_plan(cell, vdd, kind, edge):
                 meta = {"constraint": f"setup_{EDGE_NAMES[edge]}", "related": "CLK", "direction": direction,
                         "index": index}
                 runs.append(search_run(key, vdd, meta, params, "d_t1", middle - d_ramp / 2, -1, stop, test,
-                                       SEARCH_RANGES["flop setup"]))
+                                       (low, high)))
     return runs
+
+
+def search_range(cell, kind):
+    """The range of a flip-flop's setup or hold search, the project's unless the cell has its own."""
+    return KIT_SEARCH_RANGES.get(f"{cell.name} {kind}", SEARCH_RANGES[f"flop {kind}"])
 
 
 def flop_hold_run(cell, vdd, edge, clock, again, early, c_ramp, d_ramp, index, value):
     """D takes `value` early and leaves it `offset` after the clock edge; the table is named by that move."""
-    low, high = SEARCH_RANGES["flop hold"]
+    low, high = search_range(cell, "hold")
     leaving = "fall" if value else "rise"
     key = f"hold_{leaving}_{index[0]}_{index[1]}"
     start = early + 1.5 * d_ramp - low
@@ -609,8 +661,7 @@ def flop_hold_run(cell, vdd, edge, clock, again, early, c_ramp, d_ramp, index, v
                                                     (middle + high - d_ramp / 2, d_ramp, 1 - value)]))
     test = deadline_test(key, vdd, value, stop, start, number(middle))
     meta = {"constraint": f"hold_{EDGE_NAMES[edge]}", "related": "CLK", "direction": leaving, "index": index}
-    return search_run(key, vdd, meta, params, "d_t2", middle - d_ramp / 2, 1, stop, test,
-                      SEARCH_RANGES["flop hold"])
+    return search_run(key, vdd, meta, params, "d_t2", middle - d_ramp / 2, 1, stop, test, (low, high))
 
 
 def generator_plan(cell, vdd):
@@ -643,6 +694,11 @@ def plan(cell, part, vdd):
             return flop_plan(cell, vdd)
         if part in cell.parts:
             return flop_constraint_plan(cell, vdd, *part.split("_"))
+    if cell.name == "sky130_fd_sc_hd__dfxtp_1":
+        if part == "leakage":
+            return static_flop_leakage_plan(cell, vdd)
+        if part in cell.parts:
+            return flop_constraint_plan(cell, vdd, *part.split("_"))
     raise CharacteriseError(f"no plan for part {part!r} of {cell.name}")
 
 
@@ -661,12 +717,19 @@ def deck(cell, part, corner, netlist):
     keys = [run.key for run in runs]
     if len(set(keys)) != len(keys):
         raise CharacteriseError(f"run keys repeat in {cell.name} {part}")
+
+    # check the steered nodes, whose names Magic takes from the kit's layout
+    if cell.nodeset and part == "leakage":
+        names = set(Path(netlist).read_text().split())
+        absent = sorted(node for node in cell.nodeset if node not in names)
+        if absent:
+            raise CharacteriseError(f"{netlist} has no node {', '.join(absent)} to steer {cell.name}'s state")
     control = ["set numdgt=12"]
     for run in switched(cell, runs):
         control += run.control()
         control.append("destroy all")
     title = f"{cell.name} {part} at {corner.name}"
-    return spice.deck(title, corner, body(cell, netlist), "\n".join(control)), runs
+    return spice.deck(title, corner, body(cell, netlist, part), "\n".join(control)), runs
 
 
 # Reading the results

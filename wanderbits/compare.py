@@ -1,4 +1,4 @@
-"""Inverters and buffers beside the kit's"""
+"""Inverters, buffers and the flip-flop beside the kit's"""
 
 import argparse
 import os
@@ -21,6 +21,8 @@ PAIRS = {
 KIT_LEF = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 POINT = (2, 2)  # slew 0.15 ns, load 6 fF times the drive
 OUT = ROOT / "build" / "compare"
+FLOP = "sky130_fd_sc_hd__dfxtp_1"
+FLOP_JOBS = 3
 
 
 class CompareError(ValueError):
@@ -80,31 +82,64 @@ def area(lef_path, name):
     return width * height
 
 
-def run_kit(names, jobs):
-    """Extract the kit cells with signoff and characterise them as the project's cells are."""
+def extract(names):
     subprocess.run(["signoff", "extract", "signoff/wb_cells.toml", *names], cwd=ROOT, check=True,
                    stdout=subprocess.DEVNULL)
 
-    def one(name):
-        command = [sys.executable, "-m", "wanderbits.characterise", name, "arcs", CORNER,
+
+def characterise_parts(tasks, jobs):
+    """Characterise each (cell, part, corner) of `tasks` into OUT, `jobs` ngspice runs at a time."""
+    def one(task):
+        name, part, corner = task
+        command = [sys.executable, "-m", "wanderbits.characterise", name, part, corner,
                    "--netlists", str(ROOT / "build" / "extracted"), "--out", str(OUT)]
         return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
 
     with ThreadPoolExecutor(jobs) as pool:
-        for name, result in zip(names, pool.map(one, names)):
+        for (name, part, corner), result in zip(tasks, pool.map(one, tasks)):
             print(result.stdout.strip(), flush=True)
             if result.returncode != 0:
-                raise CompareError(f"characterisation of {name} failed: {result.stderr.strip()}")
+                raise CompareError(f"characterisation of {name} {part} at {corner} failed: {result.stderr.strip()}")
+
+
+def run_kit(names, jobs):
+    """Extract the kit cells with signoff and characterise them as the project's cells are."""
+    extract(names)
+    characterise_parts([(name, "arcs", CORNER) for name in names], jobs)
+
+
+def flop_tasks():
+    """Every part of the kit's flip-flop at every corner, the searches first, since they take longest."""
+    parts = sorted(characterise.KIT[FLOP].parts, key=lambda part: part == "leakage")
+    return [(FLOP, part, corner) for part in parts for corner in spice.CORNERS]
+
+
+def run_flop(jobs):
+    """The extracted kit flip-flop's setup, hold and leakage at every corner, for the datasheet."""
+    extract([FLOP])
+    characterise_parts(flop_tasks(), jobs)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m wanderbits.compare")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count())
+    parser.add_argument("--flop", action="store_true",
+                        help=f"characterise {FLOP} at every corner instead, for the datasheet")
+    parser.add_argument("--jobs", type=int, help=f"parallel runs (default: one a core, {FLOP_JOBS} with --flop)")
     parser.add_argument("--results", default=str(characterise.RESULTS), help="the project's characterisation")
     parser.add_argument("--lef", default=str(ROOT / "build" / "views" / "lef"))
     args = parser.parse_args(argv)
+    if args.jobs is not None and args.jobs < 1:
+        parser.error("--jobs must be 1 or more")
+    if args.flop:
+        try:
+            run_flop(args.jobs or FLOP_JOBS)
+        except (CompareError, subprocess.CalledProcessError, OSError) as error:
+            print(f"compare: {error}", file=sys.stderr)
+            return 1
+        print(f"wrote the results of {FLOP} under {OUT}")
+        return 0
     try:
-        run_kit(list(PAIRS.values()), args.jobs)
+        run_kit(list(PAIRS.values()), args.jobs or os.cpu_count())
         rows = []
         for ours, kit in PAIRS.items():
             mine = figures(liberty.load_results(args.results, CORNER, ours), ours)

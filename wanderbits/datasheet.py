@@ -2,15 +2,18 @@
 
 import argparse
 import json
+import math
 import os
 import sys
 from pathlib import Path
 
-from . import crosscheck, paper, pulse, spice
+from . import characterise, compare, crosscheck, liberty, paper, pulse, spice
 
 OUT = spice.ROOT / "build" / "doc"
 RUNS = spice.RUNS / "datasheet"
 ENERGY = spice.ROOT / "build" / "energy"
+KIT_RESULTS = compare.OUT
+KIT_CONSTRAINTS = ("setup_rising", "hold_rising")
 
 # setup and hold are quoted at this CLK and D transition (s), between the grid points of both libraries
 REFERENCE_SLEW = 0.1e-9
@@ -51,6 +54,63 @@ def liberty_figures(path, cell):
     }
 
 
+def finite(values):
+    """A list of finite numbers, or ValueError."""
+    if not isinstance(values, list) or not all(
+            isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+            for value in values):
+        raise ValueError(f"{values!r} is not a list of numbers")
+    return values
+
+
+def characterised_figures(corner, results=KIT_RESULTS, slew=REFERENCE_SLEW):
+    """Setup, hold and leakage of the extracted kit flip-flop, characterised as wb_detff_1 is (s, W).
+
+    Setup and hold are read at `slew` as from a Liberty file, the larger of D rising and falling, and the
+    leakage is the mean of the states, as cell_leakage_power is."""
+    try:
+        data = liberty.load_results(results, corner, paper.KIT)
+    except liberty.LibertyError as error:
+        raise spice.SpiceError(f"{error}; run python -m wanderbits.compare --flop") from None
+    where = f"the characterisation of {paper.KIT} at {corner} under {results}"
+
+    # setup and hold of the rising edge
+    found = {"constraints": {}}
+    try:
+        for key in KIT_CONSTRAINTS:
+            entry = data["constraints"][key]
+            values = []
+            for name in ("rise_constraint", "fall_constraint"):
+                table = crosscheck.Table(finite(entry["index_1"]), finite(entry["index_2"]),
+                                         [finite(row) for row in entry[name]])
+                for index in (table.index_1, table.index_2):
+                    if len(index) < 2 or any(low >= high for low, high in zip(index, index[1:])):
+                        raise ValueError(f"{key} has the index {index}, not two or more rising values")
+                if len(table.values) != len(table.index_1) or any(len(row) != len(table.index_2)
+                                                                   for row in table.values):
+                    raise ValueError(f"{key} {name} is not {len(table.index_1)} x {len(table.index_2)}")
+                values.append(table.interpolate(slew * 1e9, slew * 1e9) * 1e-9)
+            found["constraints"][key] = max(values)
+
+        # leakage in every state that the plan takes
+        cell = characterise.KIT[paper.KIT]
+        states = {run.meta["state"] for run in characterise.plan(cell, "leakage", spice.CORNERS[corner].vdd)}
+        leakage = data["leakage"]
+        if set(leakage) != states:
+            raise ValueError(f"leakage states {', '.join(sorted(set(leakage) ^ states))} differ from the plan's")
+        ordered = sorted(states)
+        powers = {state: value * 1e-9 for state, value in zip(ordered, finite([leakage[state] for state in ordered]))}
+        if min(powers.values()) <= 0:
+            raise ValueError("a leakage is not positive")
+    except KeyError as error:
+        raise spice.SpiceError(f"{where} has no {error}") from None
+    except (TypeError, ValueError, crosscheck.LibertyError) as error:
+        raise spice.SpiceError(f"{where} is unreadable: {error}") from None
+    found["states"] = powers
+    found["leakage"] = sum(powers.values()) / len(powers)
+    return found
+
+
 def bench_figures(corner, folder=paper.RESULTS):
     path = Path(folder) / f"{corner}.json"
     if not path.is_file():
@@ -71,8 +131,11 @@ def ps(value):
     return f"{value * 1e12:.0f}"
 
 
-def rows(corner, bench, ours, kit, widths):
-    """Rows of the datasheet table of one corner: figure, wb_detff_1, the extracted kit cell, its SPICE netlist."""
+def rows(corner, bench, ours, kit, published, widths):
+    """Rows of the datasheet table of one corner: figure, wb_detff_1, the extracted kit cell, its SPICE netlist.
+
+    `kit` holds the figures that the characterisation took on the extracted kit cell, and `published` those of
+    the kit's own Liberty file, which the table gives too."""
     flop, rate, listed = bench["extracted"]["flop"], bench["extracted"]["rate"], bench["spice"]["rate"]
     dash = "--"
     table = []
@@ -85,16 +148,22 @@ def rows(corner, bench, ours, kit, widths):
         for edge in ("rising", "falling"):
             key = f"{kind}_{edge}"
             theirs = ps(kit["constraints"][key]) if key in kit["constraints"] else dash
-            table.append([f"{kind}, {edge} edge (ps)", ps(ours["constraints"][key]), theirs, theirs, "Liberty"])
+            table.append([f"{kind}, {edge} edge (ps)", ps(ours["constraints"][key]), theirs, dash, "characterisation"])
+            if key in published["constraints"]:
+                quoted = ps(published["constraints"][key])
+                table.append([f"{kind}, {edge} edge, kit Liberty (ps)", dash, quoted, quoted, "kit Liberty"])
     energy = [sum(run["energy"][part] for part in paper.SUPPLIES) for run in (flop, rate, listed)]
     table.append(["energy a stored bit (fJ)", *[f"{value * 1e15:.1f}" for value in energy], "bench"])
     power = [energy[0] / flop["slot"]] + [value / bench["extracted"]["clock"]["slot"] for value in energy[1:]]
     table.append(["power at 125 MHz (uW)", *[f"{value * 1e6:.2f}" for value in power], "bench"])
-    table.append(["leakage (pW)", f"{ours['leakage'] * 1e12:.1f}", f"{kit['leakage'] * 1e12:.1f}",
-                  f"{kit['leakage'] * 1e12:.1f}", "Liberty"])
+    table.append(["leakage (pW)", f"{ours['leakage'] * 1e12:.1f}", f"{kit['leakage'] * 1e12:.1f}", dash,
+                  "characterisation"])
+    quoted = f"{published['leakage'] * 1e12:.1f}"
+    table.append(["leakage, kit Liberty (pW)", dash, quoted, quoted, "kit Liberty"])
     table.append(["pulse width, rise / fall (ps)", f"{ps(widths['rise'])} / {ps(widths['fall'])}", dash, dash,
                   "pulse bench"])
-    table.append(["area (um2)", f"{ours['area']:.2f}", f"{kit['area']:.2f}", f"{kit['area']:.2f}", "Liberty"])
+    table.append(["area (um2)", f"{ours['area']:.2f}", f"{published['area']:.2f}", f"{published['area']:.2f}",
+                  "Liberty"])
     return table
 
 
@@ -106,14 +175,15 @@ def list_table(caption, header, table):
     return "\n".join(lines)
 
 
-def tables(corners, extracted=paper.EXTRACTED):
+def tables(corners, extracted=paper.EXTRACTED, kit_results=KIT_RESULTS):
     header = ["Figure", "wb_detff_1", "dfxtp_1, extracted", "dfxtp_1, SPICE netlist", "Source"]
     parts = []
     for corner in corners:
+        kit = characterised_figures(corner, kit_results)
         ours = liberty_figures(paper.LIBERTY / f"wb_{corner}.lib", paper.FLOP)
-        kit = liberty_figures(kit_liberty(corner), paper.KIT)
+        published = liberty_figures(kit_liberty(corner), paper.KIT)
         widths = pulse_widths(corner, extracted)
-        parts.append(list_table(corner, header, rows(corner, bench_figures(corner), ours, kit, widths)))
+        parts.append(list_table(corner, header, rows(corner, bench_figures(corner), ours, kit, published, widths)))
     return "\n\n".join(parts)
 
 
@@ -196,10 +266,12 @@ def main(argv=None):
     parser.add_argument("--corners", nargs="+", default=list(spice.CORNERS), choices=list(spice.CORNERS))
     parser.add_argument("--extracted", default=str(paper.EXTRACTED), help="folder of the extracted netlists")
     parser.add_argument("--out", default=str(OUT), help="folder of the plots")
+    parser.add_argument("--kit-results", default=str(KIT_RESULTS),
+                        help=f"folder of the characterisation of {paper.KIT} (python -m wanderbits.compare --flop)")
     args = parser.parse_args(argv)
     try:
         if args.what == "tables":
-            print(tables(args.corners, args.extracted))
+            print(tables(args.corners, args.extracted, args.kit_results))
         else:
             for name in args.corners:
                 print(f"wrote {plot_waves(spice.CORNERS[name], args.out, args.extracted)}")
