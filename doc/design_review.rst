@@ -20,6 +20,11 @@ The third stage adds wb_inv_2, wb_inv_4, wb_buf_1, wb_buf_4, wb_tiehi_1 and wb_t
 cells, an ORFS platform of the project's own views, and the test block flow/block, which ORFS places and routes and
 which ``signoff run`` passes in its routed check.
 
+The fourth stage adds the bench ``paper`` of the reference paper, which runs wb_detff_1 beside the extracted
+sky130_fd_sc_hd__dfxtp_1 and which ``signoff run`` passes in the rows paper_detff_errors and
+paper_kit_errors at the three corners, the flip-flop's energy split, the shared-generator study and its
+datasheet.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 33 8 32 22
@@ -97,7 +102,10 @@ which ``signoff run`` passes in its routed check.
      - medium
      - Each cell has its own drivers and its own sequence, with changes at 25% of its own sampling edges, and the
        bench prints each measured activity beside its energy.
-     - Bench ``paper`` prints both activities. Open, stage 4.
+     - Bench ``paper`` (built): each cell has its own wb_inv_1 drivers and a run of its own, the sequence has
+       exactly 16 changes in 64 counted bits at the cell's own sampling edges, and the bench prints each
+       run's measured Q activity. ``signoff run signoff/wb_cells.toml`` and ``make paper`` gave 0.25 for
+       wb_detff_1 and for dfxtp_1 at 250 MHz and 125 MHz at all three corners.
    * - R9
      - ngspice's ``trnoise`` gives different values at the same instant with the same seed, so a noise repeat does
        not repeat, and a single repeat seldom catches a bit that flips now and then.

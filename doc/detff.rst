@@ -32,6 +32,309 @@ share one stronger generator among many latches.
 
 The internal nets are P and PB, the pulse and its complement, and S, the storage node of the latch.
 
+Datasheet
+---------
+
+The tables below give the flip-flop at each corner beside the kit's sky130_fd_sc_hd__dfxtp_1, both as ``signoff
+extract`` writes them from their layouts. A third column gives the kit cell from its SPICE netlist, which carries
+no diffusion areas or perimeters, so that cell reads faster and cheaper than the same cell drawn (see "Paper
+bench"). Each row names where its figures come from:
+
+- bench: the paper bench, ``make paper``, with 21 fF on Q, 3 fF after the clock driver and the drivers' energy
+  counted. Clock-to-Q is the slowest of each pair of edges, and the energy a stored bit is taken at 125 MHz for
+  wb_detff_1 and at 250 MHz for dfxtp_1 (the same data rate; the kit cell's energy a stored bit is the same at
+  125 MHz). Power is at the same 125 MHz clock.
+- characterisation: for wb_detff_1, its Liberty file lib/wb_<corner>.lib (``make characterise``); for dfxtp_1, the
+  same plans run on the kit cell's extraction (``python3 -m wanderbits.compare --flop``). Setup and hold are given
+  at a CLK and D transition of 0.1 ns, the larger of D rising and falling. Leakage is the mean over the states of
+  CLK, D and Q.
+- kit Liberty: the kit's own Liberty file of the corner, for reference. Its leakage at ss_100C_1v60 comes from
+  other models: ngspice with the kit's models gives the extracted dfxtp_1 28.1 pW there, against 14.65 nW in the
+  kit's Liberty.
+- pulse bench: the generator's pulse width at the latch (P above half the supply), from the pulse study's
+  recording on the extracted cells.
+- Liberty: the area of the cell.
+
+``make datasheet`` writes these tables to build/doc/detff_tables.rst (``python3 -m wanderbits.datasheet tables``).
+The tables below are its output at the landing of the paper bench.
+
+.. list-table:: tt_025C_1v80
+   :header-rows: 1
+
+   * - Figure
+     - wb_detff_1
+     - dfxtp_1, extracted
+     - dfxtp_1, SPICE netlist
+     - Source
+   * - CLK rise to Q rise (ps)
+     - 412
+     - 458
+     - 346
+     - bench
+   * - CLK rise to Q fall (ps)
+     - 359
+     - 396
+     - 249
+     - bench
+   * - CLK fall to Q rise (ps)
+     - 501
+     - --
+     - --
+     - bench
+   * - CLK fall to Q fall (ps)
+     - 448
+     - --
+     - --
+     - bench
+   * - setup, rising edge (ps)
+     - -123
+     - 125
+     - --
+     - characterisation
+   * - setup, rising edge, kit Liberty (ps)
+     - --
+     - 122
+     - 122
+     - kit Liberty
+   * - setup, falling edge (ps)
+     - -251
+     - --
+     - --
+     - characterisation
+   * - hold, rising edge (ps)
+     - 425
+     - -35
+     - --
+     - characterisation
+   * - hold, rising edge, kit Liberty (ps)
+     - --
+     - -35
+     - -35
+     - kit Liberty
+   * - hold, falling edge (ps)
+     - 557
+     - --
+     - --
+     - characterisation
+   * - energy a stored bit (fJ)
+     - 103.5
+     - 84.9
+     - 53.2
+     - bench
+   * - power at 125 MHz (uW)
+     - 25.88
+     - 10.61
+     - 6.65
+     - bench
+   * - leakage (pW)
+     - 14.2
+     - 15.3
+     - --
+     - characterisation
+   * - leakage, kit Liberty (pW)
+     - --
+     - 8.4
+     - 8.4
+     - kit Liberty
+   * - pulse width, rise / fall (ps)
+     - 401 / 397
+     - --
+     - --
+     - pulse bench
+   * - area (um2)
+     - 35.16
+     - 20.02
+     - 20.02
+     - Liberty
+
+.. list-table:: ss_100C_1v60
+   :header-rows: 1
+
+   * - Figure
+     - wb_detff_1
+     - dfxtp_1, extracted
+     - dfxtp_1, SPICE netlist
+     - Source
+   * - CLK rise to Q rise (ps)
+     - 645
+     - 723
+     - 535
+     - bench
+   * - CLK rise to Q fall (ps)
+     - 583
+     - 657
+     - 401
+     - bench
+   * - CLK fall to Q rise (ps)
+     - 779
+     - --
+     - --
+     - bench
+   * - CLK fall to Q fall (ps)
+     - 717
+     - --
+     - --
+     - bench
+   * - setup, rising edge (ps)
+     - -194
+     - 215
+     - --
+     - characterisation
+   * - setup, rising edge, kit Liberty (ps)
+     - --
+     - 273
+     - 273
+     - kit Liberty
+   * - setup, falling edge (ps)
+     - -389
+     - --
+     - --
+     - characterisation
+   * - hold, rising edge (ps)
+     - 776
+     - -63
+     - --
+     - characterisation
+   * - hold, rising edge, kit Liberty (ps)
+     - --
+     - -74
+     - -74
+     - kit Liberty
+   * - hold, falling edge (ps)
+     - 973
+     - --
+     - --
+     - characterisation
+   * - energy a stored bit (fJ)
+     - 82.7
+     - 67.4
+     - 41.9
+     - bench
+   * - power at 125 MHz (uW)
+     - 20.67
+     - 8.43
+     - 5.24
+     - bench
+   * - leakage (pW)
+     - 41.3
+     - 28.1
+     - --
+     - characterisation
+   * - leakage, kit Liberty (pW)
+     - --
+     - 14652.1
+     - 14652.1
+     - kit Liberty
+   * - pulse width, rise / fall (ps)
+     - 721 / 724
+     - --
+     - --
+     - pulse bench
+   * - area (um2)
+     - 35.16
+     - 20.02
+     - 20.02
+     - Liberty
+
+.. list-table:: ff_n40C_1v95
+   :header-rows: 1
+
+   * - Figure
+     - wb_detff_1
+     - dfxtp_1, extracted
+     - dfxtp_1, SPICE netlist
+     - Source
+   * - CLK rise to Q rise (ps)
+     - 313
+     - 347
+     - 268
+     - bench
+   * - CLK rise to Q fall (ps)
+     - 245
+     - 278
+     - 178
+     - bench
+   * - CLK fall to Q rise (ps)
+     - 377
+     - --
+     - --
+     - bench
+   * - CLK fall to Q fall (ps)
+     - 310
+     - --
+     - --
+     - bench
+   * - setup, rising edge (ps)
+     - -71
+     - 93
+     - --
+     - characterisation
+   * - setup, rising edge, kit Liberty (ps)
+     - --
+     - 88
+     - 88
+     - kit Liberty
+   * - setup, falling edge (ps)
+     - -176
+     - --
+     - --
+     - characterisation
+   * - hold, rising edge (ps)
+     - 269
+     - -21
+     - --
+     - characterisation
+   * - hold, rising edge, kit Liberty (ps)
+     - --
+     - -20
+     - -20
+     - kit Liberty
+   * - hold, falling edge (ps)
+     - 365
+     - --
+     - --
+     - characterisation
+   * - energy a stored bit (fJ)
+     - 119.9
+     - 99.0
+     - 62.4
+     - bench
+   * - power at 125 MHz (uW)
+     - 29.96
+     - 12.38
+     - 7.81
+     - bench
+   * - leakage (pW)
+     - 36.5
+     - 39.6
+     - --
+     - characterisation
+   * - leakage, kit Liberty (pW)
+     - --
+     - 14.5
+     - 14.5
+     - kit Liberty
+   * - pulse width, rise / fall (ps)
+     - 256 / 249
+     - --
+     - --
+     - pulse bench
+   * - area (um2)
+     - 35.16
+     - 20.02
+     - 20.02
+     - Liberty
+
+The flip-flop has a negative setup time and a long hold time, because its latch is transparent for the whole
+pulse. D may arrive up to 123 ps after a rising edge at tt_025C_1v80, but it must then stay for 425 ps after the
+rising edge and 557 ps after the falling edge. The falling edge's pulse starts one inverter later, so every figure
+of the falling edge is the later one. In a block the long hold costs hold buffers (see "Use in a block").
+
+Against the extracted kit cell, a stored bit costs 21% to 23% more energy, the slower edge is 8% to 10% slower,
+and the cell is 1.76 times larger. At the same clock the flip-flop stores two bits a period, so it draws 2.4 times
+the kit cell's power. The sections "Paper bench" and "Where the energy goes" give the ratios and the split of
+the energy.
+
 Pulse generator
 ---------------
 
@@ -620,6 +923,316 @@ current over the swing (the swing over the integral of dV / I) the estimate is
 capacitance of S, which rises near the switching point of the output inverter as its gain adds Miller
 capacitance from Q, to 6.861 fF at 0.863 V. The integral of C dV / I with the capacitance at each of the nine
 levels gives 70.8 us, 1.1% below the simulation.
+
+Paper bench
+-----------
+
+The bench ``paper`` rebuilds the set-up of the paper (section "Simulation Setup") and runs wb_detff_1 beside the
+kit's sky130_fd_sc_hd__dfxtp_1 in it. Clock and data each come through a wb_inv_1 driver from an ideal source with
+50 ps ramps, 3 fF sits on CLK after the clock driver, and Q drives 21 fF. Each driver and the cell under test draw
+from a supply source of their own, so the drivers' energy is counted and can be told apart. Every cell is simulated
+as ``signoff extract`` writes it, the kit's flip-flop included.
+
+Each run stores two warm-up bits (a one, then a zero), so that every cell starts from a known state, and then 64
+counted bits from a fixed sequence (seed 125) in which exactly 16 bits, 25%, differ from the bit before. Each cell
+sees the sequence at its own sampling edges, so each has an output activity of 25%. D changes half a bit slot before
+its sampling edge and holds for half a slot after it, and Q is read 50 ps before the next change of D. A stored bit
+is wrong when Q is on the wrong side of half the supply, or more than 10% of the supply away from the rail of its
+value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Cell
+     - Clock
+     - Sampling edges
+     - Bit slot
+   * - ``detff``
+     - wb_detff_1
+     - 125 MHz
+     - both
+     - 4 ns
+   * - ``dfxtp_rate``
+     - sky130_fd_sc_hd__dfxtp_1
+     - 250 MHz
+     - rising
+     - 4 ns, the same data rate
+   * - ``dfxtp_clock``
+     - sky130_fd_sc_hd__dfxtp_1
+     - 125 MHz
+     - rising
+     - 8 ns, the same clock, as the paper compares
+
+The energy a stored bit is the charge drawn from the three supplies over 64 whole bit slots, times the supply, over
+64. The window opens 0.25 ns before the data change of the first counted bit, so it holds exactly 64 sampling edges
+and the 16 changes of D and Q. The clock-to-Q delay runs from CLK at half the supply, at the cell's pin after the
+driver, to Q at half the supply, for every bit that changes Q. The bench keeps the slowest delay of each pair of
+clock and output edges. The slower edge of a cell is the greatest of these, and the delay ratio compares the slower
+edges of the two cells. The kit's cell stores one bit a clock period at either clock, so its energy a stored bit is
+the same in both of its runs. At the same clock the paper compares power, and the flip-flop stores twice the bits.
+
+The kit's SPICE netlist carries no diffusion areas or perimeters, so its junction capacitance is missing, and the
+cell reads faster and cheaper than the same cell drawn and extracted. The bench therefore runs the kit's two runs
+again on that netlist, $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice, with the same
+drivers, and prints those ratios with the suffix ``_spice``. The locked rows read the extracted cell.
+
+Finally the bench compares the flip-flop's clock-to-Q of each edge with the delay of its Liberty file
+(lib/wb_<corner>.lib) at the CLK slew that the driver gives at the pin (20% to 80%) and 21 fF. Each must lie within
+5% of the Liberty delay, or the bench fails. At tt_025C_1v80 the Liberty delays of the edges differ by 12% or
+more (Q rising against Q falling) and by 20% or more (CLK rising against CLK falling), so a swapped edge or a
+factor of 2 falls outside.
+
+.. list-table:: Figures that the bench prints at each corner
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``detff_errors``, ``dfxtp_errors``
+     - wrong stored bits of the flip-flop, and of the kit's cell over both its runs (rows paper_detff_errors and
+       paper_kit_errors, at most 0)
+   * - ``energy_ratio``
+     - energy a stored bit of wb_detff_1 over the kit's at the same data rate, drivers included (stretch row
+       paper_energy_ratio)
+   * - ``delay_ratio``
+     - the flip-flop's slower clock-to-Q edge over the kit's (stretch row paper_delay_ratio)
+   * - ``power_ratio_clock``
+     - power of wb_detff_1 over the kit's at the same 125 MHz clock
+   * - ``RUN_energy_fj``, ``RUN_power_uw``, ``RUN_activity``
+     - energy a stored bit, power and measured Q transitions a stored bit of each run
+   * - ``RUN_clk_EDGE_q_EDGE_ps``
+     - the slowest clock-to-Q of each pair of edges
+   * - ``..._spice``
+     - the same figures with the kit's SPICE netlist
+   * - ``detff_liberty_clk_EDGE_q_EDGE_ps``, ``..._ratio``
+     - the Liberty delay at the bench's slew and load, and the measured delay over it
+
+The bench exits with a non-zero code, and ``signoff`` then takes no figure from it, when a setting, a cell or the
+kit's netlist is missing, when ngspice fails or a measurement or waveform is missing or unreadable, when a supply
+delivers no charge, when a pair of edges never occurs, or when a delay misses its Liberty delay. Run it alone with::
+
+    signoff sim signoff/wb_cells.toml paper
+
+It starts the five runs of a corner side by side and takes about 30 s a corner on five cores. ``make paper`` runs
+the same bench on the netlists in build/extracted with the kit library's section models (``python3 -m
+wanderbits.paper``), and writes the figures of each corner to build/paper. Both gave the same figures to the last
+printed digit at tt_025C_1v80. The table below is the output of ``make paper`` at the landing of the bench.
+
+.. list-table:: Output of ``make paper``
+   :header-rows: 1
+
+   * - Figure
+     - tt_025C_1v80
+     - ss_100C_1v60
+     - ff_n40C_1v95
+   * - wrong bits, wb_detff_1 / dfxtp_1
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+   * - Q activity, each run
+     - 0.25
+     - 0.25
+     - 0.25
+   * - energy ratio, extracted kit cell
+     - 1.220
+     - 1.226
+     - 1.210
+   * - energy ratio, kit's SPICE netlist
+     - 1.947
+     - 1.971
+     - 1.919
+   * - delay ratio, extracted kit cell
+     - 1.095
+     - 1.077
+     - 1.086
+   * - delay ratio, kit's SPICE netlist
+     - 1.447
+     - 1.454
+     - 1.409
+   * - power ratio at 125 MHz, extracted kit cell
+     - 2.440
+     - 2.452
+     - 2.420
+   * - power ratio at 125 MHz, kit's SPICE netlist
+     - 3.895
+     - 3.941
+     - 3.838
+   * - clock-to-Q over the Liberty delay, the four edges
+     - 1.010 to 1.022
+     - 1.014 to 1.026
+     - 1.010 to 1.016
+
+Both stretch rows are missed at every corner. A stored bit of wb_detff_1 costs 21% to 23% more energy than one of
+the extracted dfxtp_1, and its slower edge (CLK falling to Q rising) is 8% to 10% slower than the kit's (CLK rising
+to Q rising). Against the kit's SPICE netlist the ratios are about 1.6 and 1.3 times higher, which is the share of
+the kit cell's energy and delay that its missing junctions hide. The next section shows where the energy goes.
+
+Where the energy goes
+---------------------
+
+The study ``python3 -m wanderbits.energy`` runs the same bench at tt_025C_1v80 with the flip-flop built from its two
+cells, the extracted wb_pulsegen_1 and wb_pulselatch_1 wired as in wb_detff_1, each on a supply of its own. The
+latch's share is its supply less the load's. The load's share is the charge into the 21 fF while it charges, times
+the supply. It counts every rise of Q, overshoot and coupled bumps included, and so reads 5% above 21 fF x (1.8 V)^2
+x 0.125 = 8.51 fJ. The same study then lets one wb_pulsegen_1 drive two and four latches, the shared generator of
+the paper's section "Introduction", each latch with its own data driver, sequence (seed 125 plus the latch's number)
+and 21 fF load. There is no wire between the generator and its latches. The table below is its output (about 26 s on
+three cores).
+
+.. list-table:: Energy a stored bit at tt_025C_1v80 (fJ), from ``python3 -m wanderbits.energy``
+   :header-rows: 1
+
+   * - Latches on one generator
+     - Clock driver
+     - Data driver
+     - Generator
+     - Latch
+     - 21 fF load
+     - Total
+     - Wrong bits
+     - Slowest clock-to-Q (ps)
+   * - 1
+     - 21.85
+     - 1.68
+     - 65.35
+     - 2.88
+     - 8.97
+     - 100.73
+     - 0
+     - 493
+   * - 2
+     - 10.92
+     - 1.68
+     - 35.92
+     - 2.91
+     - 8.93
+     - 60.37
+     - 0
+     - 514
+   * - 4
+     - 5.46
+     - 1.68
+     - 21.00
+     - 2.94
+     - 8.89
+     - 39.98
+     - 0
+     - 551
+
+The two-cell flip-flop costs 100.73 fJ a stored bit against 103.54 fJ for wb_detff_1 on the same bench. The
+difference, 2.8 fJ, is the wiring of the one-cell layout that the two unwired cells lack.
+
+The pulse generator takes 65% of a stored bit, and the clock driver another 22%, which the generator's clock pin
+sets. The latch with its load takes 12%. The generator pulses at every clock edge whether D changes or not, which
+is the cost that the paper's section "Introduction" gives for explicit-pulsed designs. Each further latch adds about
+6.2 fJ a clock edge to the generator and nothing to the clock driver, so sharing pays quickly. With two latches a
+stored bit costs 60.4 fJ, 0.71 of the extracted dfxtp_1's 84.9 fJ, and with four 40.0 fJ, 0.47 of it. The P pulse
+narrows by 8 ps at four latches and the slowest clock-to-Q grows by 58 ps. Every stored bit is right.
+
+A probe of the crowbar current in the generator's inverters (the lesser of the PMOS and NMOS channel currents,
+integrated over 14 edges of the one-latch circuit) gave about 0.3 fJ an edge in each long-L inverter and under 0.2
+fJ in the others, about 1% of the generator's energy. Most of its energy is charge, and the two long-L NMOS gates
+(0.42 um by 0.95 um each) on CLK and CKB are a large part of it. The energy study that follows should therefore look
+first at the delay devices' gate area and at sharing the generator.
+
+Energy hand check
+-----------------
+
+The energy a stored bit at tt_025C_1v80 is checked once by hand, from the charge that each node takes from the supply
+at its switching count. The node capacitances come from a second small simulation::
+
+    python3 -m wanderbits.charge
+
+which copies the extracted wb_detff_1 into its run folder with the inner nodes as extra ports, holds CLK and D with
+ideal sources, and forces every switching node with a source of its own. Each node in turn gets an AC source of 1 V
+at 10 MHz, and its capacitance is the imaginary part of that source's current over 2 pi f. It is the mean of eight
+states (CLK low and high, D low and high, the node at 0 and at the supply). The hand figure is the sum of C x
+VDD^2 x the charging events a stored bit, and the check passes when it lies within 0.65 to 1.1 of the bench's
+measured total. The hand figure leaves out crowbar current, so it reads low, and it takes the stack nodes N1 to N3
+at a full swing, which reads high by at most their 6.7 fJ. Half or twice the hand figure falls outside the band.
+
+.. list-table:: Output of ``python3 -m wanderbits.charge`` against ``make paper`` at tt_025C_1v80
+   :header-rows: 1
+
+   * - Node
+     - C (fF)
+     - Charging events a stored bit
+     - Why
+     - Energy (fJ)
+   * - CLK, with the clock driver's output and the 3 fF
+     - 12.06
+     - 0.5
+     - one rise a clock period, two bits a period
+     - 19.54
+   * - D, with the data driver's output
+     - 3.66
+     - 0.125
+     - rises on half of the 25% changes
+     - 1.48
+   * - CKB, A, C
+     - 5.97, 3.27, 3.42
+     - 0.5 each
+     - one rise a clock period
+     - 20.51
+   * - X, P, PB
+     - 4.54, 3.91, 2.21
+     - 1 each
+     - one pulse every clock edge
+     - 34.53
+   * - N1, N2, N3
+     - 1.26, 1.19, 1.67
+     - 0.5 each
+     - each charges on one clock edge only
+     - 6.67
+   * - DB, S, Q
+     - 2.22, 3.22, 1.69
+     - 0.125 each
+     - follow the changes of D
+     - 2.89
+   * - 21 fF load
+     - 21.00
+     - 0.125
+     - charged on half the changes of Q
+     - 8.51
+
+.. list-table:: Hand figure against the bench
+   :header-rows: 1
+
+   * - Part
+     - Hand (fJ)
+     - Bench (fJ)
+     - Hand over bench
+   * - clock driver
+     - 19.54
+     - 21.85
+     - 0.894
+   * - data driver
+     - 1.48
+     - 1.70
+     - 0.871
+   * - 21 fF load
+     - 8.51
+     - 8.96
+     - 0.950
+   * - cell, load included
+     - 73.10
+     - 79.99
+     - 0.914
+   * - total
+     - 94.12
+     - 103.54
+     - 0.909
+
+Every part reads 0.87 to 0.95 of the bench, and the total 0.909, within the band. The clock-to-Q of each edge is
+compared with the Liberty delay in the bench itself, as the section "Paper bench" describes.
+
+Plots
+-----
+
+``make datasheet`` runs ``make paper`` and the energy study, writes the datasheet tables of the next section's
+form to build/doc/detff_tables.rst, and draws two plots with matplotlib into build/doc, which are not committed:
+detff_waves_tt_025C_1v80.png, the first twelve stored bits of the bench with CLK, D, P, S and Q, and
+detff_energy_tt_025C_1v80.png, the energy a stored bit by part against the number of latches on one generator.
 
 Use in a block
 --------------

@@ -48,6 +48,11 @@ timed Verilog models built under build/views to lef/, lib/ and verilog/, where t
 compares the two. Run it after a change to a drawing, a schematic or the characteriser, and commit the views
 with the change.
 
+`make paper` runs the reference paper's bench on the extracted cells at the three corners, beside the kit's
+`sky130_fd_sc_hd__dfxtp_1` (`signoff run` runs the same bench as `paper`), and `make datasheet` adds the
+energy study and writes the flip-flop's datasheet tables and plots into build/doc. doc/detff.rst holds the
+datasheet.
+
 | Path | Contents |
 |---|---|
 | `wanderbits/tech.py` | layers, row template and drawing rules; each number is written once here |
@@ -56,12 +61,16 @@ with the change.
 | `wanderbits/build.py` | draws the cells and writes their views |
 | `wanderbits/characterise.py` | delay, slew, energy, pin capacitance, leakage, setup and hold in ngspice |
 | `wanderbits/liberty.py` | Liberty files and timed Verilog models from the characterisation results |
-| `wanderbits/pulse.py`, `benches/` | the pulse study and the signoff bench `pulse` |
+| `wanderbits/pulse.py`, `benches/pulse.py` | the pulse study and the signoff bench `pulse` |
+| `wanderbits/paper.py`, `benches/paper.py` | the reference paper's bench, `wb_detff_1` beside the kit's flip-flop |
+| `wanderbits/energy.py` | where the flip-flop's energy goes, and one pulse generator shared by several latches |
+| `wanderbits/charge.py` | the hand check of the bench's energy from node charge |
+| `wanderbits/datasheet.py` | the flip-flop's datasheet tables and plots (`make datasheet`) |
 | `wanderbits/retention.py` | retention of the flip-flop's storage node at ff, 1.95 V, 100 C |
 | `wanderbits/crosscheck.py` | second simulations of the flip-flop's setup, hold, energy and leakage |
 | `wanderbits/platform.py` | the ORFS platform: tech and cell LEF, Liberty, tracks, power grid, taps, fill, ties, clock buffer |
 | `flow/block/` | the test block: structural Verilog, SDC, ORFS configuration and its timing report |
-| `wanderbits/compare.py` | the inverters and buffers beside the kit's, characterised alike from `signoff extract` |
+| `wanderbits/compare.py` | the kit's inverters, buffers and flip-flop, characterised alike from `signoff extract` |
 | `wanderbits/block.py` | the tap reach of the placed test block against the row template's latch-up distance |
 | `cells/` | one drawing, schematic and Verilog model for each cell |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
@@ -71,4 +80,4 @@ with the change.
 
 The packages that the architecture names are all served. Those the code imports so far, gdstk, pytest and
 matplotlib (for the datasheet plots), are pinned in pyproject.toml, and constraints.txt pins every package that
-they bring along. numpy and ortools come with the stages that use them.
+they bring along, numpy among them. ortools comes with the macro generator.
