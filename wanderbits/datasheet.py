@@ -217,12 +217,7 @@ def plot_waves(corner, out, extracted=paper.EXTRACTED, runs=RUNS):
         axis.grid(alpha=0.3)
     axes[-1].set_xlabel("time (ns)")
     axes[0].set_title(f"wb_detff_1 in the paper bench, 125 MHz, {corner.name}")
-    figure.tight_layout()
-    path = Path(out) / f"detff_waves_{corner.name}.png"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=120)
-    plt.close(figure)
-    return path
+    return save(plt, figure, Path(out) / f"detff_waves_{corner.name}.png")
 
 
 def plot_energy(corner, out, results=ENERGY):
@@ -252,12 +247,15 @@ def plot_energy(corner, out, results=ENERGY):
     axis.set_title(f"Where the energy goes, {corner.name}")
     axis.legend()
     axis.grid(axis="y", alpha=0.3)
+    return save(plt, figure, Path(out) / f"detff_energy_{corner.name}.png")
+
+
+def save(plt, figure, path):
     figure.tight_layout()
-    out_path = Path(out) / f"detff_energy_{corner.name}.png"
-    out_path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(out_path, dpi=120)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=120)
     plt.close(figure)
-    return out_path
+    return path
 
 
 def main(argv=None):

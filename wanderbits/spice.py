@@ -103,21 +103,13 @@ def deck(title, corner, body, control, includes=()):
         if not path.is_file():
             raise SpiceError(f"no netlist at {path}")
         lines.append(f'.include "{path.resolve()}"')
-    lines += [
-        f".temp {corner.temp}",
-        f".options {options}",
-        f".param vdd={corner.vdd}",
-        "",
-        body.strip(),
-        "",
-        ".control",
-        "set num_threads=1",
-        control.strip(),
-        ".endc",
-        ".end",
-        "",
-    ]
-    return "\n".join(lines)
+    lines += [f".temp {corner.temp}", f".options {options}", f".param vdd={corner.vdd}"]
+    return "\n".join(lines + circuit(body, control))
+
+
+def circuit(body, control):
+    """The body and control block of a deck, after its includes and options."""
+    return ["", body.strip(), "", ".control", "set num_threads=1", control.strip(), ".endc", ".end", ""]
 
 
 def errors(text):
@@ -252,19 +244,8 @@ def signoff_deck(title, setup, body, control, netlists=None):
     netlists = [setup.netlist] if netlists is None else netlists
     lines = [f"* {title}", f'.include "{setup.header}"']
     lines += [f'.include "{Path(path).resolve()}"' for path in netlists]
-    lines += [
-        f".options {options}",
-        "",
-        body.strip(),
-        "",
-        ".control",
-        "set num_threads=1",
-        control.strip(),
-        ".endc",
-        ".end",
-        "",
-    ]
-    return "\n".join(lines)
+    lines.append(f".options {options}")
+    return "\n".join(lines + circuit(body, control))
 
 
 def read_waves(path, names, stop=None):
