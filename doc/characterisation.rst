@@ -303,6 +303,18 @@ high-speed library on the same row and site (its LEF in the flow's sky130hs plat
 ours. wb_buf_4 rises 13% slower than the kit's buf_4: its first stage is one inverter with the widest PMOS the
 row allows, and its rise and fall delays lie 16 ps apart at this point, which the clock tree wants.
 
+The flip-flop's datasheet compares it with the kit's sky130_fd_sc_hd__dfxtp_1 characterised the same way::
+
+    python -m wanderbits.compare --flop
+
+which extracts the kit cell and runs at the three corners the setup and hold plans of wb_detff_1's rising edge,
+with a wider hold search (-1.5 to 0.8 ns, since the kit cell's hold is negative down to -0.67 ns at ss), and its
+leakage in each state of CLK, D and Q. The kit cell is static, so no node is held. Each state is set with a
+``.nodeset`` on both latches of the cell, which ngspice releases after the first iterations, and the run checks
+that Q ends at the stored level. The results go to build/compare. It takes about 2 minutes on three cores and is
+not part of CI. At tt_025C_1v80 and ff_n40C_1v95 the setup and hold agree with the kit's Liberty within 6 ps. The
+flip-flop guide's datasheet gives the figures.
+
 Liberty
 -------
 
