@@ -6,8 +6,9 @@ time of each stage as it ends (lines that start with ``stage``), so that growth 
 past its budget is cut in what it simulates, never in what it checks.
 
 The measured times below come from ``bash .ci/run`` on a clean clone with an empty HOME, on this project's
-8-core machine, once with all cores and once held to two cores with ``taskset -c 0,1``. Stages that are not built
-yet have no measurement.
+8-core machine, once with all cores (commit 2d39d27) and once held to two cores with ``taskset -c 0,1`` (commit
+aee3c7a, which differs from it only in documents and the kit flip-flop's characterisation outside CI). Stages
+that are not built yet have no measurement.
 
 .. list-table::
    :header-rows: 1
@@ -20,8 +21,8 @@ yet have no measurement.
    * - install and unit tests
      - 5 min
      - 4 min
-     - 19 s + 94 s
-     - 19 s + 77 s
+     - 22 s + 58 s
+     - 22 s + 62 s
    * - draw the cells and write their LEF
      - part of the next row
      - part of the next row
@@ -30,18 +31,18 @@ yet have no measurement.
    * - draw, extract and characterise the cells at three corners
      - 12 min
      - 4 min
-     - 10 min 24 s (1 s + 5 s + 618 s)
-     - 2 min 55 s (0 s + 3 s + 172 s)
+     - 7 min 31 s (1 s + 4 s + 446 s)
+     - 1 min 50 s (0 s + 3 s + 107 s)
    * - ORFS test block
      - 5 min
      - 3 min
-     - 60 s
-     - 56 s
+     - 42 s
+     - 42 s
    * - ``signoff run`` cells
      - 15 min
      - 6 min
-     - 153 s
-     - 50 s
+     - 234 s
+     - 76 s
    * - macro generation
      - 2 min
      - 1 min
@@ -60,14 +61,14 @@ yet have no measurement.
    * - total
      - 57 min
      - 25 min
-     - 15 min 53 s
-     - 6 min 18 s
+     - 13 min 28 s
+     - 5 min 14 s
 
 The characterisation runs 45 ngspice processes, one for each cell, part of its plan and corner, on ``JOBS`` cores
 (all of them by default). This stage's new cells (four inverters and buffers and two ties) first took it to 838 s
 on 2 cores, past its budget, and about 6 s of every process went to reading the kit's combined model library. Each
 deck now includes only the section of its process (see the characterisation guide), which gives the same Liberty
-files byte for byte and brought the stage to 618 s. The four parts of the flip-flop's setup and hold at each
+files byte for byte and brought the stage to 618 s in that stage's 2-core run (446 s in this one). The four parts of the flip-flop's setup and hold at each
 corner take two thirds of the processor time (827 of 1230 s in the 2-core run). On 8 cores the longest single
 process, a setup or hold part of the flip-flop, sets the stage's time.
 
@@ -76,6 +77,9 @@ OpenROAD and checks its tap reach. It routes again only when the platform or flo
 
 The unit tests include the second simulations of the flip-flop at tt_025C_1v80 (ngspice on three cores), short
 ngspice runs of the spice module, the tie cells and one search deck of the pulse study, and Yosys runs against the
-platform. The cells' ``signoff run`` covers every check of the fifteen cells, the bench ``pulse`` at the three
-corners and the routed block among them; the paper bench is open and takes no time yet. The pulse study itself
-(``python3 -m wanderbits.pulse``, three corners on the schematics) and the retention bench are not part of CI.
+platform. The cells' ``signoff run`` covers every check of the fifteen cells, the benches ``pulse`` and ``paper``
+at the three corners and the routed block among them. The paper bench starts five ngspice runs a corner, about 95 s
+of processor time a corner, and took the stage from 153 s to 234 s on 2 cores. The pulse study itself
+(``python3 -m wanderbits.pulse``, three corners on the schematics), the retention bench, ``make paper`` and ``make
+datasheet`` are not part of CI. ``make datasheet`` took 3 min 21 s on six cores (``taskset -c 2-7 make datasheet
+JOBS=6``), 66 s of it the paper bench and 53 s the kit flip-flop's characterisation.
