@@ -65,12 +65,13 @@ that are not built yet have no measurement.
      - 5 min 14 s
 
 The characterisation runs 45 ngspice processes, one for each cell, part of its plan and corner, on ``JOBS`` cores
-(all of them by default). This stage's new cells (four inverters and buffers and two ties) first took it to 838 s
-on 2 cores, past its budget, and about 6 s of every process went to reading the kit's combined model library. Each
-deck now includes only the section of its process (see the characterisation guide), which gives the same Liberty
-files byte for byte and brought the stage to 618 s in that stage's 2-core run (446 s in this one). The four parts of the flip-flop's setup and hold at each
-corner take two thirds of the processor time (827 of 1230 s in the 2-core run). On 8 cores the longest single
-process, a setup or hold part of the flip-flop, sets the stage's time.
+(all of them by default). The inverters, buffers and ties of the previous stage first took it to 838 s on 2 cores,
+past its budget, and about 6 s of every process went to reading the kit's combined model library. Each deck now
+includes only the section of its process (see the characterisation guide), which gives the same Liberty files byte
+for byte and brought the stage to 618 s in that stage's 2-core run. The run in the table above took 446 s with the
+same decks. The four parts of the flip-flop's setup and hold at each corner take two thirds of the processor time
+(827 of 1230 s in the 618 s run). On 8 cores the longest single process, a setup or hold part of the flip-flop, sets
+the stage's time.
 
 The ORFS stage places and routes the test block on ``NUM_CORES`` cores (all by default), writes its reports with
 OpenROAD and checks its tap reach. It routes again only when the platform or flow/block changed.
