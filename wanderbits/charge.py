@@ -11,6 +11,7 @@ from pathlib import Path
 
 from . import paper, spice
 from .paper import CLOCK_LOAD, DRIVER, FLOP, LOAD, number, say
+from .retention import table
 
 CORNER = spice.CORNERS["tt_025C_1v80"]
 RUNS = spice.RUNS / "charge"
@@ -329,11 +330,6 @@ def in_band(ratio, band=BAND):
 
 
 # report
-
-def table(rows):
-    sizes = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
-    return "\n".join("  ".join(cell.ljust(size) for cell, size in zip(row, sizes)).rstrip() for row in rows)
-
 
 def report(found, lines, hand, measured, path, vdd):
     text = []
