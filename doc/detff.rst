@@ -1129,11 +1129,11 @@ is the cost that the paper's section "Introduction" gives for explicit-pulsed de
 stored bit costs 60.4 fJ, 0.71 of the extracted dfxtp_1's 84.9 fJ, and with four 40.0 fJ, 0.47 of it. The P pulse
 narrows by 8 ps at four latches and the slowest clock-to-Q grows by 58 ps. Every stored bit is right.
 
-A probe of the crowbar current in the generator's inverters (the lesser of the PMOS and NMOS channel currents,
-integrated over 14 edges of the one-latch circuit) gave about 0.3 fJ an edge in each long-L inverter and under 0.2
-fJ in the others, about 1% of the generator's energy. Most of its energy is charge, and the two long-L NMOS gates
-(0.42 um by 0.95 um each) on CLK and CKB are a large part of it. The energy study that follows should therefore look
-first at the delay devices' gate area and at sharing the generator.
+Most of the generator's energy is the charge of its nodes. In the hand check below, node charge alone accounts
+for 0.91 of the cell's measured energy, and 61.7 fJ of the cell's 73.1 fJ by hand lie on the generator's nodes,
+CKB, A, C, X, P, PB and the stack nodes. CLK with its driver and 3 fF carries 12.1 fF there and CKB 6.0 fF, and the
+gates of the two delay NMOS, 0.42 um by 0.95 um each, sit on those two nets. The energy study that follows should
+therefore look first at the delay devices' gate area and at sharing the generator.
 
 Energy hand check
 -----------------
@@ -1229,10 +1229,11 @@ compared with the Liberty delay in the bench itself, as the section "Paper bench
 Plots
 -----
 
-``make datasheet`` runs ``make paper`` and the energy study, writes the datasheet tables of the next section's
-form to build/doc/detff_tables.rst, and draws two plots with matplotlib into build/doc, which are not committed:
-detff_waves_tt_025C_1v80.png, the first twelve stored bits of the bench with CLK, D, P, S and Q, and
-detff_energy_tt_025C_1v80.png, the energy a stored bit by part against the number of latches on one generator.
+``make datasheet`` runs ``make paper``, the kit flip-flop's characterisation (``python3 -m wanderbits.compare
+--flop``) and the energy study, writes the tables of the section "Datasheet" to build/doc/detff_tables.rst,
+and draws two plots with matplotlib into build/doc, which are not committed: detff_waves_tt_025C_1v80.png, the
+first twelve stored bits of the bench with CLK, D, P, S and Q, and detff_energy_tt_025C_1v80.png, the energy a
+stored bit by part against the number of latches on one generator.
 
 Use in a block
 --------------
