@@ -396,3 +396,86 @@ def test_characterise_kit_flop_refuses_a_state_that_lost_q(stored):
     assert ch.read_leakage(run, {f"{run.key}_current": -1e-11, f"{run.key}_final": kept}) > 0
     with pytest.raises(CharacteriseError, match="ends at"):
         ch.read_leakage(run, {f"{run.key}_current": -1e-11, f"{run.key}_final": VDD - kept})
+
+
+# race cells: arcs from the logic, side states and shared energy
+
+def test_characterise_race_stage_arcs_come_from_its_logic():
+    arcs = {(output, related, sense, when) for output, related, sense, when, *_ in ch.logic_arcs(ch.CELLS["wb_racestage_1"])}
+    print(f"{len(arcs)} arcs of the race stage")
+    assert arcs == {
+        ("YT", "T", "negative_unate", "!C"), ("YT", "B", "negative_unate", "C"),
+        ("YB", "B", "negative_unate", "!C"), ("YB", "T", "negative_unate", "C"),
+        ("YT", "C", "positive_unate", "T&!B"), ("YT", "C", "negative_unate", "!T&B"),
+        ("YB", "C", "positive_unate", "!T&B"), ("YB", "C", "negative_unate", "T&!B"),
+    }
+
+
+def test_characterise_launch_arcs_have_no_condition():
+    arcs = [(output, related, sense, when) for output, related, sense, when, *_ in ch.logic_arcs(ch.CELLS["wb_launch_1"])]
+    assert arcs == [("XT", "A", "positive_unate", ""), ("XB", "A", "positive_unate", "")]
+
+
+def test_characterise_when_refuses_side_states_that_are_no_condition():
+    assert ch.when([(0, 1), (0, 0)], ["B", "C"]) == "!B"
+    with pytest.raises(CharacteriseError, match="no single condition"):
+        ch.when([(0, 1), (1, 0)], ["B", "C"])
+
+
+def test_characterise_race_stage_runs_every_side_state():
+    runs = [run for run in runs_of("wb_racestage_1", "arcs") if run.kind == "edge"]
+    tables = {}
+    for run in runs:
+        tables.setdefault(run.meta["table"], set()).add(run.key.split("_")[3])
+    print(f"{len(runs)} edge runs over {len(tables)} arcs")
+    assert set(tables) == {"YT:T:combinational:negative_unate:!C", "YT:B:combinational:negative_unate:C",
+                           "YB:B:combinational:negative_unate:!C", "YB:T:combinational:negative_unate:C"}
+    assert all(len(states) == 2 for states in tables.values())
+    assert len(runs) == 4 * 2 * 2 * len(ch.SLEWS) * len(ch.LOADS)
+
+
+@pytest.mark.parametrize("slower", [0, 1])
+def test_characterise_side_states_keep_the_slower(slower):
+    runs = [run for run in runs_of("wb_racestage_1", "arcs") if run.kind == "edge"
+            and run.meta["table"] == "YT:T:combinational:negative_unate:!C"]
+    values = {}
+    for run in runs:
+        side = run.key.split("_")[3]
+        late = (side == "00") == bool(slower)
+        values.update(edge_values(run, delay=60e-12 if late else 50e-12))
+    result = ch.results(ch.CELLS["wb_racestage_1"], "arcs", runs, values)
+    table = result["tables"]["YT:T:combinational:negative_unate:!C"]
+    assert table["when"] == "!C" and table["sense"] == "negative_unate"
+    assert all(abs(value - 0.06) < 1e-9 for row in table["cell_rise"] for value in row)
+
+
+def test_characterise_outputs_that_switch_together_share_the_energy():
+    [run] = [run for run in runs_of("wb_racestage_1", "select")
+             if run.key == "yt_c_rise_10_0_0"]
+    assert run.meta["switching"] == 2 and run.meta["rising"] == 1
+    loads = run.meta["load"] * VDD ** 2
+    values = edge_values(run, energy=10e-15)
+    # two outputs switch, one of them rising: the supply gives 10 fJ and one load's charge
+    values[f"{run.key}_charge"] = -(10e-15 + loads) / VDD
+    _, _, energy = ch.read_edge(run, values)
+    assert abs(energy - 5e-15) < 1e-20
+
+
+def test_characterise_arbiter_pins_keep_both_nand_outputs_still():
+    runs = [run for run in runs_of("wb_pufbit_1", "arcs") if run.kind == "pin"]
+    kept = {run.meta["pin"]: run.meta["output"] for run in runs}
+    assert kept == {"T": 0, "B": 1}
+
+
+def test_characterise_arbiter_leakage_steers_the_held_decision():
+    runs = runs_of("wb_pufbit_1", "leakage")
+    states = {run.meta["state"]: (run.params["stored"], run.meta["output"]) for run in runs}
+    assert states["B&T&R"] == (1, 1) and states["B&T&!R"] == (0, 0)
+    assert len(states) == 5
+
+
+def test_characterise_arbiter_refuses_a_netlist_without_its_nand_outputs(tmp_path):
+    netlist = tmp_path / "wb_pufbit_1.spice"
+    netlist.write_text(".subckt wb_pufbit_1 B T VGND VNB VPB VPWR R\n.ends\n")
+    with pytest.raises(CharacteriseError, match="no node nb, nt"):
+        ch.deck(ch.CELLS["wb_pufbit_1"], "leakage", TT, netlist)

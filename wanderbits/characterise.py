@@ -1,6 +1,7 @@
 """Cell characterisation on the extracted netlists"""
 
 import argparse
+import itertools
 import json
 import sys
 import time
@@ -89,6 +90,9 @@ class Cell:
     constant: int = None  # the level of a tie cell's output
     # of a static flip-flop: internal node, (parameter of its level, inverted), to guide leakage runs
     nodeset: dict = field(default_factory=dict)
+    outputs: tuple = ()  # further outputs, each loaded as the first one
+    logic: object = None  # of a combinational cell: {input: level} to {output: level}
+    functions: dict = field(default_factory=dict)  # Liberty function of each output
 
 
 def gate(name, output, sense, drive):
@@ -104,6 +108,22 @@ def flop_slews():
 
 def tie(name, output, constant):
     return Cell(name, ("VGND", "VNB", "VPB", "VPWR", output), (), output, {}, parts=("leakage",), constant=constant)
+
+
+def launch_logic(levels):
+    return {"XT": levels["A"], "XB": levels["A"]}
+
+
+def race_logic(levels):
+    t, b, c = levels["T"], levels["B"], levels["C"]
+    return {"YT": 1 - (b if c else t), "YB": 1 - (t if c else b)}
+
+
+# The arbiter is a latch opened by B low: T sets R while B is low, and T low clears it.
+ARBITER = Cell(
+    "wb_pufbit_1", ("B", "T", "VGND", "VNB", "VPB", "VPWR", "R"), ("T", "B"), "R", {"T": SLEWS, "B": SLEWS},
+    parts=("arcs", "leakage"), nodeset={"nt": ("stored", True), "nb": ("stored", False)},
+)
 
 
 CELLS = {
@@ -129,6 +149,16 @@ CELLS = {
             "wb_detff_1", ("CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"), ("CLK", "D"), "Q", flop_slews(),
             parts=("arcs", "setup_rise", "hold_rise", "setup_fall", "hold_fall"), storage="xl_s",
         ),
+        Cell(
+            "wb_launch_1", ("A", "VGND", "VNB", "VPB", "VPWR", "XB", "XT"), ("A",), "XT", {"A": SLEWS},
+            outputs=("XB",), logic=launch_logic, functions={"XT": "A", "XB": "A"},
+        ),
+        Cell(
+            "wb_racestage_1", ("B", "C", "T", "VGND", "VNB", "VPB", "VPWR", "YB", "YT"), ("T", "B", "C"), "YT",
+            {"T": SLEWS, "B": SLEWS, "C": SLEWS}, outputs=("YB",), parts=("arcs", "select"), logic=race_logic,
+            functions={"YT": "!((C&B)|(!C&T))", "YB": "!((C&T)|(!C&B))"},
+        ),
+        ARBITER,
     )
 }
 
@@ -207,10 +237,12 @@ def body(cell, netlist, part=""):
         lines.append(source(pin.lower(), pin.lower()))
     for pin, driven in cell.complement.items():
         lines.append(source(driven.lower(), pin.lower(), inverted=True))
-    # the output is node out in every bench
-    nodes = {"VGND": "0", "VNB": "0", "VPB": "vpwr", "VPWR": "vpwr", cell.output: "out"}
+    # the output is node out in every bench; further outputs carry the same load
+    nodes = {"VGND": "0", "VNB": "0", "VPB": "vpwr", "VPWR": "vpwr"}
+    nodes.update({pin: output_node(cell, pin) for pin in (cell.output,) + cell.outputs})
     lines.append(f"Xdut {' '.join(nodes.get(port, port.lower()) for port in cell.ports)} {cell.name}")
     lines.append("Cload out 0 {load}")
+    lines += [f"Cload_{pin.lower()} {output_node(cell, pin)} 0 {{load}}" for pin in cell.outputs]
     defaults = {"load": 1e-15}
 
     # an open switch to a source that holds the storage node in leakage runs; off, it leaks a femtoampere
@@ -264,11 +296,14 @@ def crossing(name, node, level, direction, after):
     return f"meas tran {name} when v({node})={number(level)} {direction}=1 td={number(after)}"
 
 
-def edge_run(key, vdd, table, params, edge, direction, load, index):
-    """Times one input edge, (start, ramp), to one output edge and takes the supply energy."""
+def output_node(cell, pin):
+    return "out" if pin == cell.output else f"out_{pin.lower()}"
+
+
+def edge_run(key, vdd, table, params, edge, direction, load, index, out="out"):
+    """Times one input edge, (start, ramp), to one output edge (node out) and takes the supply energy."""
     start, duration = edge
     stop = start + duration + SETTLE
-    out = "out"
     lines = [
         crossing(f"{key}_half", out, DELAY_THRESHOLD * vdd, direction, start),
         crossing(f"{key}_low", out, SLEW_LOWER * vdd, direction, start),
@@ -434,6 +469,158 @@ def gate_plan(cell, vdd):
     for level in (0, 1):
         runs.append(leakage_run(f"leak_a{level}", vdd, f"{'' if level else '!'}A", cell, {"a": level},
                                 1 - level if inverting else level))
+    return runs
+
+
+def literal(pin, level):
+    return pin if level else f"!{pin}"
+
+
+def when(states, pins):
+    """Liberty's when of a set of side states, each a tuple of levels of pins: the literals they share."""
+    shared = [literal(pin, states[0][index]) for index, pin in enumerate(pins)
+              if all(state[index] == states[0][index] for state in states)]
+    covered = 2 ** (len(pins) - len(shared))
+    if covered != len(states):
+        raise CharacteriseError(f"side states {states} of {', '.join(pins)} are no single condition")
+    return "&".join(shared)
+
+
+def logic_arcs(cell):
+    """Every arc of a combinational cell from its logic: (output, related, sense, when, side states).
+
+    An input drives an output in the side states where toggling it toggles the output. Those states are
+    grouped by sense, and each group must be one condition of the side inputs, which becomes the arc's when."""
+    arcs = []
+    for output in (cell.output,) + cell.outputs:
+        for related in cell.inputs:
+            side = [pin for pin in cell.inputs if pin != related]
+            groups = {}
+            for levels in itertools.product((0, 1), repeat=len(side)):
+                state = dict(zip(side, levels))
+                low = cell.logic(dict(state, **{related: 0}))[output]
+                high = cell.logic(dict(state, **{related: 1}))[output]
+                if low != high:
+                    sense = "positive_unate" if high else "negative_unate"
+                    groups.setdefault(sense, []).append(levels)
+            for sense, states in sorted(groups.items()):
+                arcs.append((output, related, sense, when(states, side) if side else "", side, states))
+    return arcs
+
+
+def logic_plan(cell, vdd, related_pins=None, leakage=True):
+    """A combinational cell of several inputs or outputs: each arc over the slew and load grid in every side
+    state that its when allows (the tables keep the slowest), the pins, and leakage in every input state."""
+    runs = []
+    related_pins = related_pins or cell.inputs
+    for output, related, sense, condition, side, states in logic_arcs(cell):
+        if related not in related_pins:
+            continue
+        table = f"{output}:{related}:combinational:{sense}:{condition}"
+        for slew_index, slew in enumerate(cell.slews[related]):
+            duration = ramp(slew * 1e-9)
+            stop = QUIET + duration + SETTLE
+            for levels in states:
+                state = dict(zip(side, levels))
+                for direction, value in (("rise", 1), ("fall", 0)):
+                    start = value if sense == "negative_unate" else 1 - value
+                    before = cell.logic(dict(state, **{related: start}))
+                    after = cell.logic(dict(state, **{related: 1 - start}))
+                    switching = [pin for pin in after if after[pin] != before[pin]]
+                    drive = {pin.lower(): (level, []) for pin, level in state.items()}
+                    drive[related.lower()] = (start, [(QUIET, duration, 1 - start)])
+                    params = stimulus(stop, **drive)
+                    side_key = "".join(str(level) for level in levels)
+                    for load_index, load in enumerate(cell.loads):
+                        key = f"{output.lower()}_{related.lower()}_{direction}_{side_key}_{slew_index}_{load_index}"
+                        run = edge_run(key, vdd, table, params, (QUIET, duration), direction, load * 1e-12,
+                                       [slew_index, load_index], output_node(cell, output))
+                        run.meta.update(switching=len(switching), rising=sum(after[pin] for pin in switching))
+                        runs.append(run)
+
+    # each input's charge, with the outputs quiet where a side state allows
+    for pin in related_pins:
+        side = [other for other in cell.inputs if other != pin]
+        states = [dict(zip(side, levels)) for levels in itertools.product((0, 1), repeat=len(side))]
+        quiet = [state for state in states
+                 if cell.logic(dict(state, **{pin: 0})) == cell.logic(dict(state, **{pin: 1}))]
+        state = (quiet or states)[0]
+        for slew_index, slew in enumerate(cell.slews[pin]):
+            duration = ramp(slew * 1e-9)
+            stop = QUIET + duration + SETTLE
+            for direction, value in (("rise", 1), ("fall", 0)):
+                drive = {other.lower(): (level, []) for other, level in state.items()}
+                drive[pin.lower()] = (1 - value, [(QUIET, duration, value)])
+                final = cell.logic(dict(state, **{pin: value}))[cell.output]
+                runs.append(pin_run(f"pin_{pin.lower()}_{direction}_{slew_index}", vdd, pin, [],
+                                    stimulus(stop, **drive), (QUIET, duration), direction, slew_index, final))
+
+    if leakage:
+        for levels in itertools.product((0, 1), repeat=len(cell.inputs)):
+            state = dict(zip(cell.inputs, levels))
+            condition = "&".join(literal(pin, level) for pin, level in sorted(state.items()))
+            key = "leak_" + "".join(f"{pin.lower()}{level}" for pin, level in sorted(state.items()))
+            runs.append(leakage_run(key, vdd, condition, cell, {pin.lower(): level for pin, level in state.items()},
+                                    cell.logic(state)[cell.output]))
+    return runs
+
+
+def arbiter_plan(cell, vdd):
+    """The arbiter as a latch opened by B low: T to R while B is low, T clearing R while B is high, B opening
+    onto a T that is high, and both pins with R quiet."""
+    runs = []
+    second = QUIET + PREPARE_RAMP + OPEN
+    start = second + PREPARE_RAMP + OPEN
+    cases = {
+        # table: (direction of R, first events of T, of B, the pin that moves at start, its level before)
+        "R:T:combinational:positive_unate:!B": [("rise", (0, []), (0, []), "t", 0),
+                                                  ("fall", (1, []), (0, []), "t", 1)],
+        "R:T:clear:positive_unate:": [("fall", (0, [(QUIET, PREPARE_RAMP, 1)]), (0, [(second, PREPARE_RAMP, 1)]),
+                                       "t", 1)],
+        "R:B:falling_edge::T": [("rise", (0, [(second, PREPARE_RAMP, 1)]), (0, [(QUIET, PREPARE_RAMP, 1)]),
+                                 "b", 1)],
+    }
+    for table, edges in cases.items():
+        related = table.split(":")[1]
+        for slew_index, slew in enumerate(cell.slews[related]):
+            duration = ramp(slew * 1e-9)
+            stop = start + duration + SETTLE
+            for direction, t_drive, b_drive, moving, before in edges:
+                drive = {"t": t_drive, "b": b_drive}
+                level, events = drive[moving]
+                drive[moving] = (level, events + [(start, duration, 1 - before)])
+                params = stimulus(stop, **drive)
+                for load_index, load in enumerate(cell.loads):
+                    key = f"r_{table.split(':')[2]}_{related.lower()}_{direction}_{slew_index}_{load_index}"
+                    runs.append(edge_run(key, vdd, table, params, (start, duration), direction, load * 1e-12,
+                                         [slew_index, load_index]))
+
+    # each pin moves after the other input has won, so that neither NAND output moves
+    for pin, other, kept in (("T", "B", 0), ("B", "T", 1)):
+        for slew_index, slew in enumerate(cell.slews[pin]):
+            duration = ramp(slew * 1e-9)
+            stop = start + duration + SETTLE
+            for direction, value in (("rise", 1), ("fall", 0)):
+                drive = {other.lower(): (0, [(QUIET, PREPARE_RAMP, 1)]),
+                         pin.lower(): (0, [(second, PREPARE_RAMP, 1 - value), (start, duration, value)])}
+                runs.append(pin_run(f"pin_{pin.lower()}_{direction}_{slew_index}", vdd, pin, [],
+                                    stimulus(stop, **drive), (start, duration), direction, slew_index, kept))
+    return runs
+
+
+# each state of the arbiter: levels of T and B, R, and its when
+ARBITER_STATES = [(0, 0, 0, "!B&!T"), (0, 1, 0, "B&!T"), (1, 0, 1, "!B&T"), (1, 1, 1, "B&T&R"), (1, 1, 0, "B&T&!R")]
+
+
+def arbiter_leakage_plan(cell, vdd):
+    """Leakage in each state; with both inputs high the latch holds either decision, so a nodeset steers the
+    operating point to the one the state names and the output check refuses the other."""
+    runs = []
+    for t_level, b_level, stored, state in ARBITER_STATES:
+        run = leakage_run(f"leak_t{t_level}_b{b_level}_r{stored}", vdd, state, cell, {"t": t_level, "b": b_level},
+                          stored)
+        run.params.update(stored=stored)
+        runs.append(run)
     return runs
 
 
@@ -689,6 +876,15 @@ def plan(cell, part, vdd):
         return tie_plan(cell, vdd)
     if cell.name == "wb_pulselatch_1":
         return {"arcs": latch_plan, "constraints": latch_constraint_plan}[part](cell, vdd)
+    if cell.name == "wb_launch_1" and part == "arcs":
+        return logic_plan(cell, vdd)
+    if cell.name == "wb_racestage_1":
+        if part == "arcs":
+            return logic_plan(cell, vdd, ("T", "B"), leakage=False)
+        if part == "select":
+            return logic_plan(cell, vdd, ("C",))
+    if cell is ARBITER:
+        return {"arcs": arbiter_plan, "leakage": arbiter_leakage_plan}[part](cell, vdd)
     if cell.name == "wb_detff_1":
         if part == "arcs":
             return flop_plan(cell, vdd)
@@ -720,7 +916,8 @@ def deck(cell, part, corner, netlist):
 
     # check the steered nodes, whose names Magic takes from the kit's layout
     if cell.nodeset and part == "leakage":
-        names = set(Path(netlist).read_text().split())
+        # ngspice folds case, and Magic writes a schematic's net names in lower case
+        names = set(Path(netlist).read_text().lower().split())
         absent = sorted(node for node in cell.nodeset if node not in names)
         if absent:
             raise CharacteriseError(f"{netlist} has no node {', '.join(absent)} to steer {cell.name}'s state")
@@ -769,10 +966,10 @@ def read_edge(run, values):
     if slew <= 0:
         raise CharacteriseError(
             f"{key}: the output crosses {SLEW_LOWER:g} and {SLEW_UPPER:g} of the supply out of order")
+    # outputs that switch together share the energy; each rising one charges its load
     energy = supply_energy(charge, run)
-    if rising:
-        energy -= meta["load"] * meta["vdd"] ** 2
-    return delay, slew, energy
+    energy -= meta.get("rising", int(rising)) * meta["load"] * meta["vdd"] ** 2
+    return delay, slew, energy / meta.get("switching", 1)
 
 
 def read_pin(run, values):
@@ -843,13 +1040,17 @@ def results(cell, part, runs, values):
         if run.kind == "edge":
             delay, slew, energy = read_edge(run, values)
             table = tables.setdefault(meta["table"], {})
-            output, related, kind = meta["table"].split(":")
+            output, related, kind, *condition = meta["table"].split(":")
             table.update(related=related, kind=kind, index_1=list(cell.slews[related]), index_2=list(cell.loads))
+            if condition:
+                table.update(sense=condition[0], when=condition[1])
             i, j = meta["index"]
+            # side states of one arc fill the same points, which keep the slowest
             for name, value in ((f"cell_{meta['direction']}", delay * 1e9),
                                 (f"{meta['direction']}_transition", slew * 1e9),
                                 (f"{meta['direction']}_power", energy * 1e12)):
-                table.setdefault(name, grid((len(cell.slews[related]), len(cell.loads))))[i][j] = value
+                points = table.setdefault(name, grid((len(cell.slews[related]), len(cell.loads))))
+                points[i][j] = value if points[i][j] is None else max(points[i][j], value)
         elif run.kind == "pin":
             charges, energy = read_pin(run, values)
             index = meta["index"]

@@ -66,6 +66,30 @@ class Cell:
         finally:
             self.shift, self.internal = saved
 
+    @contextlib.contextmanager
+    def half(self, names):
+        """Draw one half of a mirror-symmetric cell; on leaving, add its image about the vertical centre line.
+
+        names maps each pin of the half to the pin of its image (T to B). A pin not in names keeps its name,
+        so a pin drawn across the centre line stays one pin.
+        """
+        polygons, labels = len(self.gds.polygons), len(self.gds.labels)
+        pins = dict(self.pins)
+        yield self
+        centre = self.width / 2
+        for polygon in self.gds.polygons[polygons:]:
+            self.gds.add(polygon.copy().mirror((centre, 0), (centre, 1)))
+        for label in self.gds.labels[labels:]:
+            x, y = label.origin
+            text = names.get(label.text, label.text)
+            image = (snap(2 * centre - x), y)
+            if text == label.text and abs(image[0] - x) < 1e-9:
+                continue
+            self.gds.add(gdstk.Label(text, image, layer=label.layer, texttype=label.texttype))
+        for name, attributes in list(self.pins.items()):
+            if name not in pins and name in names:
+                self.pins.setdefault(names[name], dict(attributes))
+
     # Shapes
 
     def rect(self, layer, x0, y0, x1, y1):

@@ -112,25 +112,63 @@ def input_power_lines(entry, when=None):
     return group("internal_power ()", body, 0)
 
 
-def timing_lines(entry, kind, sense=None):
+def timing_lines(entry, kind, sense=None, when=None):
+    """A timing group with the tables that the entry holds (an arc of one output edge has two)."""
     body = [f'related_pin : "{entry["related"]}";', f'timing_type : "{kind}";']
     if sense:
         body.append(f'timing_sense : "{sense}";')
-    for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+    if when:
+        body.append(f'when : "{when}";')
+    names = [name for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition") if name in entry]
+    if not names:
+        raise LibertyError(f"the arc from {entry['related']} has no table")
+    for name in names:
         body += table(name, "delay_template", entry["index_1"], entry["index_2"], entry[name])
     return group("timing ()", body, 0)
 
 
 def output_power_lines(entries):
-    """Internal power of an output against one related pin, averaged over the entries given (clock edges)."""
+    """Internal power of an output against one related pin, averaged over the entries that hold each edge."""
     first = entries[0]
     body = [f'related_pin : "{first["related"]}";']
     for direction in ("rise", "fall"):
         name = f"{direction}_power"
-        values = [[sum(entry[name][i][j] for entry in entries) / len(entries) for j in range(len(first["index_2"]))]
+        holding = [entry for entry in entries if name in entry]
+        if not holding:
+            continue
+        values = [[sum(entry[name][i][j] for entry in holding) / len(holding) for j in range(len(first["index_2"]))]
                   for i in range(len(first["index_1"]))]
         body += table(name, "power_outputs", first["index_1"], first["index_2"], values)
     return group("internal_power ()", body, 0)
+
+
+def arcs_of(tables, output):
+    """The tables of one output, keyed OUTPUT:RELATED:KIND[:SENSE:WHEN], as (entry, kind, sense, when)."""
+    found = []
+    for key, entry in sorted(tables.items()):
+        pin, related, kind, *condition = key.split(":")
+        if pin == output:
+            sense, when = condition if condition else (None, None)
+            found.append((entry, kind, sense or None, when or None))
+    return found
+
+
+def output_lines(cell, tables, output, function):
+    """An output pin with its function, internal power for each related pin and a timing group for each arc."""
+    arcs = arcs_of(tables, output)
+    if not arcs:
+        raise LibertyError(f"{cell.name} has no arc onto {output}")
+    lines = ['direction : "output";', f'function : "{function}";'] + output_limits(arcs[0][0]) + related_supplies()
+    for related in sorted({entry["related"] for entry, *_ in arcs}):
+        lines += output_power_lines([entry for entry, *_ in arcs if entry["related"] == related])
+    for entry, kind, sense, when in arcs:
+        lines += timing_lines(entry, kind, sense, when)
+    return group(f'pin ("{output}")', lines, 0)
+
+
+def input_lines(cell, pins, pin, extra=()):
+    return group(f'pin ("{pin}")', ['direction : "input";', *extra] + capacitance_lines(pins[pin])
+                 + input_limits(cell, pin) + related_supplies(), 0)
 
 
 def constraint_lines(entry, kind):
@@ -166,6 +204,18 @@ def cell_lines(name, area, data, ports):
         lines += group(f'pin ("{output}")', ['direction : "output";', f'function : "{function}";']
                        + output_limits(arc) + related_supplies() + output_power_lines([arc])
                        + timing_lines(arc, "combinational", cell.sense), 0)
+
+    elif cell.logic:
+        for pin in sorted(cell.inputs):
+            lines += input_lines(cell, pins, pin)
+        for output in sorted((cell.output,) + cell.outputs):
+            lines += output_lines(cell, tables, output, cell.functions[output])
+
+    elif cell is characterise.ARBITER:
+        lines += group('latch ("IQ", "IQN")', ['enable : "!B";', 'data_in : "T";', 'clear : "!T";'], 0)
+        for pin in ("B", "T"):
+            lines += input_lines(cell, pins, pin)
+        lines += output_lines(cell, tables, "R", "IQ")
 
     elif cell.constant is not None:
         lines += group(f'pin ("{cell.output}")', ['direction : "output";', f'function : "{cell.constant}";']
@@ -300,9 +350,29 @@ def specify(name, data):
         entry = constraints[kind]
         return number(max(middle(entry["rise_constraint"]), middle(entry["fall_constraint"])))
 
+    def path(entry, output, condition):
+        rise = entry.get("cell_rise", entry.get("cell_fall"))
+        fall = entry.get("cell_fall", rise)
+        arc = f"({entry['related']} => {output}) = ({number(middle(rise))}, {number(middle(fall))});"
+        if not condition:
+            return arc
+        return f"if ({condition.replace('&', ' & ')}) {arc}"
+
     cell = characterise.CELLS[name]
     if cell.sense:
         lines = [f"(A => {cell.output}) = {delays(tables[f'{cell.output}:A:combinational'])};"]
+    elif cell.logic or cell is characterise.ARBITER:
+        lines = []
+        for output in sorted((cell.output,) + cell.outputs):
+            for entry, kind, sense, when in arcs_of(tables, output):
+                if kind == "falling_edge":
+                    opening = number(middle(entry["cell_rise"]))
+                    lines.append(f"(negedge {entry['related']} => ({output} +: {when})) = ({opening}, {opening});")
+                elif kind == "clear":
+                    # while B is low the combinational path serves T's fall
+                    lines.append(path(entry, output, "B"))
+                else:
+                    lines.append(path(entry, output, when))
     elif name == "wb_pulselatch_1":
         lines = [
             f"(D => Q) = {delays(tables['Q:D:combinational'])};",
