@@ -55,6 +55,19 @@ def results(name):
         constraints["setup_falling"] = constraint(cell, "P", 0.07, 0.1)
         constraints["hold_falling"] = constraint(cell, "P", -0.05, -0.08)
         leakage = {"!D&!P&!Q": 0.01, "D&P&Q": 0.02}
+    elif cell.logic:
+        for output, related, sense, when, *_ in characterise.logic_arcs(cell):
+            tables[f"{output}:{related}:combinational:{sense}:{when}"] = timing(cell, related, "combinational", 0.1)
+        pins.update({name: pin(cell, name) for name in cell.inputs})
+        leakage = {"&".join(characterise.literal(name, 0) for name in sorted(cell.inputs)): 0.01}
+    elif cell is characterise.ARBITER:
+        tables["R:T:combinational:positive_unate:!B"] = timing(cell, "T", "combinational", 0.15)
+        tables["R:T:clear:positive_unate:"] = {key: value for key, value in timing(cell, "T", "clear", 0.2).items()
+                                                if not key.startswith(("cell_rise", "rise_"))}
+        tables["R:B:falling_edge::T"] = {key: value for key, value in timing(cell, "B", "falling_edge", 0.25).items()
+                                          if not key.startswith(("cell_fall", "fall_"))}
+        pins.update(T=pin(cell, "T"), B=pin(cell, "B"))
+        leakage = {"B&T&R": 0.01, "B&T&!R": 0.012}
     else:
         tables["Q:CLK:rise_edge"] = timing(cell, "CLK", "rising_edge", 0.2)
         tables["Q:CLK:fall_edge"] = timing(cell, "CLK", "falling_edge", 0.3)
@@ -200,3 +213,29 @@ def test_liberty_timed_model_inserts_before_endmodule():
     assert liberty.timed_verilog("wb_tap_1", "module wb_tap_1;\nendmodule\n", None, TT.name).count("specify") == 0
     with pytest.raises(LibertyError, match="2 endmodule"):
         liberty.timed_verilog("wb_inv_1", model + model, results("wb_inv_1"), TT.name)
+
+
+def test_liberty_race_stage_arcs_carry_their_conditions():
+    text = "\n".join(liberty.cell_lines("wb_racestage_1", 10.0, results("wb_racestage_1"),
+                                       ["B", "C", "T", "VGND", "VNB", "VPB", "VPWR", "YB", "YT"]))
+    print(text.count("timing ()"), "timing groups")
+    assert text.count("timing ()") == 8
+    assert 'function : "!((C&B)|(!C&T))";' in text and 'function : "!((C&T)|(!C&B))";' in text
+    for when in ("!C", "C", "T&!B", "!T&B"):
+        assert text.count(f'when : "{when}";') == 2
+
+
+def test_liberty_arbiter_is_a_latch_with_a_clear_arc():
+    text = "\n".join(liberty.cell_lines("wb_pufbit_1", 10.0, results("wb_pufbit_1"),
+                                       ["B", "T", "VGND", "VNB", "VPB", "VPWR", "R"]))
+    assert 'enable : "!B";' in text and 'data_in : "T";' in text and 'clear : "!T";' in text
+    clear = text.split('timing_type : "clear";')[1].split("timing ()")[0]
+    assert "cell_fall" in clear and "cell_rise" not in clear
+    opening = text.split('timing_type : "falling_edge";')[1].split("timing ()")[0]
+    assert "cell_rise" in opening and "cell_fall" not in opening
+
+
+def test_liberty_refuses_an_arc_without_tables():
+    entry = {"related": "T", "index_1": [0.1], "index_2": [0.01]}
+    with pytest.raises(LibertyError, match="no table"):
+        liberty.timing_lines(entry, "clear", "positive_unate")
