@@ -479,3 +479,17 @@ def test_characterise_arbiter_refuses_a_netlist_without_its_nand_outputs(tmp_pat
     netlist.write_text(".subckt wb_pufbit_1 B T VGND VNB VPB VPWR R\n.ends\n")
     with pytest.raises(CharacteriseError, match="no node nb, nt"):
         ch.deck(ch.CELLS["wb_pufbit_1"], "leakage", TT, netlist)
+
+
+def test_characterise_arbiter_constraints_race_t_against_b_rising():
+    runs = runs_of("wb_pufbit_1", "constraints")
+    assert {run.meta["constraint"] for run in runs} == {"setup_rising", "hold_rising"}
+    assert {run.meta["direction"] for run in runs} == {"rise"}
+    values = {}
+    for run in runs:
+        values.update(bisection(run, 5e-12 if run.meta["constraint"] == "setup_rising" else -3e-12))
+    result = ch.results(ch.CELLS["wb_pufbit_1"], "constraints", runs, values)
+    setup = result["constraints"]["setup_rising"]
+    assert setup["related"] == "B" and setup["index_2"] == list(ch.constraint_slews(ch.CELLS["wb_pufbit_1"], "T"))
+    assert "fall_constraint" not in setup
+    assert all(abs(value * 1e-9 - 5e-12) < 2e-12 for row in setup["rise_constraint"] for value in row)

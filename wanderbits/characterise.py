@@ -49,6 +49,8 @@ SEARCH_RANGES = {
     "latch hold": (-1.5e-9, 0.5e-9),
     "flop setup": (-1.2e-9, 1.2e-9),
     "flop hold": (-0.3e-9, 2e-9),
+    "arbiter setup": (-0.6e-9, 0.6e-9),
+    "arbiter hold": (-0.6e-9, 0.6e-9),
 }
 # The kit's flip-flop has a hold down to -0.67 ns (D falling in 1.5 ns at ss_100C_1v60), below the project's range,
 # so its hold is searched over a range of the same width moved down. Its setup reaches 0.91 ns there, which leaves
@@ -122,7 +124,7 @@ def race_logic(levels):
 # The arbiter is a latch opened by B low: T sets R while B is low, and T low clears it.
 ARBITER = Cell(
     "wb_pufbit_1", ("B", "T", "VGND", "VNB", "VPB", "VPWR", "R"), ("T", "B"), "R", {"T": SLEWS, "B": SLEWS},
-    parts=("arcs", "leakage"), nodeset={"nt": ("stored", True), "nb": ("stored", False)},
+    parts=("arcs", "constraints", "leakage"), nodeset={"nt": ("stored", True), "nb": ("stored", False)},
 )
 
 
@@ -608,6 +610,42 @@ def arbiter_plan(cell, vdd):
     return runs
 
 
+def arbiter_constraint_plan(cell, vdd):
+    """Setup and hold of T's rise against B's rise, which closes the latch: the race itself.
+
+    T's fall needs neither, since it clears R whenever it comes."""
+    runs = []
+    for b_index, b_slew in enumerate(constraint_slews(cell, "B")):
+        b_ramp = ramp(b_slew * 1e-9)
+        for t_index, t_slew in enumerate(constraint_slews(cell, "T")):
+            t_ramp = ramp(t_slew * 1e-9)
+            index = [b_index, t_index]
+
+            # setup: T rises `offset` before B rises half way and must win, no more than a tenth late
+            low, high = SEARCH_RANGES["arbiter setup"]
+            key = f"setup_rise_{b_index}_{t_index}"
+            start = QUIET + t_ramp + high + OPEN
+            middle = start + b_ramp / 2
+            stop = middle - low + t_ramp + SEARCH_SETTLE
+            earliest = middle - high - t_ramp / 2
+            params = stimulus(stop, b=(0, [(start, b_ramp, 1)]), t=(0, [(earliest, t_ramp, 1)]))
+            test = deadline_test(key, vdd, 1, stop, earliest, f"$moved + {number(t_ramp / 2)}")
+            meta = {"constraint": "setup_rising", "related": "B", "pin": "T", "direction": "rise", "index": index}
+            runs.append(search_run(key, vdd, meta, params, "t_t1", middle - t_ramp / 2, -1, stop, test, (low, high)))
+
+            # hold: T rises `offset` after B rises half way and must leave R low throughout
+            low, high = SEARCH_RANGES["arbiter hold"]
+            key = f"hold_rise_{b_index}_{t_index}"
+            start = QUIET + t_ramp - low + OPEN
+            middle = start + b_ramp / 2
+            stop = middle + high + t_ramp + SEARCH_SETTLE
+            params = stimulus(stop, b=(0, [(start, b_ramp, 1)]), t=(0, [(middle + high - t_ramp / 2, t_ramp, 1)]))
+            test = steady_test(vdd, 0, middle, stop)
+            meta = {"constraint": "hold_rising", "related": "B", "pin": "T", "direction": "rise", "index": index}
+            runs.append(search_run(key, vdd, meta, params, "t_t1", middle - t_ramp / 2, 1, stop, test, (low, high)))
+    return runs
+
+
 # each state of the arbiter: levels of T and B, R, and its when
 ARBITER_STATES = [(0, 0, 0, "!B&!T"), (0, 1, 0, "B&!T"), (1, 0, 1, "!B&T"), (1, 1, 1, "B&T&R"), (1, 1, 0, "B&T&!R")]
 
@@ -884,7 +922,8 @@ def plan(cell, part, vdd):
         if part == "select":
             return logic_plan(cell, vdd, ("C",))
     if cell is ARBITER:
-        return {"arcs": arbiter_plan, "leakage": arbiter_leakage_plan}[part](cell, vdd)
+        return {"arcs": arbiter_plan, "constraints": arbiter_constraint_plan,
+                "leakage": arbiter_leakage_plan}[part](cell, vdd)
     if cell.name == "wb_detff_1":
         if part == "arcs":
             return flop_plan(cell, vdd)
@@ -1068,7 +1107,7 @@ def results(cell, part, runs, values):
             entry = constraints.setdefault(meta["constraint"], {
                 "related": meta["related"],
                 "index_1": list(constraint_slews(cell, meta["related"])),
-                "index_2": list(constraint_slews(cell, "D")),
+                "index_2": list(constraint_slews(cell, meta.get("pin", "D"))),
             })
             i, j = meta["index"]
             entry.setdefault(f"{meta['direction']}_constraint", grid((3, 3)))[i][j] = value * 1e9

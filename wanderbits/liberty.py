@@ -167,14 +167,15 @@ def output_lines(cell, tables, output, function):
 
 
 def input_lines(cell, pins, pin, extra=()):
-    return group(f'pin ("{pin}")', ['direction : "input";', *extra] + capacitance_lines(pins[pin])
-                 + input_limits(cell, pin) + related_supplies(), 0)
+    return group(f'pin ("{pin}")', ['direction : "input";'] + capacitance_lines(pins[pin])
+                 + input_limits(cell, pin) + related_supplies() + list(extra), 0)
 
 
 def constraint_lines(entry, kind):
     body = [f'related_pin : "{entry["related"]}";', f'timing_type : "{kind}";']
     for name in ("rise_constraint", "fall_constraint"):
-        body += table(name, "constraint_template", entry["index_1"], entry["index_2"], entry[name])
+        if name in entry:
+            body += table(name, "constraint_template", entry["index_1"], entry["index_2"], entry[name])
     return group("timing ()", body, 0)
 
 
@@ -213,8 +214,9 @@ def cell_lines(name, area, data, ports):
 
     elif cell is characterise.ARBITER:
         lines += group('latch ("IQ", "IQN")', ['enable : "!B";', 'data_in : "T";', 'clear : "!T";'], 0)
-        for pin in ("B", "T"):
-            lines += input_lines(cell, pins, pin)
+        lines += input_lines(cell, pins, "B")
+        lines += input_lines(cell, pins, "T", [line for kind in ("setup_rising", "hold_rising")
+                                               for line in constraint_lines(constraints[kind], kind)])
         lines += output_lines(cell, tables, "R", "IQ")
 
     elif cell.constant is not None:
