@@ -67,6 +67,11 @@ def results(name):
         tables["R:B:falling_edge::T"] = {key: value for key, value in timing(cell, "B", "falling_edge", 0.25).items()
                                           if not key.startswith(("cell_fall", "fall_"))}
         pins.update(T=pin(cell, "T"), B=pin(cell, "B"))
+        for kind, value in (("setup_rising", 0.01), ("hold_rising", 0.002)):
+            entry = constraint(cell, "B", value, value)
+            entry["index_2"] = list(characterise.constraint_slews(cell, "T"))
+            del entry["fall_constraint"]
+            constraints[kind] = entry
         leakage = {"B&T&R": 0.01, "B&T&!R": 0.012}
     else:
         tables["Q:CLK:rise_edge"] = timing(cell, "CLK", "rising_edge", 0.2)
@@ -233,6 +238,9 @@ def test_liberty_arbiter_is_a_latch_with_a_clear_arc():
     assert "cell_fall" in clear and "cell_rise" not in clear
     opening = text.split('timing_type : "falling_edge";')[1].split("timing ()")[0]
     assert "cell_rise" in opening and "cell_fall" not in opening
+    t_pin = text.split('pin ("T")')[1].split('pin ("R")')[0]
+    assert 'timing_type : "setup_rising";' in t_pin and 'timing_type : "hold_rising";' in t_pin
+    assert "rise_constraint" in t_pin and "fall_constraint" not in t_pin
 
 
 def test_liberty_refuses_an_arc_without_tables():
