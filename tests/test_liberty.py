@@ -68,10 +68,9 @@ def results(name):
                                           if not key.startswith(("cell_fall", "fall_"))}
         pins.update(T=pin(cell, "T"), B=pin(cell, "B"))
         for kind, value in (("setup_rising", 0.01), ("hold_rising", 0.002)):
-            entry = constraint(cell, "B", value, value)
-            entry["index_2"] = list(characterise.constraint_slews(cell, "T"))
-            del entry["fall_constraint"]
-            constraints[kind] = entry
+            constraints[kind] = {"related": "B", "index_1": list(characterise.constraint_slews(cell, "B")),
+                                 "index_2": list(characterise.constraint_slews(cell, "T")),
+                                 "rise_constraint": square(3, 3, value)}
         leakage = {"B&T&R": 0.01, "B&T&!R": 0.012}
     else:
         tables["Q:CLK:rise_edge"] = timing(cell, "CLK", "rising_edge", 0.2)
