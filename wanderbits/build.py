@@ -10,7 +10,8 @@ from . import lef
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["wb_tap_1", "wb_fill_1", "wb_fill_2", "wb_fill_4", "wb_fill_8", "wb_tiehi_1", "wb_tielo_1", "wb_inv_1",
-         "wb_inv_2", "wb_inv_4", "wb_buf_1", "wb_buf_4", "wb_pulsegen_1", "wb_pulselatch_1", "wb_detff_1"]
+         "wb_inv_2", "wb_inv_4", "wb_buf_1", "wb_buf_4", "wb_pulsegen_1", "wb_pulselatch_1", "wb_detff_1",
+         "wb_launch_1", "wb_racestage_1", "wb_pufbit_1"]
 KIT_TECH_LEF = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms/sky130hs/lef/sky130_fd_sc_hs.tlef"
 
 
