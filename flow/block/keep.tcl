@@ -12,3 +12,6 @@ foreach instance [get_cells *] {
 
 # keep P and PB unbuffered, so that they stay complementary at every latch
 set_dont_touch [get_nets {p pb}]
+
+# keep the arms of the race unbuffered, so that both arms of each pair stay alike
+set_dont_touch [get_nets {arm_t* arm_b*}]
