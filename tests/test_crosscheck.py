@@ -726,3 +726,450 @@ def test_real_comparison_at_tt(real, name):
         pytest.fail(comparison.line())
     if not comparison.passed:
         raise Missed(comparison.line())
+
+
+# arbiter
+
+ARBITER_LIBRARY = CASES / "crosscheck_arbiter_tt.lib"
+ARBITER_CASES = {name: CASES / f"crosscheck_arbiter_{name[:2]}.lib" for name in spice.CORNERS}
+ARBITER_SETUP, ARBITER_HOLD = crosscheck.ARBITER_POINTS
+B_RAMP, T_RAMP = crosscheck.ramp(0.01e-9), crosscheck.ramp(0.15e-9)
+ARBITER_BENCH = crosscheck.arbiter_timing(B_RAMP, T_RAMP)
+ARBITER_PORTS = "B T VGND VNB VPB VPWR R"
+
+
+def arbiter_figures(path=ARBITER_LIBRARY, corner=crosscheck.CORNER, grid=crosscheck.ARBITER_POINT):
+    return crosscheck.arbiter_plan(crosscheck.Library.read(path), corner, grid)
+
+
+def arbiter_edited(old, new):
+    text = ARBITER_LIBRARY.read_text()
+    assert text.count(old) >= 1, old
+    return crosscheck.Library(text.replace(old, new, 1), "edited")
+
+
+def arbiter_values(figures):
+    return {point: limits.value for point, limits in figures.constraints.items()}
+
+
+def arbiter_likely(figures):
+    return crosscheck.arbiter_mistakes(arbiter_values(figures), figures.transposed)
+
+
+def test_arbiter_figures_of_the_case_file():
+    figures = arbiter_figures()
+    setup, hold = (figures.constraints[point] for point in crosscheck.ARBITER_POINTS)
+    assert setup.value == pytest.approx(41.016e-12) and hold.value == pytest.approx(-30.469e-12)
+    assert setup.clock_slew == pytest.approx(0.01e-9) and setup.data_slew == pytest.approx(0.15e-9)
+    assert figures.transposed[ARBITER_SETUP] == pytest.approx(-14.063e-12)
+    assert figures.transposed[ARBITER_HOLD] == pytest.approx(31.641e-12)
+    assert crosscheck.arbiter_ramps(figures.constraints) == (pytest.approx(B_RAMP), pytest.approx(T_RAMP))
+    assert ARBITER_SETUP.name == "wb_pufbit_1 T setup_rising rise_constraint"
+
+
+@pytest.mark.parametrize("old, new, slews", [
+    ('index_1("0.010000, 0.150000', 'index_1("0.020000, 0.150000', (0.02e-9, 0.15e-9)),
+    ('index_2("0.010000, 0.150000', 'index_2("0.010000, 0.200000', (0.01e-9, 0.2e-9)),
+])
+def test_arbiter_point_takes_b_from_index_1_and_t_from_index_2(old, new, slews):
+    figures = crosscheck.arbiter_plan(arbiter_edited(old, new), crosscheck.CORNER)
+    setup = figures.constraints[ARBITER_SETUP]
+    assert (setup.clock_slew, setup.data_slew) == (pytest.approx(slews[0]), pytest.approx(slews[1]))
+    assert figures.constraints[ARBITER_HOLD].data_slew == pytest.approx(0.15e-9)
+
+    # the hold table kept its index, so the two are at different slews
+    with pytest.raises(CrosscheckError, match="different slews"):
+        crosscheck.arbiter_ramps(figures.constraints)
+
+
+@pytest.mark.parametrize("corner", list(spice.CORNERS))
+def test_arbiter_point_tells_every_likely_mistake_at_each_corner(corner):
+    figures = arbiter_figures(ARBITER_CASES[corner], spice.CORNERS[corner])
+    values, likely = arbiter_values(figures), arbiter_likely(figures)
+    assert crosscheck.uncaught(values, values, likely) == {}
+    for name, changed in likely.items():
+        assert not crosscheck.harmless(values, changed), name
+
+
+def test_other_points_leave_a_mistake_untold():
+    # on the diagonal a transposed table reads the same, and hold is within the margin of zero
+    figures = arbiter_figures(grid=(0, 0))
+    missed = crosscheck.uncaught(arbiter_values(figures), arbiter_values(figures), arbiter_likely(figures))
+    assert {"index_1 and index_2 swapped", "hold_rising doubled", "hold_rising halved"} <= set(missed)
+
+    # the other point clear of the 1.5 ns slew has a setup of -3.5 ps at ff
+    figures = arbiter_figures(ARBITER_CASES["ff_n40C_1v95"], spice.CORNERS["ff_n40C_1v95"], grid=(1, 0))
+    missed = crosscheck.uncaught(arbiter_values(figures), arbiter_values(figures), arbiter_likely(figures))
+    assert set(missed) == {"setup_rising doubled", "setup_rising halved"}
+
+    # and at (1, 2) setup and hold are equal at tt
+    figures = arbiter_figures(grid=(1, 2))
+    missed = crosscheck.uncaught(arbiter_values(figures), arbiter_values(figures), arbiter_likely(figures))
+    assert "setup and hold swapped" in missed
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_arbiter_transposed_table_too_close_to_tell_in_either_order(order):
+    figures = arbiter_figures()
+    values = arbiter_values(figures)
+    close = {point: value + order * crosscheck.MARGIN * 0.99 for point, value in values.items()}
+    missed = crosscheck.uncaught(values, values, crosscheck.arbiter_mistakes(values, close))
+    assert set(missed) == {"index_1 and index_2 swapped"}
+    assert crosscheck.harmless(values, missed["index_1 and index_2 swapped"])
+
+    # just past the margin and a step, the hold alone tells them apart
+    apart = {**close, ARBITER_HOLD: values[ARBITER_HOLD] + order * (crosscheck.MARGIN + 1.01 * crosscheck.STEP)}
+    assert crosscheck.uncaught(values, values, crosscheck.arbiter_mistakes(values, apart)) == {}
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('cell ("wb_pufbit_1")', 'cell ("wb_pufbit_2")', "no cell wb_pufbit_1"),
+    ('pin ("T")', 'pin ("TX")', "no pin T"),
+    ('timing_type : "setup_rising"', 'timing_type : "setup_falling"',
+     "no timing related_pin=B timing_type=setup_rising"),
+    ('related_pin : "B";\n        timing_type : "hold_rising"',
+     'related_pin : "T";\n        timing_type : "hold_rising"', "no timing related_pin=B timing_type=hold_rising"),
+    ('timing_type : "hold_rising"', 'timing_type : "setup_rising"', "more than one timing .*setup_rising"),
+    ('timing_type : "hold_rising";\n        rise_constraint', 'timing_type : "hold_rising";\n        fall_constraint',
+     "no rise_constraint"),
+])
+def test_arbiter_liberty_without_its_groups_fails(old, new, message):
+    with pytest.raises(LibertyError, match=message):
+        crosscheck.arbiter_plan(arbiter_edited(old, new), crosscheck.CORNER)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('values("0.009375, 0.041016, 0.031641"', 'values("0.009375, 0.041016"', "values are not 3 x 3"),
+    ('values("0.001172, -0.030469, -0.015234"', 'values("0.001172, -0.03o469, -0.015234"', "unreadable numbers"),
+    ('values("0.001172, -0.030469, -0.015234"', 'values("0.001172, nan, -0.015234"', "not finite"),
+    ('index_2("0.010000, 0.150000, 1.500000");', 'index_2("0.010000, 0.150000");', "values are not 3 x 2"),
+    ('variable_2 : "constrained_pin_transition";', 'variable_2 : "total_output_net_capacitance";',
+     "expected related_pin_transition, constrained_pin_transition"),
+    ('rise_constraint ("constraint_template")', 'rise_constraint ()', "no template"),
+    ('values("0.009375, 0.041016, 0.031641", \\', 'values("0.009375, 0.041016, 0.031641, \\', "unreadable text"),
+    ('timing_type : "setup_rising";', 'timing_type : "setup_rising"', "expected ';' after timing_type"),
+])
+def test_arbiter_garbled_table_fails(old, new, message):
+    with pytest.raises(LibertyError, match=message):
+        crosscheck.arbiter_plan(arbiter_edited(old, new), crosscheck.CORNER)
+
+
+def test_arbiter_liberty_of_another_corner_fails():
+    with pytest.raises(LibertyError, match="is for 1.8 V and 25 C, not ss_100C_1v60"):
+        arbiter_figures(corner=spice.CORNERS["ss_100C_1v60"])
+
+
+def arbiter_sweep(point, least, liberty):
+    offsets = crosscheck.offsets(liberty)
+    passed = [offset >= least - 1e-16 for offset in offsets]
+    return crosscheck.ArbiterSweep(point, liberty, 200e-12, offsets, [None] * len(offsets), passed)
+
+
+@pytest.mark.parametrize("point", crosscheck.ARBITER_POINTS, ids=lambda point: point.kind)
+def test_arbiter_comparison_just_past_the_margin(point):
+    figures = arbiter_figures()
+    liberty = figures.constraints[point].value
+    other = [item for item in crosscheck.ARBITER_POINTS if item != point][0]
+
+    def judged(least):
+        outcome = {point: arbiter_sweep(point, least, liberty),
+                   other: arbiter_sweep(other, figures.constraints[other].value, figures.constraints[other].value)}
+        return {comparison.name: comparison for comparison in crosscheck.arbiter_comparisons(figures, outcome)}
+
+    # passing only at the top, and failing there too
+    top = judged(liberty + 5e-12)[point.name]
+    assert top.passed and top.difference == pytest.approx(5e-12), top.line()
+    beyond = judged(liberty + 5.5e-12)[point.name]
+    assert not beyond.passed and "fails even at" in beyond.note and beyond.line().endswith(")")
+
+    # failing only at the bottom, and passing there too
+    bottom = judged(liberty - 4e-12)[point.name]
+    assert bottom.passed and bottom.difference == pytest.approx(-4e-12)
+    below = judged(liberty - 5e-12)[point.name]
+    assert not below.passed and "passes already at" in below.note
+    assert judged(liberty - 5e-12)[other.name].passed
+
+
+def test_arbiter_comparison_refuses_what_a_mistake_would_pass():
+    figures = arbiter_figures()
+    values = arbiter_values(figures)
+    figures.transposed = {point: value + 5.5e-12 for point, value in values.items()}
+    outcome = {point: arbiter_sweep(point, value + 1e-12, value) for point, value in values.items()}
+    found = crosscheck.arbiter_comparisons(figures, outcome)
+    assert [comparison.passed for comparison in found] == [False, False]
+    assert all(comparison.note == "a Liberty file with index_1 and index_2 swapped would pass too"
+               for comparison in found)
+
+
+def test_arbiter_failed_run_turns_both_into_misses():
+    found = crosscheck.arbiter_comparisons(arbiter_figures(), CrosscheckError("no waveforms at waves.txt"))
+    assert [comparison.name for comparison in found] == [point.name for point in crosscheck.ARBITER_POINTS]
+    assert all(comparison.line().endswith("no own run (no waveforms at waves.txt): MISS") for comparison in found)
+
+
+# arbiter trials from waveforms
+
+ARBITER_GRID = [step * 1e-12 for step in range(round(ARBITER_BENCH.stop / 1e-12) + 1)]
+
+
+def arbiter_wave(rise=None, peak=None, peak_at=None):
+    """R on the bench's grid: low, with a 20 ps rise through half the supply at `rise` or a bump to `peak` at
+    `peak_at`."""
+    points = [(0.0, 0.0)]
+    if rise is not None:
+        points += [(rise - 10e-12, 0.0), (rise + 10e-12, VDD)]
+    if peak is not None:
+        points += [(peak_at - 50e-12, 0.0), (peak_at, peak), (peak_at + 50e-12, 0.0)]
+    points.append((ARBITER_BENCH.stop, points[-1][1]))
+    times, levels = [moment for moment, _ in points], [level for _, level in points]
+    return [crosscheck.level_at(times, levels, moment) for moment in ARBITER_GRID]
+
+
+def arbiter_trials_and_waves(setup_least, hold_least, reference=200e-12, late=1.2, peak=VDD):
+    """Trials of the case file and R for an arbiter whose setup and hold are the given least passing offsets."""
+    figures = arbiter_figures()
+    trials = crosscheck.arbiter_trials(figures.constraints)
+    edge = ARBITER_BENCH.edge
+    levels = []
+    for trial in trials:
+        crossing = crosscheck.t_crossing(trial, edge)
+        if trial.reference:
+            levels.append(arbiter_wave(crossing + reference))
+        elif trial.point == ARBITER_SETUP:
+            growth = 1.05 if trial.offset >= setup_least - 1e-16 else late
+            levels.append(arbiter_wave(crossing + growth * reference))
+        elif trial.offset >= hold_least - 1e-16:
+            levels.append(arbiter_wave())
+        else:
+            levels.append(arbiter_wave(peak=peak, peak_at=edge + 150e-12))
+    return figures, trials, levels
+
+
+def arbiter_judged(figures, trials, levels):
+    return crosscheck.arbiter_sweeps(trials, ARBITER_GRID, levels, VDD, figures.constraints, ARBITER_BENCH.edge)
+
+
+def test_arbiter_sweeps_find_the_least_passing_offsets():
+    figures = arbiter_figures()
+    setup, hold = (figures.constraints[point].value for point in crosscheck.ARBITER_POINTS)
+    found = arbiter_judged(*arbiter_trials_and_waves(setup - 2e-12, hold + 3e-12))
+    assert found[ARBITER_SETUP].reference == pytest.approx(200e-12, abs=0.01e-12)
+    assert crosscheck.judge_sweep(found[ARBITER_SETUP]).measured == pytest.approx(setup - 2e-12)
+    assert crosscheck.judge_sweep(found[ARBITER_HOLD]).measured == pytest.approx(hold + 3e-12)
+    assert found[ARBITER_HOLD].peaks[0] == pytest.approx(VDD) and found[ARBITER_HOLD].peaks[-1] == 0
+
+
+@pytest.mark.parametrize("late, passed", [(1.0999, True), (1.1001, False)])
+def test_arbiter_setup_just_past_the_delay_limit(late, passed):
+    figures = arbiter_figures()
+    setup, hold = (figures.constraints[point].value for point in crosscheck.ARBITER_POINTS)
+    found = arbiter_judged(*arbiter_trials_and_waves(setup + 10e-12, hold, late=late))
+    assert all(found[ARBITER_SETUP].passed) is passed
+
+
+@pytest.mark.parametrize("peak, passed", [(0.0999 * VDD, True), (0.1001 * VDD, False)])
+def test_arbiter_hold_just_past_the_settled_level(peak, passed):
+    figures = arbiter_figures()
+    setup, hold = (figures.constraints[point].value for point in crosscheck.ARBITER_POINTS)
+    found = arbiter_judged(*arbiter_trials_and_waves(setup, hold + 10e-12, peak=peak))
+    assert all(found[ARBITER_HOLD].passed) is passed
+
+
+@pytest.mark.parametrize("first, second", [(0.5, 0.05), (0.05, 0.5)])
+def test_highest_takes_the_greater_peak_in_either_order(first, second):
+    edge = ARBITER_BENCH.edge
+    times = [0.0, edge - 100e-12, edge - 50e-12, edge, edge + 50e-12, edge + 100e-12, edge + 200e-12,
+             edge + 250e-12, edge + 300e-12]
+    levels = [0.0, 0.0, 1.7, 0.0, first, 0.0, second, 0.0, 0.0]
+    assert crosscheck.highest(times, levels, edge) == max(first, second)
+
+    # from inside a ramp, the level at the moment counts
+    assert crosscheck.highest(times, levels, edge - 25e-12) == pytest.approx(0.85)
+
+
+def test_arbiter_sweeps_refuse_r_not_low_at_the_start():
+    figures, trials, levels = arbiter_trials_and_waves(0.0, 0.0)
+    levels[5] = [0.5 if moment <= crosscheck.ARBITER_QUIET else level for moment, level in zip(ARBITER_GRID, levels[5])]
+    with pytest.raises(CrosscheckError, match="R is at 0.500 V before T and B move"):
+        arbiter_judged(figures, trials, levels)
+
+
+def test_arbiter_sweeps_refuse_a_reference_that_does_not_rise():
+    figures, trials, levels = arbiter_trials_and_waves(0.0, 0.0)
+    assert trials[0].reference
+    levels[0] = arbiter_wave()
+    with pytest.raises(CrosscheckError, match="R does not rise cleanly with T far ahead"):
+        arbiter_judged(figures, trials, levels)
+
+
+REAL_ARBITER = ["v(r_0)", "v(r_1)", "v(r_2)", "v(r_3)", "v(r_4)"]
+
+
+def real_arbiter_trials():
+    """The trials kept in the case file: the setup reference, the setup 2 ps and 1 ps under its Liberty value, and
+    the hold at its Liberty value and 1 ps above."""
+    figures = arbiter_figures()
+    setup, hold = (figures.constraints[point].value for point in crosscheck.ARBITER_POINTS)
+    return figures, [crosscheck.Trial(ARBITER_SETUP, crosscheck.far(T_RAMP), reference=True),
+                     crosscheck.Trial(ARBITER_SETUP, setup - 2e-12), crosscheck.Trial(ARBITER_SETUP, setup - 1e-12),
+                     crosscheck.Trial(ARBITER_HOLD, hold), crosscheck.Trial(ARBITER_HOLD, hold + 1e-12)]
+
+
+def test_arbiter_sweeps_of_a_real_run():
+    # five of the trials of a tt run, thinned to the rows where one of them moves by 5 mV
+    columns = spice.read_waves(CASES / "crosscheck_arbiter_waves.txt", REAL_ARBITER, ARBITER_BENCH.stop)
+    figures, trials = real_arbiter_trials()
+    found = crosscheck.arbiter_sweeps(trials, columns["time"], [columns[name] for name in REAL_ARBITER], VDD,
+                                      figures.constraints, ARBITER_BENCH.edge)
+    assert found[ARBITER_SETUP].reference == pytest.approx(201.6e-12, abs=0.2e-12)
+    assert found[ARBITER_SETUP].passed == [False, True]
+    assert found[ARBITER_HOLD].passed == [False, True]
+    assert found[ARBITER_HOLD].peaks[0] > 0.9 * VDD and found[ARBITER_HOLD].peaks[1] < 0.05 * VDD
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda lines: lines[:1], "fewer than two time points"),
+    (lambda lines: lines[:-40], "before"),
+    (lambda lines: [lines[0].replace("v(r_4)", "v(r_5)")] + lines[1:], "not 'time v\\(r_0\\)"),
+    (lambda lines: lines[:30] + [lines[30].replace("e", "x", 1)] + lines[31:], "unreadable line 31"),
+    (lambda lines: lines[:30] + [" ".join(lines[30].split()[:4])] + lines[31:], "unreadable line 31"),
+    (lambda lines: lines[:30] + [lines[29]] + lines[30:], "time does not increase on line 31"),
+    (lambda lines: lines[:30] + [lines[30].rsplit(" ", 1)[0] + " nan"] + lines[31:], "unreadable line 31"),
+    (lambda lines: [], "holds '', not"),
+])
+def test_arbiter_garbled_waves_fail(tmp_path, change, message):
+    lines = (CASES / "crosscheck_arbiter_waves.txt").read_text().splitlines()
+    (tmp_path / "waves.txt").write_text("\n".join(change(lines)) + "\n")
+    with pytest.raises(spice.SpiceError, match=message):
+        spice.read_waves(tmp_path / "waves.txt", REAL_ARBITER, ARBITER_BENCH.stop)
+
+
+def fake_ngspice(folder, script):
+    """A stand-in ngspice on PATH that runs `script` in the run folder instead of the deck."""
+    folder.mkdir(parents=True, exist_ok=True)
+    program = folder / "ngspice"
+    program.write_text("#!/bin/sh\n" + script + "\n")
+    program.chmod(0o755)
+    return str(folder) + os.pathsep + os.environ.get("PATH", "")
+
+
+@pytest.mark.parametrize("script, message", [
+    ("exit 0", "no waveforms"),
+    ("echo 'time v(r_0)' > waves.txt", "holds 'time v\\(r_0\\)'"),
+    ("cp \"$SHORT\" waves.txt", "ends at 1e-09 s"),
+    ("echo 'Error: no such vector v(r_3)'", "reported 1 error"),
+    ("exit 1", "ngspice exited with 1"),
+])
+def test_arbiter_run_with_missing_or_garbled_output_fails(tmp_path, monkeypatch, script, message):
+    netlist = stand_in(tmp_path, "wb_pufbit_1", ARBITER_PORTS)
+    names = crosscheck.arbiter_names(23)
+    rows = [" ".join(["time"] + names)] + [" ".join([f"{moment:g}"] + ["0"] * len(names)) for moment in (0, 1e-9)]
+    (tmp_path / "short.txt").write_text("\n".join(rows) + "\n")
+    monkeypatch.setenv("SHORT", str(tmp_path / "short.txt"))
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path / "bin", script))
+    with pytest.raises(spice.SpiceError, match=message):
+        crosscheck.run_arbiter(arbiter_figures(), crosscheck.CORNER, netlist, tmp_path / "run")
+
+
+def test_arbiter_crosscheck_reports_a_failed_run_as_misses(tmp_path, monkeypatch, capsys):
+    library = tmp_path / "wb_tt_025C_1v80.lib"
+    library.write_text(ARBITER_LIBRARY.read_text())
+    netlist = stand_in(tmp_path, "wb_pufbit_1", ARBITER_PORTS)
+    os.utime(netlist, (1.7e9, 1.7e9))
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path / "bin", "exit 0"))
+    arguments = ["--arbiter", "--lib", str(library), "--netlists", str(tmp_path), "--runs", str(tmp_path / "runs")]
+    assert crosscheck.main(arguments) == 1
+    printed = capsys.readouterr().out
+    assert "arbiter: no waveforms at" in printed
+    assert printed.count("no own run (no waveforms at") == 2
+    assert "crosscheck wb_pufbit_1 tt_025C_1v80: 0 of 2 comparisons pass" in printed
+
+
+# arbiter deck and command
+
+def test_arbiter_deck_drives_each_trial(tmp_path):
+    netlist = stand_in(tmp_path, "wb_pufbit_1", ARBITER_PORTS)
+    figures = arbiter_figures()
+    trials = crosscheck.arbiter_trials(figures.constraints)
+    assert len(trials) == 1 + 2 * (2 * round(crosscheck.MARGIN / crosscheck.STEP) + 1)
+    bench = ARBITER_BENCH
+    assert bench.edge == pytest.approx(1.45e-9, abs=1e-15)
+    assert bench.stop == pytest.approx(bench.edge + 0.8e-9 + 0.125e-9 + 1e-9)
+    text = crosscheck.arbiter_deck(trials, crosscheck.CORNER, netlist, "waves.txt", bench, B_RAMP, T_RAMP)
+    assert f"Vb b 0 PWL(0 0 {crosscheck.number(bench.edge - B_RAMP / 2)} 0 " \
+           f"{crosscheck.number(bench.edge + B_RAMP / 2)} 1.8)" in text
+    assert "Vt_0 t_0 0 PWL(0 0 2e-10 0 4.5e-10 1.8)" in text
+
+    # the first setup trial: T crosses the Liberty value less the margin ahead of B
+    crossing = bench.edge - (41.016e-12 - 5e-12)
+    assert f"Vt_1 t_1 0 PWL(0 0 {crosscheck.number(crossing - T_RAMP / 2)} 0 " \
+           f"{crosscheck.number(crossing + T_RAMP / 2)} 1.8)" in text
+
+    # the last hold trial: T crosses the Liberty value plus the margin after B
+    crossing = bench.edge + (-30.469e-12 + 5e-12)
+    assert f"Vt_22 t_22 0 PWL(0 0 {crosscheck.number(crossing - T_RAMP / 2)} 0 " \
+           f"{crosscheck.number(crossing + T_RAMP / 2)} 1.8)" in text
+    assert "X22 b t_22 0 0 vpwr vpwr r_22 wb_pufbit_1" in text
+    assert "Cload_22 r_22 0 6e-15" in text
+    assert f"tran 1p {crosscheck.number(bench.stop)} 0 1e-12" in text
+    assert "wrdata waves.txt v(r_0) v(r_1)" in text and text.count("v(r_") == 23
+
+
+@pytest.mark.parametrize("b_slew", [0.01e-9, 0.15e-9, 1.5e-9])
+@pytest.mark.parametrize("t_slew", [0.01e-9, 0.15e-9, 1.5e-9])
+def test_arbiter_timing_keeps_every_move_inside_the_run(b_slew, t_slew):
+    b_ramp, t_ramp = crosscheck.ramp(b_slew), crosscheck.ramp(t_slew)
+    bench = crosscheck.arbiter_timing(b_ramp, t_ramp)
+    earliest, latest = crosscheck.ARBITER_QUIET - 1e-15, bench.stop - crosscheck.ARBITER_SETTLE + 1e-15
+    assert bench.edge - b_ramp / 2 >= earliest and bench.edge + b_ramp / 2 <= latest
+    trials = [crosscheck.Trial(ARBITER_SETUP, crosscheck.far(t_ramp), reference=True)]
+    trials += [crosscheck.Trial(point, offset) for point in crosscheck.ARBITER_POINTS
+               for offset in (-crosscheck.REACH, crosscheck.REACH)]
+    for trial in trials:
+        crossing = crosscheck.t_crossing(trial, bench.edge)
+        assert crossing - t_ramp / 2 >= earliest and crossing + t_ramp / 2 <= latest
+
+
+def test_arbiter_deck_refuses_an_offset_beyond_its_reach(tmp_path):
+    netlist = stand_in(tmp_path, "wb_pufbit_1", ARBITER_PORTS)
+    trials = [crosscheck.Trial(ARBITER_HOLD, -0.81e-9)]
+    with pytest.raises(CrosscheckError, match="beyond the bench"):
+        crosscheck.arbiter_deck(trials, crosscheck.CORNER, netlist, "w", ARBITER_BENCH, B_RAMP, T_RAMP)
+
+
+def test_arbiter_main_fails_without_the_liberty_file_or_the_netlist(tmp_path, capsys):
+    arguments = ["--arbiter", "--netlists", str(tmp_path), "--runs", str(tmp_path)]
+    assert crosscheck.main(arguments + ["--lib", str(tmp_path / "wb_tt_025C_1v80.lib")]) == 1
+    assert "no Liberty file" in capsys.readouterr().err
+    assert crosscheck.main(arguments + ["--lib", str(ARBITER_LIBRARY)]) == 1
+    assert "no extracted netlist" in capsys.readouterr().err
+
+
+def test_arbiter_main_fails_on_a_liberty_file_older_than_the_netlist(tmp_path, capsys):
+    library = tmp_path / "wb_tt_025C_1v80.lib"
+    library.write_text(ARBITER_LIBRARY.read_text())
+    netlist = stand_in(tmp_path, "wb_pufbit_1", ARBITER_PORTS)
+    os.utime(library, (1.7e9, 1.7e9))
+    os.utime(netlist, (1.7e9 + 0.01, 1.7e9 + 0.01))
+    arguments = ["--arbiter", "--lib", str(library), "--netlists", str(tmp_path), "--runs", str(tmp_path)]
+    assert crosscheck.main(arguments) == 1
+    assert "is older than the extracted wb_pufbit_1; run make characterise" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("shift, code", [(1e-12, 0), (5.5e-12, 1)])
+def test_arbiter_main_exits_non_zero_on_a_miss(tmp_path, monkeypatch, capsys, shift, code):
+    library = tmp_path / "wb_tt_025C_1v80.lib"
+    library.write_text(ARBITER_LIBRARY.read_text())
+    netlist = stand_in(tmp_path, "wb_pufbit_1", ARBITER_PORTS)
+    os.utime(netlist, (1.7e9, 1.7e9))
+
+    def run(figures, corner, path, folder):
+        return {point: arbiter_sweep(point, limits.value + (shift if point == ARBITER_HOLD else 0.0), limits.value)
+                for point, limits in figures.constraints.items()}
+
+    monkeypatch.setattr(crosscheck, "run_arbiter", run)
+    arguments = ["--arbiter", "--lib", str(library), "--netlists", str(tmp_path), "--runs", str(tmp_path)]
+    assert crosscheck.main(arguments) == code
+    printed = capsys.readouterr().out
+    assert "wb_pufbit_1 T setup_rising rise_constraint: Liberty 41.02 ps, own run 41.02 ps" in printed
+    assert f"crosscheck wb_pufbit_1 tt_025C_1v80: {2 - code} of 2 comparisons pass" in printed

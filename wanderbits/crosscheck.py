@@ -1,4 +1,4 @@
-"""Second simulations of the flip-flop's Liberty figures"""
+"""Second simulations of the flip-flop's and the arbiter's Liberty figures"""
 
 import argparse
 import math
@@ -747,9 +747,11 @@ def catches(least, wrong):
     return least <= wrong - MARGIN + tolerance or least - STEP >= wrong + MARGIN - tolerance
 
 
-def uncaught(values, measured):
-    """Mistakes that no changed point would catch, given the least passing offset of each point that has one."""
-    return {name: changed for name, changed in mistakes(values).items()
+def uncaught(values, measured, likely=None):
+    """Mistakes that no changed point would catch, given the least passing offset of each point that has one.
+    `likely` names the mistakes to consider, by default those of the flip-flop."""
+    likely = mistakes(values) if likely is None else likely
+    return {name: changed for name, changed in likely.items()
             if not any(point not in measured or catches(measured[point], wrong) for point, wrong in changed.items())}
 
 
@@ -939,6 +941,274 @@ def judge_leakage(liberty, measured, state=STATE):
     return comparison
 
 
+# Arbiter setup and hold
+
+ARBITER = "wb_pufbit_1"
+
+# grid point of the arbiter's tables, as (index_1, index_2): B at its fastest slew and T at its middle one. There
+# setup and hold lie 15 ps or more from zero, from each other and from their transposed values at every corner, so
+# each likely mistake fails the margin. On the diagonal a transposed table reads the same. At B 1.5 ns and T 0.01 ns
+# at ss_100C_1v60, R's delay grew by only 0.15% (0.36 ps) for each ps of setup, so a third of a ps of delay moves the
+# setup by a ps. At (1, 0) the setup at ff_n40C_1v95 is -3.5 ps, within reach of a factor of two, and at (1, 2) setup
+# and hold are equal at tt_025C_1v80. Of (0, 1) and (0, 2), which remain, the faster T is taken.
+ARBITER_POINT = (0, 1)
+
+# arbiter bench timing (s); the setup reference's T crosses far() ahead of B
+ARBITER_QUIET = 0.2e-9  # both inputs low before any move
+ARBITER_SETTLE = 1e-9  # after the latest move of either input
+
+# Against 0.25 ps, every trial at tt_025C_1v80 gave the same delay growth to 0.1% and the same verdict. A 5 ps step
+# moved the growth by up to 0.6%.
+ARBITER_MAX_STEP = 1e-12
+
+
+@dataclass(frozen=True)
+class ArbiterPoint:
+    kind: str  # setup or hold of T's rise against B's rise
+
+    @property
+    def timing_type(self):
+        return f"{self.kind}_rising"
+
+    @property
+    def name(self):
+        return f"{ARBITER} T {self.timing_type} rise_constraint"
+
+
+ARBITER_POINTS = tuple(ArbiterPoint(kind) for kind in KINDS)
+
+
+@dataclass
+class ArbiterFigures:
+    constraints: dict  # Constraint by ArbiterPoint, B's slew as the clock's and T's as the data's
+    transposed: dict  # value at the grid point with index_1 and index_2 swapped, by ArbiterPoint
+
+
+def arbiter_table(library, point):
+    pin = library.cell(ARBITER).find("pin", "T")
+    timing = pin.find("timing", related_pin="B", timing_type=point.timing_type)
+    return library.table(timing, "rise_constraint", ("related_pin_transition", "constrained_pin_transition"))
+
+
+def arbiter_plan(library, corner, grid=ARBITER_POINT):
+    check_corner(library, corner)
+    constraints, transposed = {}, {}
+    scale = library.time
+    for point in ARBITER_POINTS:
+        table = arbiter_table(library, point)
+        constraints[point] = Constraint(point, table.at(grid) * scale, table.index_1[grid[0]] * scale,
+                                        table.index_2[grid[1]] * scale)
+        transposed[point] = table.interpolate(table.index_2[grid[1]], table.index_1[grid[0]]) * scale
+    return ArbiterFigures(constraints, transposed)
+
+
+def arbiter_mistakes(values, transposed):
+    """Liberty values of the arbiter with one likely mistake each, by name: one table doubled, halved or of the
+    wrong sign, setup and hold swapped, or index_1 and index_2 swapped. Each gives the points that it changes."""
+    found = {}
+    for point in ARBITER_POINTS:
+        found[f"{point.timing_type} doubled"] = {point: 2 * values[point]}
+        found[f"{point.timing_type} halved"] = {point: values[point] / 2}
+        found[f"{point.timing_type} of the other sign"] = {point: -values[point]}
+    setup, hold = ARBITER_POINTS
+    found["setup and hold swapped"] = {setup: values[hold], hold: values[setup]}
+    found["index_1 and index_2 swapped"] = dict(transposed)
+    return found
+
+
+def arbiter_ramps(constraints):
+    slews = {(limits.clock_slew, limits.data_slew) for limits in constraints.values()}
+    if len(slews) != 1:
+        raise CrosscheckError(f"{ARBITER}: setup and hold are taken at different slews")
+    clock_slew, data_slew = slews.pop()
+    return ramp(clock_slew), ramp(data_slew)
+
+
+def arbiter_timing(b_ramp, t_ramp):
+    """B crosses half the supply at `edge`, late enough for B and the setup reference's T to start after the
+    quiet, and the run ends ARBITER_SETTLE after the last move of either."""
+    edge = ARBITER_QUIET + max(far(t_ramp) + t_ramp / 2, b_ramp / 2)
+    return Timing(edge, edge + max(REACH + t_ramp / 2, b_ramp / 2) + ARBITER_SETTLE)
+
+
+def arbiter_trials(constraints):
+    """The setup reference, then each point's grid of offsets."""
+    trials = []
+    for point, limits in constraints.items():
+        if point.kind == "setup":
+            trials.append(Trial(point, far(ramp(limits.data_slew)), reference=True))
+        trials += [Trial(point, offset) for offset in offsets(limits.value)]
+    return trials
+
+
+def t_crossing(trial, edge):
+    """T's half-supply crossing: `offset` ahead of B's for a setup trial, after it for a hold trial."""
+    return edge - trial.offset if trial.point.kind == "setup" else edge + trial.offset
+
+
+def arbiter_deck(trials, corner, netlist, waves, bench, b_ramp, t_ramp):
+    vdd = corner.vdd
+    lines = [
+        "* supply",
+        "Vpwr vpwr 0 {vdd}",
+        "",
+        "* B rises once, shared by every trial",
+        pwl("b", "b", [(0, 0.0), (bench.edge - b_ramp / 2, 0.0), (bench.edge + b_ramp / 2, vdd)]),
+        "",
+        "* an arbiter for each trial, T and B starting low",
+    ]
+    for index, trial in enumerate(trials):
+        if not trial.reference and abs(trial.offset) > REACH:
+            raise CrosscheckError(f"{trial.point.name}: offset {trial.offset * 1e12:.1f} ps is beyond the bench's "
+                                  f"{REACH * 1e12:.0f} ps")
+        crossing = t_crossing(trial, bench.edge)
+        lines += [
+            pwl(f"t_{index}", f"t_{index}", [(0, 0.0), (crossing - t_ramp / 2, 0.0), (crossing + t_ramp / 2, vdd)]),
+            instance(str(index), netlist, ARBITER, {"B": "b", "T": f"t_{index}", "VPB": "vpwr", "VPWR": "vpwr",
+                                                    "R": f"r_{index}"}),
+            f"Cload_{index} r_{index} 0 {number(CONSTRAINT_LOAD)}",
+        ]
+    control = [
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran 1p {number(bench.stop)} 0 {number(ARBITER_MAX_STEP)}",
+        f"wrdata {waves} " + " ".join(arbiter_names(len(trials))),
+    ]
+    title = f"{ARBITER} setup and hold trials of T against B, {corner.name}"
+    return spice.deck(title, corner, "\n".join(lines), "\n".join(control), [netlist])
+
+
+def arbiter_names(count):
+    return [f"v(r_{index})" for index in range(count)]
+
+
+def highest(times, levels, moment):
+    """Highest level from `moment` to the end."""
+    return max([level_at(times, levels, moment)] + [level for when, level in zip(times, levels) if when > moment])
+
+
+@dataclass
+class ArbiterSweep(Sweep):
+    peaks: list = field(default_factory=list)  # highest R from B's crossing to the end
+
+
+def arbiter_sweeps(trials, times, levels, vdd, constraints, edge):
+    """Judge every trial: a setup by R's delay from T's crossing against the reference, a hold by R's peak after
+    B's crossing. R must be low before any input moves."""
+    for trial, trace in zip(trials, levels):
+        start = level_at(times, trace, ARBITER_QUIET)
+        if not settled(start, vdd, 0):
+            raise CrosscheckError(f"{trial.point.name}: R is at {start:.3f} V before T and B move, not low")
+
+    traces = dict(zip(trials, levels))
+    results = {}
+    for point in dict.fromkeys(trial.point for trial in trials):
+        tested = sorted((trial for trial in trials if trial.point == point and not trial.reference),
+                        key=lambda trial: trial.offset)
+        liberty = constraints[point].value
+        if point.kind == "hold":
+            peaks = [highest(times, traces[trial], edge) for trial in tested]
+            results[point] = ArbiterSweep(point, liberty, None, [trial.offset for trial in tested],
+                                          [None] * len(tested), [peak <= SETTLED * vdd for peak in peaks],
+                                          [traces[trial][-1] for trial in tested], peaks)
+            continue
+
+        # time R from T's crossing, against the reference with T far ahead
+        references = [trial for trial in trials if trial.point == point and trial.reference]
+        if len(references) != 1:
+            raise CrosscheckError(f"{point.name}: {len(references)} reference trials, expected one")
+        crossing = t_crossing(references[0], edge)
+        reference = response(times, traces[references[0]], vdd, crossing)
+        base = delay(reference, 1, crossing)
+        if base is None or len(reference.crossings) != 1 or not settled(reference.final, vdd, 1):
+            raise CrosscheckError(f"{point.name}: R does not rise cleanly with T far ahead of B")
+        crossings = [t_crossing(trial, edge) for trial in tested]
+        found = [response(times, traces[trial], vdd, moment) for trial, moment in zip(tested, crossings)]
+        results[point] = ArbiterSweep(
+            point, liberty, base, [trial.offset for trial in tested],
+            [delay(item, 1, moment) for item, moment in zip(found, crossings)],
+            [holds(item, 1, vdd, base, moment) for item, moment in zip(found, crossings)],
+            [item.final for item in found],
+        )
+    return results
+
+
+def arbiter_comparisons(figures, outcome):
+    """A comparison for setup and for hold; a run that failed turns both into misses."""
+    values = {point: limits.value for point, limits in figures.constraints.items()}
+    found = {}
+    for point in ARBITER_POINTS:
+        comparison = Comparison(point.name, "ps", 1e12, values[point], limit=f"{MARGIN * 1e12:g} ps")
+        if isinstance(outcome, Exception):
+            comparison.error = str(outcome)
+        else:
+            try:
+                comparison = judge_sweep(outcome[point])
+            except CrosscheckError as error:
+                comparison.note = str(error)
+        found[point] = comparison
+    refuse(values, found, arbiter_mistakes(values, figures.transposed))
+    return list(found.values())
+
+
+def run_arbiter(figures, corner, netlist, folder):
+    b_ramp, t_ramp = arbiter_ramps(figures.constraints)
+    bench = arbiter_timing(b_ramp, t_ramp)
+    trials = arbiter_trials(figures.constraints)
+    waves = Path(folder) / "waves.txt"
+    waves.unlink(missing_ok=True)
+    spice.run(arbiter_deck(trials, corner, netlist, waves.name, bench, b_ramp, t_ramp), folder)
+    names = arbiter_names(len(trials))
+    columns = spice.read_waves(waves, names, bench.stop)
+    return arbiter_sweeps(trials, columns["time"], [columns[name] for name in names], corner.vdd,
+                          figures.constraints, bench.edge)
+
+
+def arbiter_crosscheck(library_path, netlists=EXTRACTED, runs=RUNS, corner=CORNER):
+    """Comparisons of the arbiter's setup and hold with one run, with the figures and the run's result."""
+    figures = arbiter_plan(Library.read(library_path), corner)
+    netlist = Path(netlists) / f"{ARBITER}.spice"
+    ports(netlist, ARBITER)
+
+    # refuse a Liberty file that was written before the netlist it describes
+    if newer_netlists(library_path, netlists, (ARBITER,)):
+        raise CrosscheckError(f"{library_path} is older than the extracted {ARBITER}; run make characterise")
+
+    folder = Path(runs) / corner.name / "arbiter"
+    print(f"arbiter: running in {folder}", flush=True)
+    began = time.monotonic()
+    try:
+        outcome = run_arbiter(figures, corner, netlist, folder)
+    except spice.SpiceError as error:
+        print(f"arbiter: {error}", flush=True)
+        outcome = error
+    else:
+        print(f"arbiter: done in {time.monotonic() - began:.1f} s", flush=True)
+    return arbiter_comparisons(figures, outcome), figures, outcome
+
+
+def arbiter_details(figures, outcome):
+    """Lines behind the comparisons: each trial of setup and hold."""
+    if not isinstance(outcome, dict):
+        return []
+    lines = []
+    for point, sweep in outcome.items():
+        limits = figures.constraints[point]
+
+        # show delay growth for a setup and R's peak for a hold
+        if point.kind == "setup":
+            shown = ["no switch" if taken is None else f"{(taken / sweep.reference - 1) * 100:+.1f}%"
+                     for taken in sweep.delays]
+            measure = f"reference delay {sweep.reference * 1e12:.1f} ps from T; delay growth"
+        else:
+            shown = [f"{peak:.2f} V" for peak in sweep.peaks]
+            measure = "highest R after B"
+        shown = [text + ("" if good else "!") for text, good in zip(shown, sweep.passed)]
+        lines.append(f"{point.name} at B {limits.clock_slew * 1e9:g} ns, T {limits.data_slew * 1e9:g} ns: {measure} "
+                     f"from {sweep.offsets[0] * 1e12:.2f} ps in steps of {STEP * 1e12:g} ps: {', '.join(shown)}")
+    return lines
+
+
 # Running
 
 @dataclass
@@ -974,6 +1244,22 @@ def run_leakage(corner, netlists, folder):
     return leakage_figures(spice.read(spice.run(text, folder), LEAKAGE_NAMES), corner.vdd)
 
 
+def refuse(values, found, likely):
+    """Refuse the points of a mistake that the comparisons (by point) would let through, unless it moves them
+    within the margin, which is only noted."""
+    measured = {point: comparison.measured for point, comparison in found.items() if comparison.measured is not None}
+    for name, changed in uncaught(values, measured, likely).items():
+        for point, comparison in found.items():
+            if point not in changed or not comparison.passed:
+                continue
+            if harmless(values, changed):
+                shift = abs(changed[point] - values[point]) * 1e12
+                comparison.note = f"{name} would move it by only {shift:.2f} ps and is not told apart"
+            else:
+                comparison.passed = False
+                comparison.note = f"a Liberty file with {name} would pass too"
+
+
 def comparisons(figures, results):
     """One comparison a figure; a run that failed turns its figures into misses."""
     values = {point: limits.value for point, limits in figures.constraints.items()}
@@ -990,18 +1276,7 @@ def comparisons(figures, results):
                 comparison.note = str(error)
         found.append(comparison)
 
-    # refuse the points of a mistake that the comparison would let through, unless it moves them within the margin
-    measured = {point: comparison.measured for point, comparison in zip(POINTS, found) if comparison.measured is not None}
-    for name, changed in uncaught(values, measured).items():
-        for point, comparison in zip(POINTS, found):
-            if point not in changed or not comparison.passed:
-                continue
-            if harmless(values, changed):
-                shift = abs(changed[point] - values[point]) * 1e12
-                comparison.note = f"{name} would move it by only {shift:.2f} ps and is not told apart"
-            else:
-                comparison.passed = False
-                comparison.note = f"a Liberty file with {name} would pass too"
+    refuse(values, dict(zip(POINTS, found)), mistakes(values))
 
     outcome = results["energy"]
     if isinstance(outcome, Exception):
@@ -1017,9 +1292,9 @@ def comparisons(figures, results):
     return found
 
 
-def newer_netlists(library_path, netlists):
+def newer_netlists(library_path, netlists, cells=(CELL, GENERATOR, LATCH)):
     written = Path(library_path).stat().st_mtime
-    return [cell for cell in (CELL, GENERATOR, LATCH) if (Path(netlists) / f"{cell}.spice").stat().st_mtime > written]
+    return [cell for cell in cells if (Path(netlists) / f"{cell}.spice").stat().st_mtime > written]
 
 
 def crosscheck(library_path, netlists=EXTRACTED, runs=RUNS, corner=CORNER, jobs=JOBS):
@@ -1111,24 +1386,32 @@ def main(argv=None):
     parser.add_argument("--netlists", default=str(EXTRACTED), help="folder of the extracted netlists")
     parser.add_argument("--runs", default=str(RUNS), help="folder that holds the run folders")
     parser.add_argument("--jobs", type=int, default=JOBS, help=f"ngspice runs at once, at most {JOBS}")
+    parser.add_argument("--arbiter", action="store_true",
+                        help=f"compare the setup and hold of {ARBITER} instead of the flip-flop's figures")
     args = parser.parse_args(argv)
     corner = spice.CORNERS[args.corner]
     library = args.lib or str(LIBRARIES / f"wb_{corner.name}.lib")
 
     try:
-        found, figures, results = crosscheck(library, args.netlists, args.runs, corner, args.jobs)
+        if args.arbiter:
+            found, figures, outcome = arbiter_crosscheck(library, args.netlists, args.runs, corner)
+            lines = arbiter_details(figures, outcome)
+        else:
+            found, figures, results = crosscheck(library, args.netlists, args.runs, corner, args.jobs)
+            lines = details(figures, results)
     except spice.SpiceError as error:
         print(f"crosscheck: {error}", file=sys.stderr, flush=True)
         return 1
 
     print()
-    for line in details(figures, results):
+    for line in lines:
         print(line)
     print()
     for comparison in found:
         print(comparison.line())
     missed = [comparison for comparison in found if not comparison.passed]
-    print(f"crosscheck {corner.name}: {len(found) - len(missed)} of {len(found)} comparisons pass")
+    subject = f"{ARBITER} " if args.arbiter else ""
+    print(f"crosscheck {subject}{corner.name}: {len(found) - len(missed)} of {len(found)} comparisons pass")
     return 1 if missed else 0
 
 
