@@ -1,0 +1,8 @@
+* tt_025C_1v80
+.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_fet.spice
+.include /opt/pdk/sky130A/libs.tech/combined/corners/tt.spice
+.option seed=1
+.temp 25
+.param vdd=1.8
