@@ -663,3 +663,186 @@ def test_bench_script_exits_non_zero_outside_signoff(tmp_path):
     assert done.returncode == 1
     assert done.stdout == ""
     assert "$SIGNOFF_CORNER" in done.stderr
+
+
+# hand check
+
+HAND_LOGS = {run: f"race_hand_tt_{run}_stdout.txt" for run in (*race.HAND_RUNS, "currents")}
+
+
+def hand_logs(**changes):
+    """Logs of python -m wanderbits.race hand at tt on the extracted cells, trimmed, by run folder name."""
+    logs = {run: log(name) for run, name in HAND_LOGS.items()}
+    logs.update(changes)
+    return logs
+
+
+def fake_hand_runs(logs):
+    folders = []
+
+    def run(text, folder):
+        folders.append(Path(folder))
+        return logs[Path(folder).name]
+
+    return run, folders
+
+
+def comparison(select=0, ratio=1.0, currents=(100e-6, 100e-6)):
+    """A case whose loaded arm is slowed by `ratio` times the hand figure; a negative ratio speeds it up."""
+    item = race.Comparison(select, "rise", VDD, 2e-15, (0.5e-12, 0.5e-12), (1.3, 1.4), currents)
+    change = ratio * item.hand
+    item.difference = (0.5e-12, 0.5e-12 + (change if select == 1 else -change))
+    return item
+
+
+def test_gate_levels_are_read_only_when_asked_for():
+    bench = race.skew_parts(TT)[2]
+    assert "gate_" not in bench
+    text = race.skew_parts(TT, gates=True)[2]
+    assert "\n".join(line for line in text.splitlines() if not line.startswith("meas tran gate_")) == bench
+    assert "\nmeas tran gate_c0_rise find v(xstage.mt) when v(yt)=0.9 fall=1\ndestroy all\n" in text
+    assert "\nmeas tran gate_c1_fall_r0 find v(xstage.mt) when v(yt)=0.9 rise=1\ndestroy all" in text
+    assert text.count("meas tran gate_") == 6
+
+
+def test_current_deck_holds_each_gate_level():
+    gates = {key: (1.0 + index / 10, 1.05 + index / 10) for index, key in enumerate(race.hand_cases())}
+    title, body, control = race.current_parts(TT, gates)
+    assert "\nVgate xstage.mt 0 {gate}\n" in body
+    assert "\nVyt yt 0 {vdd/2}\n" in body
+    assert ("\nalterparam gate = 1.05\nreset\nop\nlet current_c0_rise_loaded = -i(vyt)\n"
+            "print current_c0_rise_loaded\n") in "\n" + control + "\n"
+    assert "\nalterparam gate = 1.4\nreset\nop\nlet current_c1_fall_r1_bare = i(vyt)\n" in control
+    assert control.count("\nop\n") == 12
+
+
+def test_hand_check_of_the_tt_logs(tmp_path, monkeypatch):
+    run, folders = fake_hand_runs(hand_logs())
+    monkeypatch.setattr(spice, "run", run)
+    found = race.hand_check(TT, runs=tmp_path, note=lambda text: None)
+    assert folders == [tmp_path / "hand_tt_025C_1v80" / name for name in ("bare", "loaded", "currents")]
+    assert [(item.select, item.case) for item in found] == race.hand_cases()
+    assert all(item.passed for item in found)
+
+    # C = 0, rising edge: the T arm ends at YT, which falls
+    item = found[0]
+    assert (item.arm, item.yt_edge) == ("t", "fall")
+    assert item.gates == pytest.approx((1.360931, 1.433181))
+    assert item.slowed * 1e12 == pytest.approx(10.8489, abs=1e-4)
+    assert item.hand * 1e12 == pytest.approx(12.364, abs=1e-3)
+    assert item.ratio == pytest.approx(0.877, abs=1e-3)
+
+    # C = 1: the B arm ends at YT
+    assert found[3].arm == "b"
+    assert found[3].slowed * 1e12 == pytest.approx(10.7664, abs=1e-4)
+
+
+@pytest.mark.parametrize("ratio, passed", [(0.699, False), (0.701, True), (1.399, True), (1.401, False)])
+@pytest.mark.parametrize("select", race.SELECTS)
+def test_hand_ratio_at_each_end_of_the_band(ratio, passed, select):
+    item = comparison(select, ratio)
+    assert item.ratio == pytest.approx(ratio)
+    assert item.passed is passed
+    assert ("pass" if passed else "MISS, outside 0.7 to 1.4") in race.hand_lines("tt", [item])[1]
+
+
+@pytest.mark.parametrize("select, arm", [(0, "T"), (1, "B")])
+def test_hand_fails_when_the_loaded_arm_comes_out_faster(select, arm):
+    item = comparison(select, -1.0)
+    assert item.slowed < 0
+    assert not item.passed
+    assert f"MISS, the loaded {arm} arm is not the slower" in race.hand_lines("tt", [item])[1]
+
+    # the same change read against the other arm is a pass
+    other = comparison(1 - select, 1.0)
+    other.difference = item.difference
+    assert other.passed
+
+
+def test_hand_takes_the_mean_of_unequal_currents_in_either_order():
+    forward, backward = comparison(currents=(100e-6, 200e-6)), comparison(currents=(200e-6, 100e-6))
+    assert forward.hand == backward.hand == pytest.approx(2e-15 * 0.9 / 150e-6)
+
+
+@pytest.mark.parametrize("run, name", [
+    ("bare", "gate_c0_rise"), ("loaded", "gate_c1_fall_r0"), ("loaded", "stage_c0_rise_t"),
+    ("bare", "bit_c1_rise_nb"), ("currents", "current_c0_rise_loaded"), ("currents", "current_c1_fall_r1_bare"),
+])
+def test_hand_check_fails_on_a_missing_line(tmp_path, monkeypatch, run, name):
+    logs = hand_logs()
+    logs[run] = without(logs[run], name)
+    monkeypatch.setattr(spice, "run", fake_hand_runs(logs)[0])
+    with pytest.raises(SpiceError, match=f"missing measurement.*{name}"):
+        race.hand_check(TT, runs=tmp_path, note=lambda text: None)
+
+
+@pytest.mark.parametrize("run, line, message", [
+    ("currents", "current_c0_rise_bare = 1.35#e-04", "unreadable result"),
+    ("loaded", "gate_c0_rise        =  nan", "is nan"),
+    ("bare", "gate_c0_rise        =  failed", "failed measurement.*gate_c0_rise"),
+    ("loaded", "gate_c1_rise        =  1.800001e+00", "gate_c1_rise is 1.8 V, outside 0 to 1.8 V"),
+    ("bare", "gate_c0_fall_r1     =  -1.0e-06", "gate_c0_fall_r1 is -1e-06 V"),
+    ("currents", "current_c0_fall_r0_loaded = -1.0e-09", "current_c0_fall_r0_loaded is -0.001 uA"),
+    ("currents", "current_c1_rise_bare = 0", "current_c1_rise_bare is 0 uA"),
+])
+def test_hand_check_fails_on_a_garbled_line(tmp_path, monkeypatch, run, line, message):
+    logs = hand_logs()
+    logs[run] += "\n" + line + "\n"
+    monkeypatch.setattr(spice, "run", fake_hand_runs(logs)[0])
+    with pytest.raises(SpiceError, match=message):
+        race.hand_check(TT, runs=tmp_path, note=lambda text: None)
+
+
+def test_gate_levels_and_currents_at_their_limits():
+    values = {f"gate_c{select}_{case}": 1.0 for select, case in race.hand_cases()}
+    values.update(gate_c0_rise=VDD, gate_c1_fall_r0=0.0)
+    assert race.gate_levels(values, VDD)[(0, "rise")] == VDD
+    for name, value in (("gate_c0_rise", VDD + 1e-9), ("gate_c1_fall_r0", -1e-9)):
+        with pytest.raises(SpiceError, match=f"{name} is .* V, outside 0 to 1.8 V"):
+            race.gate_levels(values | {name: value}, VDD)
+
+    values = {f"current_c{select}_{case}_{run}": 1e-4 for select, case in race.hand_cases() for run in race.HAND_RUNS}
+    assert race.currents(values | {"current_c1_rise_loaded": 1e-18})[(1, "rise")] == (1e-4, 1e-18)
+    for value in (0.0, -1e-18):
+        with pytest.raises(SpiceError, match="current_c1_rise_loaded is .* uA, so YT would not switch"):
+            race.currents(values | {"current_c1_rise_loaded": value})
+
+
+def test_hand_main_passes_on_the_tt_logs(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(spice, "run", fake_hand_runs(hand_logs())[0])
+    assert race.main(["hand", "--corner", "tt_025C_1v80", "--runs", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert ("tt_025C_1v80  C=0, rise: B less T +0.5168 ps, -10.3321 ps loaded, T arm slowed by 10.849 ps, "
+            "hand 12.364 ps, ratio 0.877, pass") in out
+    assert out.rstrip().endswith("6 of 6 cases within 0.7 to 1.4 with the loaded arm the slower, pass")
+
+
+def test_hand_main_exits_non_zero_on_a_miss(tmp_path, monkeypatch, capsys):
+    # double the change of B less T at C = 0, rising edge
+    logs = hand_logs()
+    logs["loaded"] = logs["loaded"].replace("stage_c0_rise_t     =  1.107893e-10",
+                                            "stage_c0_rise_t     =  1.2163823e-10")
+    monkeypatch.setattr(spice, "run", fake_hand_runs(logs)[0])
+    assert race.main(["hand", "--runs", str(tmp_path)]) == 1
+    out = capsys.readouterr().out
+    assert "T arm slowed by 21.698 ps, hand 12.364 ps, ratio 1.755, MISS, outside 0.7 to 1.4" in out
+    assert out.rstrip().endswith("5 of 6 cases within 0.7 to 1.4 with the loaded arm the slower, MISS")
+
+
+def test_hand_main_exits_non_zero_when_ngspice_fails(tmp_path, monkeypatch, capsys):
+    def run(text, folder):
+        raise SpiceError("ngspice exited with 1 in currents: singular matrix")
+
+    monkeypatch.setattr(spice, "run", run)
+    assert race.main(["hand", "--corners", "tt_025C_1v80", "ss_100C_1v60", "--runs", str(tmp_path)]) == 1
+    err = capsys.readouterr().err
+    assert "tt_025C_1v80: hand check failed: ngspice exited with 1" in err
+    assert "ss_100C_1v60: hand check failed" in err
+
+
+@pytest.mark.parametrize("text", ["0", "-2f", "twof", "nan"])
+def test_hand_main_refuses_a_garbled_capacitance(text, monkeypatch):
+    monkeypatch.setattr(spice, "run", lambda text, folder: pytest.fail("ngspice must not run"))
+    with pytest.raises(SystemExit) as stop:
+        race.main(["hand", "--capacitance", text])
+    assert stop.value.code == 2

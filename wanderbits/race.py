@@ -221,8 +221,10 @@ def transient(stop):
     return f"tran 1p {number(stop + 2 * MAX_STEP)} 0 {number(MAX_STEP)}"
 
 
-def skew_parts(corner, load=None):
-    """Title, circuit and control of the arm delay runs: each case with C low, then with C high."""
+def skew_parts(corner, load=None, gates=False):
+    """Title, circuit and control of the arm delay runs: each case with C low, then with C high.
+
+    With gates, each case also reads MT as YT crosses half the supply, for the hand check."""
     vdd = corner.vdd
     body = SKEW_BODY.format(options=OPTIONS, launch=number(LAUNCH), launch_end=number(LAUNCH + INPUT_RAMP))
     if load is not None:
@@ -249,6 +251,9 @@ def skew_parts(corner, load=None):
             if select == 0 and case == "fall_r1":
                 control.append(f"meas tran launch_slew trig v(xt) val={number(0.9 * vdd)} fall=1 "
                                f"targ v(xt) val={number(0.1 * vdd)} fall=1")
+            if gates:
+                control.append(f"meas tran gate_c{select}_{case} find v(xstage.mt) "
+                               f"when v(yt)={number(vdd / 2)} {opposite}=1")
             control.append("destroy all")
     title = f"wb_launch_1 and wb_racestage_1 arm delays, loaded as in the macro, {corner.name}"
     return title, body, "\n".join(control)
@@ -672,3 +677,196 @@ def signoff_main(argv=None, environment=None):
     for line in notes(figures, setup.corner):
         say(line, sys.stderr)
     return 0
+
+
+# hand check
+
+EXTRACTED = spice.ROOT / "build" / "extracted"
+RUNS = spice.RUNS / "race"
+HAND_LOAD = 2e-15
+HAND_BAND = (0.7, 1.4)
+HAND_RUNS = ("bare", "loaded")
+
+# The added delay is taken as the added charge over the current at the crossing. MT rises slowly
+# through the pass gate, so XMN4's gate is well short of the supply as YT crosses half way, and with
+# the gate at the supply the hand figure comes out 1.6 to 1.9 times smaller than the bench's. The
+# current is therefore taken with MT at its level at the crossing in each run, and the two averaged.
+HAND_CURRENTS = """
+* supply, YT held half way, MT and the stage's inputs at the gate level
+.param gate=0
+Vpwr vpwr 0 {vdd}
+Vselect c 0 0
+Vt t 0 {gate}
+Vb b 0 {gate}
+Vgate xstage.mt 0 {gate}
+Vyt yt 0 {vdd/2}
+Xstage b c t 0 0 vpwr vpwr yb yt wb_racestage_1
+"""
+
+
+@dataclass
+class Comparison:
+    select: int
+    case: str
+    vdd: float
+    capacitance: float
+    difference: tuple  # B less T without and with the load (s)
+    gates: tuple  # MT as YT crosses half the supply, without and with the load (V)
+    currents: tuple  # current that moves YT at those gate levels, with YT half way (A)
+
+    @property
+    def arm(self):
+        """The arm that ends at YT."""
+        return "t" if self.select == 0 else "b"
+
+    @property
+    def yt_edge(self):
+        return "fall" if self.case.startswith("rise") else "rise"
+
+    @property
+    def slowed(self):
+        """Added delay of the loaded arm, from the change of B less T."""
+        change = self.difference[1] - self.difference[0]
+        return change if self.arm == "b" else -change
+
+    @property
+    def current(self):
+        return sum(self.currents) / 2
+
+    @property
+    def hand(self):
+        return self.capacitance * (self.vdd / 2) / self.current
+
+    @property
+    def ratio(self):
+        return self.slowed / self.hand
+
+    @property
+    def passed(self):
+        return self.slowed > 0 and HAND_BAND[0] <= self.ratio <= HAND_BAND[1]
+
+
+def hand_cases():
+    return [(select, case) for select in SELECTS for case in CASES]
+
+
+def current_parts(corner, gates):
+    """Title, circuit and control of the operating points: two gate levels for each case."""
+    control = ["set numdgt=12"]
+    for select, case in hand_cases():
+        sign = "-" if case.startswith("rise") else ""
+        for run, level in zip(HAND_RUNS, gates[(select, case)]):
+            name = f"current_c{select}_{case}_{run}"
+            control += [f"alterparam gate = {number(level)}", "reset", "op", f"let {name} = {sign}i(vyt)",
+                        f"print {name}"]
+    title = f"wb_racestage_1 YT currents at the gate levels of the arm delay runs, {corner.name}"
+    return title, HAND_CURRENTS, "\n".join(control)
+
+
+def gate_levels(values, vdd):
+    """MT as YT crosses half the supply, for each case; it must lie within the supply."""
+    names = [f"gate_c{select}_{case}" for select, case in hand_cases()]
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise spice.SpiceError(f"missing measurement(s): {', '.join(missing)}")
+    for name in names:
+        if not 0 <= values[name] <= vdd:
+            raise spice.SpiceError(f"{name} is {values[name]:.4g} V, outside 0 to {vdd:g} V")
+    return {(select, case): values[f"gate_c{select}_{case}"] for select, case in hand_cases()}
+
+
+def currents(values):
+    """Current that moves YT for each case and run; it must move YT the way it switches."""
+    names = [f"current_c{select}_{case}_{run}" for select, case in hand_cases() for run in HAND_RUNS]
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise spice.SpiceError(f"missing measurement(s): {', '.join(missing)}")
+    for name in names:
+        if not values[name] > 0:
+            raise spice.SpiceError(f"{name} is {values[name] * 1e6:.4g} uA, so YT would not switch")
+    return {(select, case): tuple(values[f"current_c{select}_{case}_{run}"] for run in HAND_RUNS)
+            for select, case in hand_cases()}
+
+
+def comparisons(bare, loaded, measured, vdd, capacitance):
+    """Each case's bench and hand figures, from the logs of the two arm delay runs and the operating points."""
+    runs = [(skews(values, vdd), gate_levels(values, vdd)) for values in (bare, loaded)]
+    found = currents(measured)
+    result = []
+    for select, case in hand_cases():
+        difference = tuple(arm_skews.stage[(select, case)][1] - arm_skews.stage[(select, case)][0]
+                           for arm_skews, _ in runs)
+        gates = tuple(levels[(select, case)] for _, levels in runs)
+        result.append(Comparison(select, case, vdd, capacitance, difference, gates, found[(select, case)]))
+    return result
+
+
+def hand_check(corner, cells=EXTRACTED, runs=RUNS, capacitance=HAND_LOAD, note=print):
+    """Arm delays without and with the added load on YT, then the currents at the gate levels they reached."""
+    folder = Path(runs) / f"hand_{corner.name}"
+    logs = []
+    for run, load in zip(HAND_RUNS, (None, ("yt", capacitance))):
+        note(f"{corner.name}: arm delays, {run}, in {folder / run}")
+        output = spice.run(assemble(skew_parts(corner, load, gates=True), corner, cells), folder / run)
+        logs.append(spice.read(output))
+    levels = [gate_levels(values, corner.vdd) for values in logs]
+    gates = {key: tuple(found[key] for found in levels) for key in hand_cases()}
+    note(f"{corner.name}: YT currents in {folder / 'currents'}")
+    output = spice.run(assemble(current_parts(corner, gates), corner, cells), folder / "currents")
+    return comparisons(*logs, spice.read(output), corner.vdd, capacitance)
+
+
+def hand_lines(name, found):
+    lines = []
+    for item in found:
+        arm = item.arm.upper()
+        verdict = "pass" if item.passed else "MISS"
+        if item.slowed <= 0:
+            verdict += f", the loaded {arm} arm is not the slower"
+        elif not item.passed:
+            verdict += f", outside {HAND_BAND[0]:g} to {HAND_BAND[1]:g}"
+        lines += [
+            f"{name}  C={item.select}, {item.case}: YT {item.yt_edge}s, MT at {item.gates[0]:.3f} and "
+            f"{item.gates[1]:.3f} V, current {item.currents[0] * 1e6:.1f} and {item.currents[1] * 1e6:.1f} uA",
+            f"{name}  C={item.select}, {item.case}: B less T {item.difference[0] * 1e12:+.4f} ps, "
+            f"{item.difference[1] * 1e12:+.4f} ps loaded, {arm} arm slowed by {item.slowed * 1e12:.3f} ps, "
+            f"hand {item.hand * 1e12:.3f} ps, ratio {item.ratio:.3f}, {verdict}",
+        ]
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m wanderbits.race")
+    commands = parser.add_subparsers(dest="command", required=True)
+    hand = commands.add_parser("hand", help="compare the arm delay added by a capacitor on YT with a hand figure")
+    hand.add_argument("--corners", nargs="+", default=["tt_025C_1v80"], choices=list(spice.CORNERS))
+    hand.add_argument("--cells", default=str(EXTRACTED), help="folder of the extracted netlists")
+    hand.add_argument("--runs", default=str(RUNS), help="folder that holds the run folders")
+    hand.add_argument("--capacitance", default=f"{HAND_LOAD * 1e15:g}f",
+                      help="capacitor added on YT (default %(default)s)")
+    args = parser.parse_args(argv)
+    try:
+        _, capacitance = parse_load(f"yt={args.capacitance}")
+    except ValueError:
+        parser.error(f"--capacitance {args.capacitance} is not a positive capacitance")
+
+    # run the corners one after another
+    missed = False
+    for name in args.corners:
+        try:
+            found = hand_check(spice.CORNERS[name], args.cells, args.runs, capacitance, note=say)
+        except spice.SpiceError as error:
+            say(f"{name}: hand check failed: {error}", sys.stderr)
+            missed = True
+            continue
+        for line in hand_lines(name, found):
+            say(line)
+        misses = sum(not item.passed for item in found)
+        missed = missed or misses > 0
+        say(f"{name}: {len(found) - misses} of {len(found)} cases within {HAND_BAND[0]:g} to {HAND_BAND[1]:g}"
+            f" with the loaded arm the slower, {'pass' if not misses else 'MISS'}")
+    return 1 if missed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
