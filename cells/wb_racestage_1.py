@@ -56,10 +56,12 @@ T_TRACK_X = min(tech.li1_tracks(WIDTH), key=lambda x: abs(x - O0_X))
 T_PIN = (snap(min(T_TRACK_X, O0_X) - HALF), snap(max(T_TRACK_X, O0_X) + HALF))
 NCT_OUT_X = snap(T_PIN[0] - LI1_SPACE - HALF)
 
-# met1 tracks: the crossing wires beside the rails, NCT's link in the middle of the row and MT's wire below it
+# The crossing wires run on either side of MT's wire, and NCT's link runs on both tracks beyond them. Each crossing
+# wire then has MT's or MB's wire on one side and NCT's or NCB's link on the other, as its image would, so that T's
+# couplings to MT, MB, YT and YB extract as B's do.
 TRACKS = tech.met1_tracks()
-T_TRACK, B_TRACK = TRACKS[1], TRACKS[-2]
-NCT_TRACK, MT_TRACK = TRACKS[4], TRACKS[3]
+T_TRACK, MT_TRACK, B_TRACK = TRACKS[2], TRACKS[3], TRACKS[4]
+NCT_TRACKS = (TRACKS[1], TRACKS[5])
 
 
 def mirror_x(x):
@@ -209,12 +211,14 @@ def place_half(cell, row):
     cell.poly_contact(NCT_IN_X, nct_in)
     cell.rect("li1", snap(NCT_IN_X - HALF), snap(nct_in - LICON_LI1), K_X, snap(nct_in + LICON_LI1))
 
-    # carry NCT to the outer N gate on met1, over a contact past T's column
+    # carry NCT to the outer N gate on both link tracks, over a contact past T's column
     cell.rect("poly", NCT_OUT_X, snap(nct_out - POLY_HALF), G2_X, snap(nct_out + POLY_HALF))
     cell.poly_contact(NCT_OUT_X, nct_out)
-    cell.rect("li1", snap(NCT_OUT_X - HALF), snap(nct_out - LICON_LI1), snap(NCT_OUT_X + HALF),
-              snap(NCT_TRACK + MCON))
-    wire(cell, NCT_OUT_X, K_X, NCT_TRACK)
+    low, high = NCT_TRACKS
+    cell.rect("li1", snap(NCT_OUT_X - HALF), min(snap(nct_out - LICON_LI1), snap(low - MCON)), snap(NCT_OUT_X + HALF),
+              snap(high + MCON))
+    for track in NCT_TRACKS:
+        wire(cell, NCT_OUT_X, K_X, track)
 
     # carry MT to the output inverter's gate on met1, over a contact on the source column
     cell.poly_contact(SO_X, MT_TRACK, pad=(snap(SO_X - HALF - GD_X), R["licon.poly_enclosure"]))
@@ -222,34 +226,30 @@ def place_half(cell, row):
 
 
 def cross(cell):
-    """T and B each reach the other half on met1: equal wires, one beside each rail."""
+    """T and B each reach the other half on met1: equal wires, one on each side of MT's track."""
     wire(cell, O0_X, mirror_x(I0_X), T_TRACK)
     wire(cell, I0_X, mirror_x(O0_X), B_TRACK)
 
 
-# Lengths of met1 stubs past their landings, found with signoff extract so that each net's total capacitance
-# matches its image's. They hold for the schematic's present sizes only, so extract again after a resize.
-B_TRIM = 0.055
-NCT_TRIM = 0.08
-MB_TRIM = 0.1
+# Lengths of met1 stubs past the lower NCT and NCB landings, toward the centre line and under T's wire. They were
+# found with signoff extract, where without them T's couplings to NCT and NCB fall 4 and 6 aF short of B's. They
+# hold for the schematic's present sizes only, so extract again after a resize.
+NCT_TRIM = 0.045
+NCB_TRIM = 0.07
 
 
 def trim(cell):
-    """Stubs that even each pair's capacitance, where the crossing wires load the halves unequally.
-
-    Each stub starts inside its wire's landing, so that a stub of any length keeps met1's width.
-    """
+    """Stubs on the lower NCT and NCB links; each starts inside its landing, so that it keeps met1's width."""
     width = R["met1.width"]
-    if B_TRIM:
-        end = snap(mirror_x(O0_X) + LANDING_X)
-        cell.rect("met1", snap(end - width), snap(B_TRACK - MET1_HALF), snap(end + B_TRIM), snap(B_TRACK + MET1_HALF))
+    track = NCT_TRACKS[0]
+    left, right = snap(K_X + LANDING_X), snap(mirror_x(K_X) - LANDING_X)
+    if snap(right - NCB_TRIM) - snap(left + NCT_TRIM) < R["met1.space"] - 1e-9:
+        raise DrawError(f"{NAME}: the NCT and NCB trims of {NCT_TRIM:g} and {NCB_TRIM:g} um break the met1 space "
+                        "at the centre line")
     if NCT_TRIM:
-        end = snap(NCT_TRACK + MCON + R["met1.mcon_enclosure"])
-        cell.rect("met1", snap(K_X - MET1_HALF), snap(end - width), snap(K_X + MET1_HALF), snap(end + NCT_TRIM))
-    if MB_TRIM:
-        end = snap(MT_TRACK - MCON - R["met1.mcon_enclosure"])
-        x = mirror_x(M_X)
-        cell.rect("met1", snap(x - MET1_HALF), snap(end - MB_TRIM), snap(x + MET1_HALF), snap(end + width))
+        cell.rect("met1", snap(left - width), snap(track - MET1_HALF), snap(left + NCT_TRIM), snap(track + MET1_HALF))
+    if NCB_TRIM:
+        cell.rect("met1", snap(right - NCB_TRIM), snap(track - MET1_HALF), snap(right + width), snap(track + MET1_HALF))
 
 
 def place(cell, size):

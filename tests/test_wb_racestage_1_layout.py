@@ -71,9 +71,65 @@ def test_stage_halves_mirror(stage):
     print(f"{len(found)} shapes, {len(lonely)} without an image")
     assert all(layer in ("met1", "mcon") for layer, _ in lonely)
     crossing = {STAGE.T_TRACK, STAGE.B_TRACK}
-    trims = {STAGE.K_X, STAGE.mirror_x(STAGE.M_X)}
-    for layer, (x0, y0, x1, y1) in lonely:
-        assert round((y0 + y1) / 2, 3) in crossing or round((x0 + x1) / 2, 3) in trims
+    for layer, box in lonely:
+        assert round((box[1] + box[3]) / 2, 3) in crossing or box in trim_stubs(stage)
+
+
+def met1_on(cell, track):
+    return sorted(box for layer, box in shapes(cell) if layer == "met1" and round((box[1] + box[3]) / 2, 3) == track)
+
+
+def link_sides(cell):
+    """met1 on the lower NCT track held by NCT's landing nearest the centre line, and by NCB's."""
+    left = round(STAGE.K_X + LANDING, 3)
+    right = round(STAGE.mirror_x(STAGE.K_X) - LANDING, 3)
+    boxes = met1_on(cell, STAGE.NCT_TRACKS[0])
+    return left, right, [box for box in boxes if box[0] <= left], [box for box in boxes if box[2] >= right]
+
+
+def trim_stubs(cell):
+    left, right, nct, ncb = link_sides(cell)
+    return [box for box in nct if box[2] > left] + [box for box in ncb if box[0] < right]
+
+
+def centre_gap(cell):
+    _, _, nct, ncb = link_sides(cell)
+    return round(min(box[0] for box in ncb) - max(box[2] for box in nct), 3)
+
+
+def test_stage_crossing_wires_between_alike_neighbours(stage):
+    # each crossing wire has MT's track on one side and a link of NCT on the other, one pitch away
+    pitch = tech.MET1_PITCH
+    low, high = STAGE.NCT_TRACKS
+    steps = [round(b - a, 3) for a, b in ((low, STAGE.T_TRACK), (STAGE.T_TRACK, STAGE.MT_TRACK),
+                                         (STAGE.MT_TRACK, STAGE.B_TRACK), (STAGE.B_TRACK, high))]
+    print(f"tracks {low}, {STAGE.T_TRACK}, {STAGE.MT_TRACK}, {STAGE.B_TRACK}, {high}: steps {steps}")
+    assert steps == [pitch] * 4
+
+    # the two links are the same boxes but for the trim stubs on the lower one
+    lower, upper = met1_on(stage, low), met1_on(stage, high)
+    stubs = trim_stubs(stage)
+    print(f"lower link {lower}, upper link {upper}, trims {stubs}")
+    assert [(box[0], box[2]) for box in lower if box not in stubs] == [(box[0], box[2]) for box in upper]
+    assert len(stubs) == (STAGE.NCT_TRIM > 0) + (STAGE.NCB_TRIM > 0)
+
+
+def test_stage_mt_wire_beside_both_crossing_wires(stage):
+    # MT's wire overlaps T's wire as far as MB's overlaps B's, and neither overlaps the other arm's
+    [t_wire] = [box for box in met1_on(stage, STAGE.T_TRACK) if box[2] - box[0] > 1]
+    [b_wire] = [box for box in met1_on(stage, STAGE.B_TRACK) if box[2] - box[0] > 1]
+    middle = met1_on(stage, STAGE.MT_TRACK)
+    mt = [box for box in middle if box[2] < stage.width / 2]
+    mb = [box for box in middle if box[0] > stage.width / 2]
+
+    def overlap(wire, boxes):
+        return round(sum(max(0, min(wire[2], box[2]) - max(wire[0], box[0])) for box in boxes), 3)
+
+    pairs = {"T-MT": overlap(t_wire, mt), "B-MB": overlap(b_wire, mb), "T-MB": overlap(t_wire, mb),
+             "B-MT": overlap(b_wire, mt)}
+    print(pairs)
+    assert pairs["T-MT"] == pairs["B-MB"] > 0
+    assert pairs["T-MB"] == pairs["B-MT"] == 0
 
 
 def test_stage_crossing_wires_equal(stage):
@@ -112,6 +168,26 @@ def test_stage_pins_at_mirror_places(stage):
         assert image(pin_box(stage, left), stage.width) == pin_box(stage, right)
     x0, _, x1, _ = pin_box(stage, "C")
     assert round(x0 + x1, 3) == stage.width
+
+
+# limits of the trims
+
+@pytest.mark.parametrize("nct, ncb", [(0.215, 0.215), (0.25, 0.18), (0.18, 0.25), (0.43, 0)])
+def test_stage_trims_at_the_limit(monkeypatch, nct, ncb):
+    monkeypatch.setattr(STAGE, "NCT_TRIM", nct)
+    monkeypatch.setattr(STAGE, "NCB_TRIM", ncb)
+    cell = placed(SCHEMATIC)
+    print(f"trims {nct} and {ncb}: stubs {trim_stubs(cell)}, gap {centre_gap(cell)}")
+    assert centre_gap(cell) == tech.RULES["met1.space"]
+
+
+@pytest.mark.parametrize("nct, ncb", [(0.22, 0.215), (0.25, 0.185), (0.185, 0.25), (0, 0.435)])
+def test_stage_trims_past_the_limit(monkeypatch, nct, ncb):
+    monkeypatch.setattr(STAGE, "NCT_TRIM", nct)
+    monkeypatch.setattr(STAGE, "NCB_TRIM", ncb)
+    print(f"refuse trims {nct} and {ncb}")
+    with pytest.raises(DrawError, match="break the met1 space"):
+        placed(SCHEMATIC)
 
 
 # limits of the sizes
