@@ -259,6 +259,22 @@ def test_a_trial_must_leave_three_nanoseconds():
         race.decision(one_trial(cross_t=later - 1e-12, cross_b=later + 1e-15, resolved=later + 1e-10), VDD)
 
 
+def test_a_wide_skew_settles_before_the_later_input_and_still_decides():
+    # B 94 ps ahead, as in a mismatch sample at the widest bracket: both NAND outputs settle before T arrives
+    trial = one_trial(cross_t=262.7e-12, cross_b=168.5e-12, resolved=254.4e-12, nt=VDD, nb=0.0, r=0.0)
+    assert race.decision(trial, VDD) == 0
+
+
+def test_a_resolve_trial_that_settles_before_its_later_input_fails():
+    values = {"resolve_skew_up": 1.0, "resolve_skew_down": -1.0}
+    for direction, skew in (("up", 1.0), ("down", -1.0)):
+        trial_set, _ = trial_values("resolve", f"_{direction}", skew, 0.0)
+        values.update(trial_set)
+    values["resolve_resolved_down"] = values["resolve_cross_t_down"] - 1e-12
+    with pytest.raises(SpiceError, match="settled before its later input"):
+        race.resolve_times(values, VDD)
+
+
 def test_a_trial_without_its_resolve_time_fails():
     values, _ = trial_values("arbiter", "_0", 0.5, 0.0)
     del values["arbiter_resolved_0"]

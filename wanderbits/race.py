@@ -469,7 +469,8 @@ def decision(result, vdd):
             f"{shown}: no decision after {(TRIAL_STOP - result.later) * 1e9:.2f} ns "
             f"(NT {result.nt:.3f} V, NB {result.nb:.3f} V, R {result.r:.3f} V)"
         )
-    if result.resolved is None or not result.later < result.resolved <= TRIAL_STOP:
+    # With a skew of tens of ps the first input can settle both NAND outputs before the later one arrives
+    if result.resolved is None or not 0 < result.resolved <= TRIAL_STOP:
         raise spice.SpiceError(f"{shown}: no time at which NT and NB came within {SETTLED:g} of their rails")
     return found
 
@@ -565,6 +566,8 @@ def resolve_times(values, vdd):
                 f"resolve trial {direction} reached {result.pin * 1e12:+.4f} ps at the pins, "
                 f"not {target:+g} within {RESOLVE_TOLERANCE:g} ps"
             )
+        if result.resolved <= result.later:
+            raise spice.SpiceError(f"resolve trial {direction} settled before its later input crossed half the supply")
         times[direction] = result.resolved - result.later
     return times
 
