@@ -7,9 +7,9 @@ You build them with::
 
     make characterise
 
-which draws the cells, extracts the logic cells (the tie cells, inverters, buffers, wb_pulsegen_1, wb_pulselatch_1
-and wb_detff_1), characterises them at
-the three corners and writes build/views/lib/wb_CORNER.lib and build/views/verilog/CELL.v. ``make views`` copies
+which draws the cells, extracts the logic cells (the tie cells, inverters, buffers, wb_pulsegen_1, wb_pulselatch_1,
+wb_detff_1 and the race cells wb_launch_1, wb_racestage_1 and wb_pufbit_1), characterises them at the three
+corners and writes build/views/lib/wb_CORNER.lib and build/views/verilog/CELL.v. ``make views`` copies
 them to lib/ and verilog/, where they are committed, and ``[[rebuilt]]`` compares the two. A netlist that did not
 change is not characterised again.
 
@@ -60,6 +60,24 @@ processes over ``JOBS`` cores (default: all). You can run one part alone, for ex
      - arcs, constraints
    * - wb_detff_1
      - arcs, setup_rise, hold_rise, setup_fall, hold_fall
+   * - wb_launch_1
+     - arcs
+   * - wb_racestage_1
+     - arcs (from T and B), select (from C, and leakage)
+   * - wb_pufbit_1
+     - arcs, constraints, leakage
+
+The launch splitter and the race stage are characterised from their logic. Every input drives an output in the
+side states where toggling it toggles that output, and those states, grouped by sense, give the arc's ``when``:
+T drives YT when !C, C drives YT positive when T&!B and negative when !T&B, and so on. Each arc runs in every side
+state that its ``when`` allows, and each table point keeps the slowest of them, as the sign-off expects. Every
+output carries the same load, and outputs that switch together (both arms on an edge of C or A) share the
+supply's energy less the charge of the loads that rise. Leakage is taken in every state of the inputs.
+
+The arbiter is characterised as the latch its Liberty describes: T rising and falling with B low, T falling with
+B high (its clear), and B falling with T high (its enable). Its pins T and B are each taken after the other input
+has won, so that neither NAND output moves, which gives the two pins equal capacitance. The two held states with
+both inputs high are steered by a ``.nodeset`` on NT and NB, and the output check refuses the other state.
 
 Definitions
 -----------
@@ -244,6 +262,60 @@ below it.
      - 12.93 pW (10.047 and 2.883 pW)
      - 0.00 pW
 
+Second simulation of the arbiter
+--------------------------------
+
+The arbiter's setup and hold of T against the rise of B are the race itself. The characteriser finds them by
+bisection: setup is the least lead of T's half-supply crossing over B's at which R still rises no later than 1.1
+times its delay with T far ahead, and hold is the least lag at which R stays within 10% of VGND. signoff runs the
+arbiter on its own sequence of vectors, in which T and B never switch together, and does not simulate these
+constraints. They are compared with a deck of their own, on the same netlist, at one point of the tables at each
+corner::
+
+    python3 -m wanderbits.crosscheck --arbiter --corner CORNER
+
+The point is B at 0.01 ns and T at 0.15 ns, where setup and hold lie at least 15 ps from zero, from each other and
+from their transposed values, so that a doubled, halved, negated, swapped or transposed table would fail. One
+deck holds 23 copies of the cell with 6 fF on R, on one B ramp: a reference with T 1 ns ahead, and trials from the
+Liberty value less 5 ps to the value plus 5 ps in steps of 1 ps, each for setup and for hold. A run takes about
+13 s. Both comparisons pass at each corner.
+
+.. list-table:: Output of ``python3 -m wanderbits.crosscheck --arbiter`` on the Liberty of the race cells' landing
+   :header-rows: 1
+
+   * - Corner
+     - Figure
+     - Liberty
+     - Own run
+   * - tt_025C_1v80
+     - setup_rising
+     - 41.02 ps
+     - 40.02 ps
+   * - tt_025C_1v80
+     - hold_rising
+     - -30.47 ps
+     - -29.47 ps
+   * - ss_100C_1v60
+     - setup_rising
+     - 62.11 ps
+     - 61.11 ps
+   * - ss_100C_1v60
+     - hold_rising
+     - -44.53 ps
+     - -44.53 ps
+   * - ff_n40C_1v95
+     - setup_rising
+     - 22.27 ps
+     - 22.27 ps
+   * - ff_n40C_1v95
+     - hold_rising
+     - -15.23 ps
+     - -15.23 ps
+
+On the tables' diagonal, with equal slews, the hold is 1.2 ps, one step of the bisection's resolution. That
+agrees with the bench ``race``, which finds the arbiter's decision point within 0.014 ps of zero (see the PUF
+guide, "PUF cells", section "Race bench").
+
 Beside the kit's cells
 ----------------------
 
@@ -327,6 +399,13 @@ capacitance and no arc, since it always moves against P. wb_detff_1 is an ``ff``
 and setup and hold of D on both edges. wb_pulsegen_1 has its CLK pin with capacitance and energy, and P and PB as
 outputs without a function. Its pulse is judged by the bench ``pulse``. The tap and fill cells carry their area
 and supply pins.
+
+The launch splitter has an A to XT and an A to XB arc. The race stage's outputs have the functions
+``!((C&B)|(!C&T))`` and ``!((C&T)|(!C&B))`` and one timing group for each arc, with its ``when`` and its sense, so
+eight in all, and its timed Verilog model has one conditional path for each. The arbiter is a ``latch`` group with
+``enable : "!B"``, ``data_in : "T"`` and ``clear : "!T"``. R has a ``combinational`` arc from T when !B, a
+``clear`` arc from T (fall tables only), and a ``falling_edge`` arc from B when T (rise tables only), and T has
+``setup_rising`` and ``hold_rising`` against B with rise tables only, since T's fall clears R whenever it comes.
 
 The timed Verilog models are the hand-written models of cells/ with a ``specify`` block. Each delay is the middle
 point of its table at tt_025C_1v80, and each ``$setuphold`` takes the larger of the D rising and D falling values

@@ -1,9 +1,10 @@
 Design review table
 ===================
 
-This table holds every failing case found in the design review of the first architecture (R1 to R14) and in the
-second review's cases of issue 6 (S1 to S4), and the finding of the characterisation stage (C1), with its
-severity, its fix and the test or run that covers it. A row that is not covered yet reads "open" with the stage
+This table holds every failing case found in the design review of the first architecture (R1 to R14), in the
+review of the race cells and the macro's pulse generator (R15 to R19), in the second review's cases of issue 6
+(S1 to S4), and the finding of the characterisation stage (C1), with its severity, its fix and the test or run
+that covers it. A row that is not covered yet reads "open" with the stage
 that builds its cover, numbered as in the section "Order of work" of the wander-bits architecture.
 
 The first stage contains the row template, the cells wb_tap_1, wb_fill_1, wb_fill_2, wb_fill_4, wb_fill_8,
@@ -24,6 +25,11 @@ The fourth stage adds the bench ``paper`` of the reference paper, which runs wb_
 sky130_fd_sc_hd__dfxtp_1 and which ``signoff run`` passes in the rows paper_detff_errors and
 paper_kit_errors at the three corners, the flip-flop's energy split, the shared-generator study and its
 datasheet.
+
+The fifth stage adds the race cells wb_launch_1, wb_racestage_1 and wb_pufbit_1 through every check of the cells,
+their bench ``race``, which ``signoff run`` passes in the rows race_stage_skew, race_launch_skew,
+race_arbiter_offset and race_resolve at the three corners, and the race chain in the test block. The second
+review's findings R15 to R19 are added below; wb_pulsegen_4 and its bench ``pulse4`` come later in the same stage.
 
 .. list-table::
    :header-rows: 1
@@ -132,7 +138,9 @@ datasheet.
        check.
      - low
      - A mirror-symmetric launch splitter, wb_launch_1, drives two nets that form the first racing pair.
-     - The balance check on the splitter's pair. Open, stage 5 for wb_launch_1 and stage 6 for the check.
+     - wb_launch_1 is drawn as its own mirror image, with XT and XB at mirror places, and the bench ``race``
+       holds the difference of its two arms to the locked row race_launch_skew: 0.0107, 0.0144 and 0.0099 ps at
+       tt, ss and ff against 0.15 ps (built). The balance check on the splitter's pair is open, stage 6.
    * - R13
      - With P and PB both low the pulse latch conducts through its PMOS, and the logic check would drive that
        state.
@@ -148,6 +156,47 @@ datasheet.
      - The project's own retention bench, ``python3 -m wanderbits.retention``, on the extracted wb_detff_1,
        compared once with a hand calculation from the leakage current (built). The shortest retention is 71.60 us
        (6.98 kHz or faster), and Q turns over after 56.57 us (8.84 kHz or faster).
+   * - R15
+     - The bench ``macro`` raced all 16 challenges in each of its 11 runs, about 29 CPU-minutes for the bench
+       alone against 10 minutes for the whole macro sign-off.
+     - high
+     - All challenges only in the runs without mismatch; each mismatch sample runs two launches with stage probes
+       and derives its responses by the signed sum, checked by one full race of a mixed challenge.
+     - The macro sign-off stage's time on 2 cores in the time budget, and the check race in every sample. Open,
+       stage 7.
+   * - R16
+     - The study's unsigned sum of the stages' differences ignores that a crossed stage swaps the arms, and
+       decides about 42% of bits wrongly in a model of 2,000 chips.
+     - medium
+     - The signed sum, each stage's difference multiplied by the product of (1 - 2 c_j) over the later stages,
+       and a check race of a mixed challenge.
+     - A study test against a full race of C = 1000 and a unit test of the sum with one crossing. Open, stage 7.
+   * - R17
+     - The test block left out wb_launch_1 and one of the two pulse generators, so the routed check, which needs
+       every row cell in the block, would fail.
+     - medium
+     - The block holds the launch splitter before the race stages, a generator driving the chain's capture latch
+       and wb_pulsegen_1 driving other latches.
+     - ``signoff run signoff/wb_cells.toml`` passes routed with flow/block holding wb_launch_1, two
+       wb_racestage_1, wb_pufbit_1 and the capture latch on the shared wb_pulsegen_1 (built). wb_pulsegen_4 in
+       the block is open, with that cell in stage 5.
+   * - R18
+     - A bisection of the arbiter's decision point between symmetric bounds tries a skew of exactly zero, where
+       round-off decides, slowly and differently at each corner.
+     - low
+     - Bounds of -1 and +0.99 ps, at least 3 ns for each trial to decide; no bench tries exactly zero.
+     - The bench ``race`` searches from -1 and +0.99 ps and widens to -10 and +9.9, then -100 and +99, never
+       closer to zero than 0.001 ps, with 3 ns after the later input in every trial; tests/test_race.py tests
+       the brackets, a decision that does not come and the time left to decide (built).
+   * - R19
+     - "2 ps is below 0.1 sigma" was false: a proxy chain of minimum devices gave a sigma of 14.9 ps at tt, and the
+       arbiter's offset came on top.
+     - low
+     - macro_nominal_skew tightened to 1 ps; race_stage_skew and race_launch_skew to 0.15 ps and
+       race_arbiter_offset to 0.25 ps.
+     - The locked rows race_stage_skew, race_launch_skew and race_arbiter_offset pass at the three corners on the
+       extracted cells (largest 0.0361, 0.0144 and 0.0134 ps, ``signoff run``), and the PUF guide gives the
+       mismatch spread that they are set against (built). macro_nominal_skew is open, stage 7.
    * - S1
      - The capture latches are dynamic, so CLK keeps running while R is read and every edge captures again. When
        LAUNCH falls after capture to prepare the next challenge, both NAND outputs return high and the next edge

@@ -17,13 +17,17 @@ and the cells that OpenROAD needs, and tiles them into a PUF macro.
 | `wb_pulsegen_1` | 18 | a pulse on P (PB low) at every CLK edge; long-L NMOS set the width |
 | `wb_pulselatch_1` | 6 | Q follows D while P is high; dynamic storage node |
 | `wb_detff_1` | 24 | dual-edge D flip-flop: `wb_pulsegen_1` and `wb_pulselatch_1` in one cell |
+| `wb_launch_1` | 8 | launch splitter: XT = XB = A through two equal buffers |
+| `wb_racestage_1` | 16 | race stage: YT = !(C ? B : T), YB = !(C ? T : B) |
+| `wb_pufbit_1` | 14 | arbiter bit cell: R = 1 when T rises before B; both low reset it |
 
 Each cell has a drawing in `cells/CELL.py` (gdstk, in the kit's layer names), a schematic written by hand in
 `cells/CELL.spice` and a Verilog model in `cells/CELL.v`. The layout reads its device sizes from the schematic.
 The logic cells are characterised with ngspice on their extracted netlists at tt_025C_1v80, ss_100C_1v60 and
 ff_n40C_1v95, into one Liberty file for each corner and timed Verilog models. The row template is described in
-doc/row_template.rst, characterisation in doc/characterisation.rst, the flip-flop in doc/detff.rst, and the
-project's design review in doc/design_review.rst.
+doc/row_template.rst, characterisation in doc/characterisation.rst, the flip-flop in doc/detff.rst, the race cells
+in doc/puf.rst, and the project's design review in doc/design_review.rst. The race cells are drawn mirror-symmetric
+about their centre lines, so that the two arms of a race see the same devices and wires.
 
 ## Use
 
@@ -63,11 +67,12 @@ datasheet.
 | `wanderbits/liberty.py` | Liberty files and timed Verilog models from the characterisation results |
 | `wanderbits/pulse.py`, `benches/pulse.py` | the pulse study and the signoff bench `pulse` |
 | `wanderbits/paper.py`, `benches/paper.py` | the reference paper's bench, `wb_detff_1` beside the kit's flip-flop |
+| `wanderbits/race.py`, `benches/race.py` | the signoff bench `race` of the race cells and the hand check of its skew |
 | `wanderbits/energy.py` | where the flip-flop's energy goes, and one pulse generator shared by several latches |
 | `wanderbits/charge.py` | the hand check of the bench's energy from node charge |
 | `wanderbits/datasheet.py` | the flip-flop's datasheet tables and plots (`make datasheet`) |
 | `wanderbits/retention.py` | retention of the flip-flop's storage node at ff, 1.95 V, 100 C |
-| `wanderbits/crosscheck.py` | second simulations of the flip-flop's setup, hold, energy and leakage |
+| `wanderbits/crosscheck.py` | second simulations of the flip-flop's setup, hold, energy and leakage, and of the arbiter's setup and hold |
 | `wanderbits/platform.py` | the ORFS platform: tech and cell LEF, Liberty, tracks, power grid, taps, fill, ties, clock buffer |
 | `flow/block/` | the test block: structural Verilog, SDC, ORFS configuration and its timing report |
 | `wanderbits/compare.py` | the kit's inverters, buffers and flip-flop, characterised alike from `signoff extract` |
@@ -75,7 +80,7 @@ datasheet.
 | `cells/` | one drawing, schematic and Verilog model for each cell |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `lef/`, `lib/`, `verilog/` | committed LEF abstracts, Liberty files and timed models, copied by `make views` |
-| `doc/` | row template, characterisation, flip-flop, budget and design review |
+| `doc/` | row template, characterisation, flip-flop, PUF cells, budget and design review |
 | `tests/` | pytest; `tests/cases/` holds inputs the project writes |
 
 The packages that the architecture names are all served. Those the code imports so far, gdstk, pytest and
