@@ -9,6 +9,8 @@ import pytest
 from wanderbits import crosscheck, paper, spice
 from wanderbits.spice import CORNERS, SpiceError
 
+from conftest import bench_environment
+
 INPUTS = Path(__file__).resolve().parent / "cases"
 TT = CORNERS["tt_025C_1v80"]
 DETFF, RATE, CLOCK = paper.runs()
@@ -564,19 +566,8 @@ def test_simulate_fails_on_missing_or_garbled_output(tmp_path, monkeypatch, garb
 # signoff bench
 
 def signoff_environment(tmp_path, cells=None):
-    """The settings that signoff gives a command bench, with copies of the header and cells in tmp_path."""
-    (tmp_path / "header.spice").write_text((INPUTS / "pulse_signoff_header.spice").read_text())
     text = (INPUTS / "paper_signoff_cells.spice").read_text() if cells is None else cells
-    (tmp_path / "cells.spice").write_text(text)
-    return {
-        "SIGNOFF_CORNER": "tt_025C_1v80",
-        "SIGNOFF_PROCESS": "tt",
-        "SIGNOFF_VDD": "1.8",
-        "SIGNOFF_TEMP": "25",
-        "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
-        "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
-        "SIGNOFF_DIR": str(tmp_path / "runs"),
-    }
+    return bench_environment(tmp_path, (INPUTS / "pulse_signoff_header.spice").read_text(), text, tmp_path / "runs")
 
 
 @pytest.fixture

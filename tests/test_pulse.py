@@ -12,6 +12,8 @@ import pytest
 from wanderbits import pulse, spice
 from wanderbits.spice import CORNERS, SpiceError
 
+from conftest import bench_environment
+
 INPUTS = Path(__file__).resolve().parent / "cases"
 TT = CORNERS["tt_025C_1v80"]
 RAMP = 40e-12
@@ -755,19 +757,7 @@ def test_main_hand_check_exits_non_zero_on_an_empty_log(monkeypatch, tmp_path, c
 # signoff bench
 
 def signoff_environment(tmp_path, header="pulse_signoff_header.spice", cells="pulse_signoff_cells.spice"):
-    """The settings that signoff gives a command bench, with copies of the header and cells in tmp_path."""
-    (tmp_path / "header.spice").write_text((INPUTS / header).read_text())
-    (tmp_path / "cells.spice").write_text((INPUTS / cells).read_text())
-    return {
-        "SIGNOFF_CORNER": "tt_025C_1v80",
-        "SIGNOFF_PROCESS": "tt",
-        "SIGNOFF_VDD": "1.8",
-        "SIGNOFF_TEMP": "25",
-        "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
-        "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
-        "SIGNOFF_DIR": str(tmp_path),
-        "SIGNOFF_SEED": "",
-    }
+    return bench_environment(tmp_path, (INPUTS / header).read_text(), (INPUTS / cells).read_text())
 
 
 def test_signoff_setup_reads_the_environment(tmp_path):

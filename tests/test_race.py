@@ -10,6 +10,8 @@ import pytest
 from wanderbits import race, spice
 from wanderbits.spice import CORNERS, SpiceError
 
+from conftest import bench_environment
+
 INPUTS = Path(__file__).resolve().parent / "cases"
 TT = CORNERS["tt_025C_1v80"]
 VDD = TT.vdd
@@ -498,18 +500,7 @@ def test_added_load_goes_into_the_arm_delay_run():
 # signoff bench
 
 def signoff_environment(tmp_path):
-    (tmp_path / "header.spice").write_text(log("race_signoff_header.spice"))
-    (tmp_path / "cells.spice").write_text(log("race_signoff_cells.spice"))
-    return {
-        "SIGNOFF_CORNER": "tt_025C_1v80",
-        "SIGNOFF_PROCESS": "tt",
-        "SIGNOFF_VDD": "1.8",
-        "SIGNOFF_TEMP": "25",
-        "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
-        "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
-        "SIGNOFF_DIR": str(tmp_path),
-        "SIGNOFF_SEED": "",
-    }
+    return bench_environment(tmp_path, log("race_signoff_header.spice"), log("race_signoff_cells.spice"))
 
 
 def fake_runs(skews_log, arbiter_log):

@@ -1133,20 +1133,23 @@ def arbiter_sweeps(trials, times, levels, vdd, constraints, edge):
     return results
 
 
+def constraint_comparison(point, value, outcome):
+    """The sweep of one constraint judged against its Liberty value; a run that failed is a miss."""
+    comparison = Comparison(point.name, "ps", 1e12, value, limit=f"{MARGIN * 1e12:g} ps")
+    if isinstance(outcome, Exception):
+        comparison.error = str(outcome)
+        return comparison
+    try:
+        return judge_sweep(outcome[point])
+    except CrosscheckError as error:
+        comparison.note = str(error)
+        return comparison
+
+
 def arbiter_comparisons(figures, outcome):
     """A comparison for setup and for hold; a run that failed turns both into misses."""
     values = {point: limits.value for point, limits in figures.constraints.items()}
-    found = {}
-    for point in ARBITER_POINTS:
-        comparison = Comparison(point.name, "ps", 1e12, values[point], limit=f"{MARGIN * 1e12:g} ps")
-        if isinstance(outcome, Exception):
-            comparison.error = str(outcome)
-        else:
-            try:
-                comparison = judge_sweep(outcome[point])
-            except CrosscheckError as error:
-                comparison.note = str(error)
-        found[point] = comparison
+    found = {point: constraint_comparison(point, values[point], outcome) for point in ARBITER_POINTS}
     refuse(values, found, arbiter_mistakes(values, figures.transposed))
     return list(found.values())
 
@@ -1263,18 +1266,7 @@ def refuse(values, found, likely):
 def comparisons(figures, results):
     """One comparison a figure; a run that failed turns its figures into misses."""
     values = {point: limits.value for point, limits in figures.constraints.items()}
-    found = []
-    for point in POINTS:
-        outcome = results[f"constraints_{point.edge}"]
-        comparison = Comparison(point.name, "ps", 1e12, values[point], limit=f"{MARGIN * 1e12:g} ps")
-        if isinstance(outcome, Exception):
-            comparison.error = str(outcome)
-        else:
-            try:
-                comparison = judge_sweep(outcome[point])
-            except CrosscheckError as error:
-                comparison.note = str(error)
-        found.append(comparison)
+    found = [constraint_comparison(point, values[point], results[f"constraints_{point.edge}"]) for point in POINTS]
 
     refuse(values, dict(zip(POINTS, found)), mistakes(values))
 
