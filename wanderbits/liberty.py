@@ -364,6 +364,7 @@ def specify(name, data):
     if cell.sense:
         lines = [f"(A => {cell.output}) = {delays(tables[f'{cell.output}:A:combinational'])};"]
     elif cell.logic or cell is characterise.ARBITER:
+        # The arbiter gets no $setuphold, since a close race is its purpose and a simulator would flag each one.
         lines = []
         for output in sorted((cell.output,) + cell.outputs):
             for entry, kind, sense, when in arcs_of(tables, output):
