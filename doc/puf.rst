@@ -42,16 +42,16 @@ two arms lie on tracks too.
 A race
 ------
 
-LAUNCH low holds both arms low and resets every arbiter. When LAUNCH rises, the launch splitter sends the edge
+While LAUNCH is low, both arms rest at equal levels and every arbiter is reset. When LAUNCH rises, the launch splitter sends the edge
 into both arms. Each race stage passes the arms straight when its challenge bit C is 0 and crosses them when C is
 1, and inverts both. The arm whose edge reaches the arbiter first pulls its own NAND output low, which holds the
 other high, and R is 1 when T came first.
 
 The arbiter must see rising edges on both inputs, because both inputs low is its reset. The launch splitter does
 not invert and each race stage does, so after K stages a rising launch edge reaches the arbiter rising when K is
-even and falling when K is odd. The macro generator therefore accepts only an even K, K = 0 included (the arbiter
-is then released straight from the launch splitter and acts as a latch PUF), and refuses an odd K with an error
-that says so. With an even K the arbiter's inputs are low while LAUNCH is low, so every arbiter is reset.
+even and falling when K is odd. The macro generator must therefore accept only an even K, K = 0 included (the
+arbiter is then released straight from the launch splitter and acts as a latch PUF), and refuse an odd K with an
+error that says so; the generator comes with the macro. With an even K the arbiter's inputs are low while LAUNCH is low, so every arbiter is reset.
 
 Launch splitter
 ---------------
@@ -154,7 +154,8 @@ Matching the total capacitance of T and B is not enough. A first drawing had the
 coupled 33 aF more to MT, which switches with it, and B more to a rail, and the race bench found 0.94 ps of stage
 skew at tt. The drawing now matches each coupling of one arm with that of its image (T to MT with B to MB, T to MB
 with B to MT, and so on) within 1.25 aF, which left T 9.7 aF short of B in its coupling to C and 1.2 aF heavier in
-total.
+total. The characterised input capacitances of T and B now agree to 1 aF (7.420 and 7.419 fF at
+tt_025C_1v80, lib/wb_tt_025C_1v80.lib), where the first drawing gave 7.36 and 7.42 fF.
 
 Arbiter bit cell
 ----------------
