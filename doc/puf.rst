@@ -262,9 +262,10 @@ exactly zero, where only the simulator's round-off decides; if both ends decide 
 +9.9 ps, then to -100 and +99 ps, and the bench fails beyond that. No trial comes closer to zero than 0.001 ps,
 and the bisection stops at 0.01 ps. Every trial runs at least 3 ns past the later input and must end with NT, NB
 and R settled. A decision that does not come, a failed ngspice run or a garbled measurement stops the bench
-with its reason, and no figure is printed. The time step is 0.5 ps with ``reltol=1e-5``. An applied skew of
-0.02 ps between the schematics' arms reads back as 0.0198 ps at the arbiter's pins, and a run at a 0.1 ps step
-and ``reltol=1e-7`` moves the arm differences by under 0.0002 ps.
+with its reason, and no figure is printed. The time step is 0.5 ps with ``reltol=1e-5``. In a trial on the
+schematics at tt, whose script is not kept, an applied skew of 0.02 ps read back as 0.0198 ps at the arbiter's
+pins, and a run at a 0.1 ps step and ``reltol=1e-7`` moved the arm differences (0.39 to 0.53 ps, with 0.05 fF
+added on YB) by under 0.0002 ps.
 
 The figures below come from ``signoff run signoff/wb_cells.toml`` on the extracted cells at the landing of the
 race cells.
@@ -325,13 +326,14 @@ of the arm difference with dt = dC (VDD/2) / I. I is the current of the output i
 at half the supply and its gate (MT) at the level it has as YT crosses half the supply in the bench, from an
 operating point of the extracted stage, the mean of the unloaded and the loaded run. The loaded arm must come out
 slower, and the ratio of the bench's figure to the hand figure must lie between 0.7 and 1.4, which catches a
-factor of 2 either way. With the gate taken at the rail instead, the falling case reads 1.6 to 1.85 times the hand
-figure, because MT rises slowly through the transmission gate.
+factor of 2 either way. MT rises slowly through the transmission gate, so the gate level matters: in a trial on
+the first drawing of the race stage, whose script is not kept, a gate taken at the rail made the falling case read
+1.6 to 1.85 times the hand figure.
 
 On the extracted cells of the race cells' landing, all six cases (C = 0 and 1, the rising edge and the falling
 edge with each held decision) pass at the three corners, with ratios of 0.82 to 0.90. At tt, C = 0, rising edge,
 the T arm slows by 10.60 ps against 12.52 ps by hand (MT at 1.36 and 1.43 V, 133 and 154 uA). The hand figure
-runs 10 to 18% high because it leaves out the device's output conductance. The three corners take about a
+runs 12 to 22% above the bench's, inside the band. The three corners take about a
 minute.
 
 The spread that makes a bit

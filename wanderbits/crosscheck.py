@@ -948,8 +948,8 @@ ARBITER = "wb_pufbit_1"
 # grid point of the arbiter's tables, as (index_1, index_2): B at its fastest slew and T at its middle one. There
 # setup and hold lie 15 ps or more from zero, from each other and from their transposed values at every corner, so
 # each likely mistake fails the margin. On the diagonal a transposed table reads the same. At B 1.5 ns and T 0.01 ns
-# at ss_100C_1v60, R's delay grew by only 0.15% (0.36 ps) for each ps of setup, so a third of a ps of delay moves the
-# setup by a ps. At (1, 0) the setup at ff_n40C_1v95 is -3.5 ps, within reach of a factor of two, and at (1, 2) setup
+# R's delay grows slowly with the setup (0.15% a ps at ss_100C_1v60 in a trial whose script was not kept), so a
+# small change of delay moves the setup by a ps. At (1, 0) the setup at ff_n40C_1v95 is -3.5 ps, within reach of a factor of two, and at (1, 2) setup
 # and hold are equal at tt_025C_1v80. Of (0, 1) and (0, 2), which remain, the faster T is taken.
 ARBITER_POINT = (0, 1)
 
@@ -957,8 +957,8 @@ ARBITER_POINT = (0, 1)
 ARBITER_QUIET = 0.2e-9  # both inputs low before any move
 ARBITER_SETTLE = 1e-9  # after the latest move of either input
 
-# Against 0.25 ps, every trial at tt_025C_1v80 gave the same delay growth to 0.1% and the same verdict. A 5 ps step
-# moved the growth by up to 0.6%.
+# In a trial at tt_025C_1v80 (script not kept), a 0.25 ps step gave every trial the same delay growth to 0.1% and
+# the same verdict, and a 5 ps step moved the growth by up to 0.6%.
 ARBITER_MAX_STEP = 1e-12
 
 

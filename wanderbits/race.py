@@ -15,9 +15,9 @@ SCHEMATICS = spice.ROOT / "cells"
 SELECTS = (0, 1)
 ARMS = ("t", "b")
 
-# The numerical floor rests on these two. With them an applied 0.02 ps reads back within 0.0002 ps at
-# the bit cell's pins, and stage skews of 0.39 to 0.53 ps lie within 0.0002 ps of a run with a 0.1 ps
-# step and reltol=1e-7 (tt, schematics).
+# The numerical floor rests on these two. In a trial on the schematics at tt (script not kept), an
+# applied 0.02 ps read back within 0.0002 ps at the bit cell's pins, and arm differences of 0.39 to
+# 0.53 ps (0.05 fF added on YB) lay within 0.0002 ps of a run with a 0.1 ps step and reltol=1e-7.
 MAX_STEP = 0.5e-12
 OPTIONS = "reltol=1e-5 noinit"
 
@@ -692,8 +692,8 @@ HAND_RUNS = ("bare", "loaded")
 
 # The added delay is taken as the added charge over the current at the crossing. MT rises slowly
 # through the pass gate, so XMN4's gate is well short of the supply as YT crosses half way, and with
-# the gate at the supply the hand figure comes out 1.6 to 1.9 times smaller than the bench's. The
-# current is therefore taken with MT at its level at the crossing in each run, and the two averaged.
+# the gate at the supply the hand figure came out 1.6 to 1.9 times smaller than the bench's (a trial
+# on the first drawing of the race stage, script not kept). The current is therefore taken with MT at its level at the crossing in each run, and the two averaged.
 HAND_CURRENTS = """
 * supply, YT held half way, MT and the stage's inputs at the gate level
 .param gate=0
