@@ -923,3 +923,157 @@ def test_bench_script_exits_non_zero_outside_signoff(tmp_path):
     assert done.returncode == 1
     assert done.stdout == ""
     assert "$SIGNOFF_CORNER" in done.stderr
+
+
+# timed model bench
+
+def real_values(vdd=TT.vdd, **changes):
+    """Measurements of the extracted generator's run: pulses 180 to 530 ps after each edge, PB 100 ps later."""
+    values = {"p_last": 0.0}
+    for edge, moment in pulse.MODEL_EDGES.items():
+        values[f"clk_{edge}"] = moment
+        values.update({f"p_{edge}_start": moment + 180e-12, f"p_{edge}_end": moment + 530e-12, f"p_{edge}_before": 0.0,
+                       f"pb_{edge}_start": moment + 280e-12, f"pb_{edge}_end": moment + 630e-12,
+                       f"pb_{edge}_before": vdd})
+    values.update(changes)
+    return values
+
+
+def model_log(p=(0.18, 0.53), pb=(0.28, 0.63), extra=""):
+    """Lines of the model's run, with a pulse at power-up as CLK leaves x, and one after each edge (ns)."""
+    lines = ["p 1 0.1000", "pb 0 0.1500", "p 0 0.4000", "pb 1 0.4500"]
+    for moment in pulse.MODEL_EDGES.values():
+        edge = moment * 1e9
+        lines += [f"p 1 {edge + p[0]:.4f}", f"pb 0 {edge + pb[0]:.4f}", f"p 0 {edge + p[1]:.4f}",
+                  f"pb 1 {edge + pb[1]:.4f}"]
+    return "\n".join(lines) + "\n" + extra + "bench.v:11: $finish called at 10000 (1ps)\n"
+
+
+def test_real_pulses_from_the_crossings():
+    pulses = pulse.real_pulses(real_values(), TT.vdd)
+    assert pulses[("p", "rise")].start == pytest.approx(180e-12)
+    assert pulses[("p", "fall")].width == pytest.approx(350e-12)
+    assert pulses[("pb", "fall")].end == pytest.approx(630e-12)
+
+
+@pytest.mark.parametrize("name", ["p_last", "clk_fall", "pb_rise_end", "p_fall_before"])
+def test_real_pulses_fail_on_a_missing_measurement(name):
+    values = real_values()
+    del values[name]
+    with pytest.raises(SpiceError, match=f"missing measurement.*{name}"):
+        pulse.real_pulses(values, TT.vdd)
+
+
+@pytest.mark.parametrize("output, inside, past", [("p", 0.18, 0.1801), ("pb", 1.62, 1.6199)])
+def test_real_pulses_need_the_output_at_rest_just_inside_the_settled_share(output, inside, past):
+    pulse.real_pulses(real_values(**{f"{output}_rise_before": inside}), TT.vdd)
+    with pytest.raises(SpiceError, match=f"{output.upper()} is at"):
+        pulse.real_pulses(real_values(**{f"{output}_rise_before": past}), TT.vdd)
+
+
+def test_real_pulses_fail_when_p_does_not_return_low():
+    with pytest.raises(SpiceError, match="P ends the run"):
+        pulse.real_pulses(real_values(p_last=0.5), TT.vdd)
+
+
+@pytest.mark.parametrize("name, moment", [
+    ("p_rise_end", pulse.MODEL_EDGES["fall"] + 1e-12),  # past the next edge
+    ("p_rise_start", pulse.MODEL_EDGES["rise"] - 1e-12),  # before its own edge
+    ("pb_fall_end", pulse.MODEL_EDGES["fall"] + 100e-12),  # before its start
+])
+def test_real_pulses_fail_on_a_pulse_out_of_its_window(name, moment):
+    with pytest.raises(SpiceError, match="no whole pulse"):
+        pulse.real_pulses(real_values(**{name: moment}), TT.vdd)
+
+
+def test_model_pulses_from_the_log():
+    pulses = pulse.model_pulses(model_log())
+    assert pulses[("p", "rise")].start == pytest.approx(180e-12)
+    assert pulses[("p", "fall")].width == pytest.approx(350e-12)
+    assert pulses[("pb", "rise")].start == pytest.approx(280e-12)
+
+
+def test_model_pulses_take_a_change_at_the_edge_as_a_start_of_zero():
+    pulses = pulse.model_pulses(model_log(p=(0.0, 0.2)))
+    assert pulses[("p", "rise")].start == 0
+    assert pulses[("p", "rise")].width == pytest.approx(200e-12)
+
+
+def test_model_pulses_fail_on_a_swallowed_pulse():
+    text = "\n".join(line for line in model_log().splitlines() if not line.startswith("p ") or line.startswith("p 1 0.1")
+                     or line.startswith("p 0 0.4"))
+    with pytest.raises(SpiceError, match="P makes no single pulse"):
+        pulse.model_pulses(text)
+
+
+def test_model_pulses_fail_on_a_second_pulse():
+    extra = "p 1 3.0000\np 0 3.1000\n"
+    with pytest.raises(SpiceError, match="P makes no single pulse after the CLK rise edge"):
+        pulse.model_pulses(model_log().replace("bench.v", extra + "bench.v"))
+
+
+def test_model_pulses_fail_when_an_output_is_not_at_rest_before_an_edge():
+    text = model_log().replace("p 0 0.4000", "p x 0.4000")
+    with pytest.raises(SpiceError, match="P is not at 0 before the CLK rise edge"):
+        pulse.model_pulses(text)
+
+
+@pytest.mark.parametrize("line", ["p 1 2.18ns", "q 1 2.1800", "p 1", "warning: something"])
+def test_model_pulses_fail_on_a_garbled_line(line):
+    with pytest.raises(SpiceError, match="unreadable line 5"):
+        pulse.model_pulses(model_log().replace("p 1 2.1800", line))
+
+
+@pytest.mark.parametrize("real, error, share", [
+    (30e-12, 2e-12, 1.0),  # the floor below 40 ps
+    (30e-12, 2.01e-12, 1.005),
+    (400e-12, 20e-12, 1.0),  # 5% above it
+    (400e-12, 20.1e-12, 1.005),
+])
+def test_model_errors_just_at_and_past_the_tolerance(real, error, share):
+    for sign in (1, -1):
+        real_ends = {("p", "rise"): pulse.Ends(real, 2 * real)}
+        model_ends = {("p", "rise"): pulse.Ends(real + sign * error, 2 * real)}
+        errors = pulse.model_errors(real_ends, model_ends)
+        assert errors["p_rise_start"] == pytest.approx(share)
+        assert errors["p_rise_end"] == 0
+
+
+@pytest.mark.parametrize("larger, smaller", [(("pb", "rise"), ("p", "fall")), (("p", "fall"), ("pb", "rise"))])
+def test_model_lines_take_the_worst_item(larger, smaller):
+    real = {(output, edge): pulse.Ends(200e-12, 550e-12) for output in pulse.PULSE_OUTPUTS for edge in pulse.MODEL_EDGES}
+    model = dict(real)
+    # widths 30 ps and 20 ps long, against a tolerance of 17.5 ps
+    model[larger] = pulse.Ends(200e-12, 580e-12)
+    model[smaller] = pulse.Ends(200e-12, 570e-12)
+    lines = pulse.model_lines(real, model)
+    assert "model_error = 1.7143" in lines
+    assert "model_width_rise_ps = 350.00" in lines
+
+
+def test_run_model_fails_without_the_model(tmp_path):
+    with pytest.raises(SpiceError, match="no timed model"):
+        pulse.run_model(tmp_path, tmp_path / "absent.v")
+
+
+def test_run_model_fails_without_icarus(tmp_path, monkeypatch):
+    monkeypatch.setattr(pulse.shutil, "which", lambda name: None if name == "iverilog" else "/bin/true")
+    with pytest.raises(SpiceError, match="iverilog not found"):
+        pulse.run_model(tmp_path / "run", pulse.MODEL)
+
+
+def test_run_model_fails_on_a_model_that_does_not_compile(tmp_path):
+    broken = tmp_path / "broken.v"
+    broken.write_text("module wb_pulsegen_1 (input wire CLK, output reg P;\nendmodule\n")
+    with pytest.raises(SpiceError, match="iverilog exited with"):
+        pulse.run_model(tmp_path / "run", broken)
+
+
+def test_model_deck_drives_the_table_point():
+    slew, load = pulse.table_point()
+    title, body, control = pulse.model_parts(TT)
+    ramp = slew / 0.6
+    assert f"Cp p 0 {pulse.number(load)}\n" in body and f"Cpb pb 0 {pulse.number(load)}\n" in body
+    assert f"{pulse.exact(pulse.MODEL_EDGES['rise'] - ramp / 2)} 0 " in body
+    assert "meas tran pb_fall_start when v(pb)=0.9 fall=1 td=" in control
+    assert "meas tran p_fall_end when v(p)=0.9 fall=1 td=" in control

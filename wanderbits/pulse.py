@@ -5,13 +5,15 @@ import bisect
 import math
 import os
 import re
+import shutil
+import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import spice
+from . import characterise, spice
 
 CELLS = spice.ROOT / "cells"
 RUNS = spice.RUNS / "pulse"
@@ -738,3 +740,244 @@ def main(argv=None):
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+# Timed model against the extracted generator
+
+# CLK edges (50% points) of the model bench; each pulse must end before the next edge
+MODEL_EDGES = {"rise": 2e-9, "fall": 6e-9}
+MODEL_STOP = 10e-9
+MODEL_STEP = 2e-12
+MODEL = spice.ROOT / "verilog" / "wb_pulsegen_1.v"
+# the Liberty's own tolerance: a delay is right within 5% or 2 ps
+MODEL_SHARE = 0.05
+MODEL_FLOOR = 2e-12
+# ends of the pulse on each output: (the start's direction, the end's direction)
+PULSE_OUTPUTS = {"p": ("rise", "fall"), "pb": ("fall", "rise")}
+
+MODEL_DECK = """
+* supply, and CLK with straight ramps of the table's slew, whose 50% points are the edges
+Vpwr vpwr 0 {{vdd}}
+Vclk clk 0 PWL({clock})
+Xgen clk 0 0 vpwr vpwr p pb wb_pulsegen_1
+Cp p 0 {load}
+Cpb pb 0 {load}
+"""
+
+MODEL_BENCH = """`timescale 1ns / 1ps
+module pulse_model_bench;
+    reg CLK = 1'b0;
+    wire P, PB;
+
+    wb_pulsegen_1 dut (.CLK(CLK), .P(P), .PB(PB));
+
+    initial begin
+        #{rise} CLK = 1'b1;
+        #{fall} CLK = 1'b0;
+        #{rest} $finish;
+    end
+
+    always @(P) $display("p %b %0.4f", P, $realtime);
+    always @(PB) $display("pb %b %0.4f", PB, $realtime);
+endmodule
+"""
+MODEL_LINE = re.compile(r"^(p|pb) ([01xz]) (-?\d+\.\d+)$")
+
+
+@dataclass
+class Ends:
+    """Start and end of the pulse on one output after one CLK edge, from the edge's 50% point (s)."""
+    start: float
+    end: float
+
+    @property
+    def width(self):
+        return self.end - self.start
+
+
+def table_point():
+    """CLK slew (20% to 80%) and output load of the middle table point, which the timed model carries."""
+    cell = characterise.CELLS["wb_pulsegen_1"]
+    slews, loads = cell.slews["CLK"], cell.loads
+    return slews[len(slews) // 2] * 1e-9, loads[len(loads) // 2] * 1e-12
+
+
+def model_clock(vdd, slew):
+    duration = characterise.ramp(slew)
+    points = ["0 0"]
+    for edge, moment in MODEL_EDGES.items():
+        before, after = (0, vdd) if edge == "rise" else (vdd, 0)
+        points += [f"{exact(moment - duration / 2)} {exact(before)}", f"{exact(moment + duration / 2)} {exact(after)}"]
+    return " ".join(points)
+
+
+def model_parts(corner):
+    """Title, circuit and control lines of the run of the extracted generator."""
+    slew, load = table_point()
+    half = number(corner.vdd / 2)
+    body = MODEL_DECK.format(clock=model_clock(corner.vdd, slew), load=number(load))
+    control = ["set numdgt=12", f"tran 1p {number(MODEL_STOP)} 0 {number(MODEL_STEP)}"]
+    for edge, moment in MODEL_EDGES.items():
+        after = moment - characterise.ramp(slew) / 2
+        control.append(f"meas tran clk_{edge} when v(clk)={half} {edge}=1")
+        for output, directions in PULSE_OUTPUTS.items():
+            for end, direction in zip(("start", "end"), directions):
+                control.append(f"meas tran {output}_{edge}_{end} when v({output})={half} {direction}=1 "
+                               f"td={exact(after)}")
+            control.append(f"meas tran {output}_{edge}_before find v({output}) at={exact(after)}")
+    control.append(f"meas tran p_last find v(p) at={number(MODEL_STOP)}")
+    title = f"wb_pulsegen_1 at the table point of its timed model, {corner.name}"
+    return title, body.strip() + "\n", "\n".join(control)
+
+
+def rests(level, vdd, output):
+    """An output rests between pulses within SETTLED of its rail: P low, PB high."""
+    share = level / vdd
+    return share <= characterise.SETTLED if output == "p" else share >= 1 - characterise.SETTLED
+
+
+def real_pulses(values, vdd):
+    """Ends of the extracted generator's pulses, by (output, edge); each lies whole between its edge and the
+    next one, on an output that rested before it."""
+    names = ["p_last"] + [f"clk_{edge}" for edge in MODEL_EDGES]
+    names += [f"{output}_{edge}_{end}" for output in PULSE_OUTPUTS for edge in MODEL_EDGES
+              for end in ("start", "end", "before")]
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise spice.SpiceError(f"missing measurement(s): {', '.join(missing[:4])}")
+    if not rests(values["p_last"], vdd, "p"):
+        raise spice.SpiceError(f"P ends the run at {values['p_last']:.3f} V, not low")
+
+    pulses = {}
+    edges = list(MODEL_EDGES)
+    for index, edge in enumerate(edges):
+        clock = values[f"clk_{edge}"]
+        following = values[f"clk_{edges[index + 1]}"] if index + 1 < len(edges) else MODEL_STOP
+        for output in PULSE_OUTPUTS:
+            before, start, end = (values[f"{output}_{edge}_{name}"] for name in ("before", "start", "end"))
+            if not rests(before, vdd, output):
+                raise spice.SpiceError(f"{output.upper()} is at {before:.3f} V before the CLK {edge} edge")
+            if not clock < start < end < following:
+                raise spice.SpiceError(
+                    f"{output.upper()} makes no whole pulse after the CLK {edge} edge at {clock * 1e9:.4f} ns "
+                    f"(start {start * 1e9:.4f} ns, end {end * 1e9:.4f} ns, next edge {following * 1e9:.4f} ns)")
+            pulses[(output, edge)] = Ends(start - clock, end - clock)
+    return pulses
+
+
+def model_bench():
+    rise = MODEL_EDGES["rise"] * 1e9
+    fall = (MODEL_EDGES["fall"] - MODEL_EDGES["rise"]) * 1e9
+    rest = (MODEL_STOP - MODEL_EDGES["fall"]) * 1e9
+    return MODEL_BENCH.format(rise=number(rise), fall=number(fall), rest=number(rest))
+
+
+def model_pulses(text):
+    """Ends of the timed model's pulses, by (output, edge), from the bench's lines of each output change.
+
+    Each output must rest at its level before every edge, and change exactly twice between that edge and the
+    next one."""
+    changes = {output: [] for output in PULSE_OUTPUTS}
+    for line_number, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        if not line or line.startswith("VCD") or "$finish" in line:
+            continue
+        match = MODEL_LINE.match(line)
+        if match is None:
+            raise spice.SpiceError(f"unreadable line {line_number} of the model's run: {line!r}")
+        output, level, moment = match.groups()
+        changes[output].append((float(moment) * 1e-9, level))
+
+    pulses = {}
+    edges = list(MODEL_EDGES.items())
+    for output, (start_direction, _) in PULSE_OUTPUTS.items():
+        resting = "0" if output == "p" else "1"
+        for index, (edge, moment) in enumerate(edges):
+            following = edges[index + 1][1] if index + 1 < len(edges) else MODEL_STOP
+            earlier = [level for when, level in changes[output] if when < moment]
+            if not earlier or earlier[-1] != resting:
+                raise spice.SpiceError(f"the model's {output.upper()} is not at {resting} before the CLK {edge} edge")
+            inside = [(when, level) for when, level in changes[output] if moment <= when < following]
+            pulse = [level for _, level in inside]
+            if pulse != [str(1 - int(resting)), resting]:
+                shown = ", ".join(f"{level} at {when * 1e9:.4f} ns" for when, level in inside) or "no change"
+                raise spice.SpiceError(f"the model's {output.upper()} makes no single pulse after the CLK {edge} "
+                                       f"edge ({shown})")
+            pulses[(output, edge)] = Ends(inside[0][0] - moment, inside[1][0] - moment)
+    return pulses
+
+
+def run_model(folder, model=MODEL):
+    """The timed model in Icarus Verilog with its specify paths, as the bench's lines."""
+    model = Path(model)
+    if not model.is_file():
+        raise spice.SpiceError(f"no timed model at {model}")
+    programs = {name: shutil.which(name) for name in ("iverilog", "vvp")}
+    absent = [name for name, program in programs.items() if program is None]
+    if absent:
+        raise spice.SpiceError(f"{' and '.join(absent)} not found on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "bench.v").write_text(model_bench())
+    steps = [[programs["iverilog"], "-gspecify", "-o", "bench.vvp", "bench.v", str(model.resolve())],
+             [programs["vvp"], "-n", "bench.vvp"]]
+    for step in steps:
+        done = subprocess.run(step, cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+        if done.returncode != 0 or done.stderr.strip():
+            detail = (done.stderr.strip() or done.stdout.strip() or "no output").splitlines()[0]
+            raise spice.SpiceError(f"{Path(step[0]).name} exited with {done.returncode}: {detail}")
+    (folder / "model.log").write_text(done.stdout)
+    return done.stdout
+
+
+def allowance(real):
+    return max(MODEL_FLOOR, MODEL_SHARE * abs(real))
+
+
+def model_errors(real, model):
+    """Each end and width of the model's pulses against the transistors', as a share of the Liberty's tolerance,
+    by name."""
+    errors = {}
+    for key in sorted(real):
+        output, edge = key
+        for name in ("start", "end", "width"):
+            measured, modelled = getattr(real[key], name), getattr(model[key], name)
+            errors[f"{output}_{edge}_{name}"] = abs(modelled - measured) / allowance(measured)
+    return errors
+
+
+def model_lines(real, model):
+    lines = []
+    for edge in MODEL_EDGES:
+        lines.append(f"width_{edge}_ps = {real[('p', edge)].width * 1e12:.2f}")
+        lines.append(f"model_width_{edge}_ps = {model[('p', edge)].width * 1e12:.2f}")
+        lines.append(f"start_{edge}_ps = {real[('p', edge)].start * 1e12:.2f}")
+        lines.append(f"model_start_{edge}_ps = {model[('p', edge)].start * 1e12:.2f}")
+    errors = model_errors(real, model)
+    lines.append(f"model_error = {max(errors.values()):.4f}")
+    return lines
+
+
+def model_main(environment=None, model=MODEL):
+    environment = os.environ if environment is None else environment
+    try:
+        setup = spice.signoff_setup(environment, ("wb_pulsegen_1",), "pulse model")
+        say(f"{setup.corner.name}: the extracted wb_pulsegen_1 in {setup.folder / 'cell'}", sys.stderr)
+        output = spice.run(assemble(model_parts(setup.corner), setup=setup), setup.folder / "cell")
+        real = real_pulses(spice.read(output), setup.corner.vdd)
+        say(f"{setup.corner.name}: the timed model {model} in {setup.folder / 'model'}", sys.stderr)
+        simulated = model_pulses(run_model(setup.folder / "model", model))
+    except spice.SpiceError as error:
+        say(f"pulse model bench failed: {error}", sys.stderr)
+        return 1
+
+    # print the figures on stdout and the worst item on stderr
+    for line in model_lines(real, simulated):
+        print(line, flush=True)
+    errors = model_errors(real, simulated)
+    worst = max(errors, key=errors.get)
+    output, edge, name = worst.split("_")
+    print(f"{setup.corner.name}: the model's worst is the {name} of {output.upper()} at the CLK {edge} edge, "
+          f"{getattr(simulated[(output, edge)], name) * 1e12:.2f} ps against {getattr(real[(output, edge)], name) * 1e12:.2f} ps",
+          file=sys.stderr, flush=True)
+    return 0
