@@ -14,7 +14,7 @@ CHARACTERISED := wb_tiehi_1 wb_tielo_1 wb_inv_1 wb_inv_2 wb_inv_4 wb_buf_1 wb_bu
 PARTS := wb_detff_1.hold_rise wb_detff_1.hold_fall wb_detff_1.setup_rise wb_detff_1.setup_fall \
          wb_detff_1.arcs wb_racestage_1.arcs wb_pulselatch_1.constraints wb_racestage_1.select wb_pufbit_1.arcs wb_pufbit_1.constraints \
          wb_pulselatch_1.arcs wb_inv_4.arcs wb_buf_4.arcs wb_inv_2.arcs wb_buf_1.arcs wb_inv_1.arcs \
-         wb_launch_1.arcs wb_pulsegen_1.pins wb_pufbit_1.leakage wb_tiehi_1.leakage wb_tielo_1.leakage
+         wb_launch_1.arcs wb_pulsegen_1.arcs wb_pulsegen_1.pins wb_pufbit_1.leakage wb_tiehi_1.leakage wb_tielo_1.leakage
 RESULTS := $(foreach part,$(PARTS),$(foreach corner,$(CORNERS),build/characterise/$(corner)/$(part).json))
 LIBS := $(foreach corner,$(CORNERS),build/views/lib/wb_$(corner).lib)
 

@@ -13,14 +13,15 @@ module wb_pulsegen_1 (
     output reg  P,
     output wire PB
 );
-    parameter real WIDTH = 0.2;
+    // P is high this long after each CLK edge; the timed model's path delays place both ends of its pulse
+    parameter real HOLD = 0.2;
 
     initial P = 1'b0;
     assign PB = ~P;
 
     always @(CLK) begin
         P = 1'b1;
-        #(WIDTH) P = 1'b0;
+        #(HOLD) P = 1'b0;
     end
 endmodule
 

@@ -493,3 +493,89 @@ def test_characterise_arbiter_constraints_race_t_against_b_rising():
     assert setup["related"] == "B" and setup["index_2"] == list(ch.constraint_slews(ch.CELLS["wb_pufbit_1"], "T"))
     assert "fall_constraint" not in setup
     assert all(abs(value * 1e-9 - 5e-12) < 2e-12 for row in setup["rise_constraint"] for value in row)
+
+
+# pulse generator
+
+def pulse_values(run, start=(120e-12, 20e-12), end=(500e-12, 70e-12), lag=40e-12, finals=(0.0, VDD)):
+    """Measurements of one pulse run: P starts and ends at (delay, 20-80% slew) from the edge's half way point,
+    and PB moves `lag` after each end of P, with a slew 10 ps shorter."""
+    meta = run.meta
+    edge = meta["start"] + ch.DELAY_THRESHOLD * meta["ramp"]
+    values = {}
+    for output, shift, shorter, directions in (("p", 0, 0, ("rise", "fall")), ("pb", lag, 10e-12, ("fall", "rise"))):
+        for (delay, slew), direction in zip((start, end), directions):
+            half = edge + delay + shift
+            slew -= shorter
+            low, high = (half - slew / 2, half + slew / 2) if direction == "rise" else (half + slew / 2, half - slew / 2)
+            values.update({f"{run.key}_{output}_{direction}_half": half, f"{run.key}_{output}_{direction}_low": low,
+                           f"{run.key}_{output}_{direction}_high": high})
+    values.update({f"{run.key}_p_final": finals[0], f"{run.key}_pb_final": finals[1]})
+    return values
+
+
+def test_characterise_generator_arcs_cover_the_grid_on_both_edges():
+    cell = ch.CELLS["wb_pulsegen_1"]
+    runs = runs_of("wb_pulsegen_1", "arcs")
+    assert len(runs) == len(cell.slews["CLK"]) * len(cell.loads) * 2
+    assert {run.meta["kind"] for run in runs} == {"rising_edge", "falling_edge"}
+    assert sorted({run.params["load"] for run in runs}) == pytest.approx([load * 1e-12 for load in cell.loads])
+    assert max(cell.loads) == 0.0025
+
+
+def test_characterise_generator_loads_p_and_pb_alike():
+    run = runs_of("wb_pulsegen_1", "arcs")[0]
+    text = ch.body(ch.CELLS["wb_pulsegen_1"], "cell.spice", "arcs")
+    assert "Xdut clk 0 0 vpwr vpwr out out_pb wb_pulsegen_1" in text
+    assert "Cload out 0 {load}" in text and "Cload_pb out_pb 0 {load}" in text
+    assert any("v(out_pb)" in line for line in run.lines)
+
+
+def test_characterise_pulse_reads_both_ends_of_p_and_pb():
+    run = runs_of("wb_pulsegen_1", "arcs")[0]
+    ends = ch.read_pulse(run, pulse_values(run))
+    assert ends[("P", "rise")] == pytest.approx((120e-12, 20e-12), abs=1e-16)
+    assert ends[("P", "fall")] == pytest.approx((500e-12, 70e-12), abs=1e-16)
+    assert ends[("PB", "fall")] == pytest.approx((160e-12, 10e-12), abs=1e-16)
+    assert ends[("PB", "rise")] == pytest.approx((540e-12, 60e-12), abs=1e-16)
+
+
+@pytest.mark.parametrize("finals", [(ch.SETTLED * VDD + 1e-3, VDD), (0.0, (1 - ch.SETTLED) * VDD - 1e-3)])
+def test_characterise_pulse_fails_when_an_output_does_not_come_back(finals):
+    run = runs_of("wb_pulsegen_1", "arcs")[0]
+    with pytest.raises(CharacteriseError, match="ends at"):
+        ch.read_pulse(run, pulse_values(run, finals=finals))
+    inside = (ch.SETTLED * VDD - 1e-3, (1 - ch.SETTLED) * VDD + 1e-3)
+    ch.read_pulse(run, pulse_values(run, finals=inside))
+
+
+@pytest.mark.parametrize("name", ["p_fall_high", "pb_rise_low"])
+def test_characterise_pulse_fails_on_crossings_out_of_order(name):
+    run = runs_of("wb_pulsegen_1", "arcs")[0]
+    values = pulse_values(run)
+    values[f"{run.key}_{name}"] = run.meta["start"]
+    with pytest.raises(CharacteriseError, match="no single whole pulse"):
+        ch.read_pulse(run, values)
+
+
+def test_characterise_pulse_fails_on_a_missing_measurement():
+    run = runs_of("wb_pulsegen_1", "arcs")[0]
+    values = pulse_values(run)
+    del values[f"{run.key}_pb_fall_half"]
+    with pytest.raises(CharacteriseError, match="missing"):
+        ch.read_pulse(run, values)
+
+
+def test_characterise_generator_tables_name_the_edge_and_each_end():
+    cell = ch.CELLS["wb_pulsegen_1"]
+    runs = runs_of("wb_pulsegen_1", "arcs")
+    values = {}
+    for run in runs:
+        late = 100e-12 if run.meta["kind"] == "falling_edge" else 0
+        values.update(pulse_values(run, start=(120e-12 + late, 20e-12), end=(500e-12 + late, 70e-12)))
+    tables = ch.results(cell, "arcs", runs, values)["tables"]
+    assert set(tables) == {f"{output}:CLK:{kind}" for output in ("P", "PB") for kind in ("rising_edge", "falling_edge")}
+    assert tables["P:CLK:falling_edge"]["cell_rise"][2][2] == pytest.approx(0.22)
+    assert tables["PB:CLK:rising_edge"]["cell_fall"][0][4] == pytest.approx(0.16)
+    assert tables["PB:CLK:rising_edge"]["cell_rise"][4][0] == pytest.approx(0.54)
+    assert tables["P:CLK:rising_edge"]["index_2"] == list(ch.GENERATOR_LOADS)

@@ -17,7 +17,7 @@ def square(rows, columns, value):
 
 def timing(cell, related, kind, value):
     entry = {"related": related, "kind": kind, "index_1": list(cell.slews[related]),
-             "index_2": list(characterise.LOADS)}
+             "index_2": list(cell.loads)}
     for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power"):
         entry[name] = square(5, 5, value)
     return entry
@@ -27,6 +27,19 @@ def pin(cell, name):
     index = list(cell.slews.get(name, cell.slews[next(iter(cell.slews))]))
     return {"index": index, "rise_capacitance": [0.002] * 5, "fall_capacitance": [0.0021] * 5,
             "rise_power": [0.001] * 5, "fall_power": [0.002] * 5}
+
+
+def pulse_tables(starts=(0.12, 0.24), ends=(0.5, 0.64), lag=0.04):
+    """Pulse tables of the generator: P starts and ends as given on the (rising, falling) edge, PB `lag` later."""
+    cell = characterise.CELLS["wb_pulsegen_1"]
+    tables = {}
+    for kind, start, end in zip(("rising_edge", "falling_edge"), starts, ends):
+        for output, delays in (("P", {"cell_rise": start, "cell_fall": end}),
+                               ("PB", {"cell_fall": start + lag, "cell_rise": end + lag})):
+            entry = timing(cell, "CLK", kind, 0.05)
+            entry.update({name: square(5, 5, value) for name, value in delays.items()})
+            tables[f"{output}:CLK:{kind}"] = {key: value for key, value in entry.items() if "power" not in key}
+    return tables
 
 
 def constraint(cell, related, rise, fall):
@@ -46,6 +59,7 @@ def results(name):
     elif cell.constant is not None:
         leakage = {"": 0.004}
     elif name == "wb_pulsegen_1":
+        tables.update(pulse_tables())
         pins["CLK"] = pin(cell, "CLK")
         leakage = {"CLK": 0.02, "!CLK": 0.01}
     elif name == "wb_pulselatch_1":
@@ -246,3 +260,61 @@ def test_liberty_refuses_an_arc_without_tables():
     entry = {"related": "T", "index_1": [0.1], "index_2": [0.01]}
     with pytest.raises(LibertyError, match="no table"):
         liberty.timing_lines(entry, "clear", "positive_unate")
+
+
+# pulse generator
+
+def generator_model():
+    return (build.ROOT / "cells" / "wb_pulsegen_1.v").read_text()
+
+
+def test_liberty_generator_times_both_ends_of_each_pulse():
+    cell = characterise.CELLS["wb_pulsegen_1"]
+    text = "\n".join(liberty.cell_lines("wb_pulsegen_1", 25.0, results("wb_pulsegen_1"), list(cell.ports)))
+    for output in ("P", "PB"):
+        body = text.split(f'pin ("{output}")')[1].split("pin (")[0]
+        assert "function" not in body and "internal_power" not in body
+        assert f"max_capacitance : {liberty.number(max(characterise.GENERATOR_LOADS))};" in body
+        for kind in ("rising_edge", "falling_edge"):
+            arc = body.split(f'timing_type : "{kind}";')[1].split("timing ()")[0]
+            assert all(f'{table} ("delay_template")' in arc
+                       for table in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"))
+    assert text.split('pin ("CLK")')[1].count("internal_power") == 1
+
+
+def test_liberty_generator_specify_gives_start_and_end_of_each_pulse():
+    text = "\n".join(liberty.specify("wb_pulsegen_1", results("wb_pulsegen_1")))
+    middle = lambda value: liberty.number(liberty.middle(square(5, 5, value)))
+    assert f"(posedge CLK => (P : CLK)) = ({middle(0.12)}, {middle(0.5)});" in text
+    assert f"(negedge CLK => (P : CLK)) = ({middle(0.24)}, {middle(0.64)});" in text
+    # PB falls first, and a path gives its rise before its fall
+    assert f"(posedge CLK => (PB : CLK)) = ({middle(0.54)}, {middle(0.16)});" in text
+
+
+@pytest.mark.parametrize("starts, ends, latest, earliest", [((0.12, 0.24), (0.5, 0.64), 0.28, 0.5),
+                                                            ((0.3, 0.1), (0.7, 0.45), 0.34, 0.45)])
+def test_liberty_generator_hold_lies_midway_between_the_last_start_and_the_first_end(starts, ends, latest, earliest):
+    data = results("wb_pulsegen_1")
+    data["tables"] = pulse_tables(starts, ends)
+    hold = liberty.pulse_hold(data)
+    shift = liberty.middle(square(5, 5, 0))
+    assert hold == pytest.approx((latest + earliest) / 2 + shift)
+    text = liberty.timed_verilog("wb_pulsegen_1", generator_model(), data, TT.name)
+    assert f"parameter real HOLD = {liberty.number(hold)};" in text
+    assert text.count("parameter real HOLD") == 1
+
+
+def test_liberty_generator_hold_refuses_a_start_after_an_end():
+    data = results("wb_pulsegen_1")
+    data["tables"] = pulse_tables(starts=(0.12, 0.46), ends=(0.5, 0.64))
+    with pytest.raises(LibertyError, match="starts a pulse at .* after one ends"):
+        liberty.pulse_hold(data)
+
+
+@pytest.mark.parametrize("times", [0, 2])
+def test_liberty_generator_model_needs_one_hold(times):
+    model = generator_model()
+    line = next(line for line in model.splitlines() if "parameter real HOLD" in line)
+    changed = model.replace(line, "\n".join([line] * times))
+    with pytest.raises(LibertyError, match=f"has {times} HOLD parameters"):
+        liberty.timed_verilog("wb_pulsegen_1", changed, results("wb_pulsegen_1"), TT.name)

@@ -925,23 +925,23 @@ def test_bench_script_exits_non_zero_outside_signoff(tmp_path):
     assert "$SIGNOFF_CORNER" in done.stderr
 
 
-# timed model bench
 
-def real_values(vdd=TT.vdd, **changes):
-    """Measurements of the extracted generator's run: pulses 180 to 530 ps after each edge, PB 100 ps later."""
-    values = {"p_last": 0.0}
-    for edge, moment in pulse.MODEL_EDGES.items():
-        values[f"clk_{edge}"] = moment
-        values.update({f"p_{edge}_start": moment + 180e-12, f"p_{edge}_end": moment + 530e-12, f"p_{edge}_before": 0.0,
-                       f"pb_{edge}_start": moment + 280e-12, f"pb_{edge}_end": moment + 630e-12,
-                       f"pb_{edge}_before": vdd})
+# timing bench of the Liberty and the timed model
+
+def timing_log():
+    # the measurements of signoff sim signoff/wb_cells.toml pulse_model --corner tt_025C_1v80
+    return (INPUTS / "pulse_model_cell_tt_stdout.txt").read_text()
+
+
+def timing_values(**changes):
+    values = spice.read(timing_log())
     values.update(changes)
     return values
 
 
-def model_log(p=(0.18, 0.53), pb=(0.28, 0.63), extra=""):
-    """Lines of the model's run, with a pulse at power-up as CLK leaves x, and one after each edge (ns)."""
-    lines = ["p 1 0.1000", "pb 0 0.1500", "p 0 0.4000", "pb 1 0.4500"]
+def model_log(p=(0.127, 0.506), pb=(0.167, 0.592), extra=""):
+    """Lines of the model's run: a pulse at power-up as CLK leaves x, and one after each edge (ns)."""
+    lines = ["p 1 0.1270", "pb 0 0.1670", "p 0 0.5060", "pb 1 0.5920"]
     for moment in pulse.MODEL_EDGES.values():
         edge = moment * 1e9
         lines += [f"p 1 {edge + p[0]:.4f}", f"pb 0 {edge + pb[0]:.4f}", f"p 0 {edge + p[1]:.4f}",
@@ -949,16 +949,36 @@ def model_log(p=(0.18, 0.53), pb=(0.28, 0.63), extra=""):
     return "\n".join(lines) + "\n" + extra + "bench.v:11: $finish called at 10000 (1ps)\n"
 
 
-def test_real_pulses_from_the_crossings():
-    pulses = pulse.real_pulses(real_values(), TT.vdd)
-    assert pulses[("p", "rise")].start == pytest.approx(180e-12)
-    assert pulses[("p", "fall")].width == pytest.approx(350e-12)
-    assert pulses[("pb", "fall")].end == pytest.approx(630e-12)
+def test_timing_points_are_the_middle_and_one_between():
+    points = pulse.table_points()
+    assert points["mid"] == pytest.approx((0.1e-9, 1.5e-15))
+    assert points["between"] == pytest.approx((0.15e-9, 1.75e-15))
 
 
-@pytest.mark.parametrize("name", ["p_last", "clk_fall", "pb_rise_end", "p_fall_before"])
+def test_timing_deck_drives_each_point():
+    title, body, control = pulse.timing_parts(TT)
+    for point, (slew, load) in pulse.table_points().items():
+        ramp = slew / 0.6
+        assert f"Cp_{point} p_{point} 0 {pulse.number(load)}\n" in body
+        assert f"Cpb_{point} pb_{point} 0 {pulse.number(load)}\n" in body
+        assert f" {pulse.exact(pulse.MODEL_EDGES['rise'] - ramp / 2)} 0 " in body
+        assert f"Xgen_{point} clk_{point} 0 0 vpwr vpwr p_{point} pb_{point} wb_pulsegen_1\n" in body
+    assert "meas tran mid_pb_fall_start_half when v(pb_mid)=0.9 fall=1 td=" in control
+    assert "meas tran between_p_rise_end_low when v(p_between)=0.36 fall=1 td=" in control
+
+
+def test_real_pulses_from_the_tt_log():
+    pulses = pulse.real_pulses(timing_values(), TT.vdd)
+    assert len(pulses) == 8
+    middle = pulses[("mid", "p", "rise")]
+    assert round(middle.start * 1e12, 2) == 126.67 and round(middle.width * 1e12, 2) == 379.23
+    assert round(pulses[("mid", "pb", "fall")].end * 1e12, 2) == 725.62
+    assert round(pulses[("between", "p", "fall")].start_slew * 1e12, 2) == 74.98
+
+
+@pytest.mark.parametrize("name", ["mid_p_last", "between_clk_fall", "mid_pb_rise_end_high", "between_p_fall_before"])
 def test_real_pulses_fail_on_a_missing_measurement(name):
-    values = real_values()
+    values = timing_values()
     del values[name]
     with pytest.raises(SpiceError, match=f"missing measurement.*{name}"):
         pulse.real_pulses(values, TT.vdd)
@@ -966,31 +986,32 @@ def test_real_pulses_fail_on_a_missing_measurement(name):
 
 @pytest.mark.parametrize("output, inside, past", [("p", 0.18, 0.1801), ("pb", 1.62, 1.6199)])
 def test_real_pulses_need_the_output_at_rest_just_inside_the_settled_share(output, inside, past):
-    pulse.real_pulses(real_values(**{f"{output}_rise_before": inside}), TT.vdd)
-    with pytest.raises(SpiceError, match=f"{output.upper()} is at"):
-        pulse.real_pulses(real_values(**{f"{output}_rise_before": past}), TT.vdd)
+    pulse.real_pulses(timing_values(**{f"mid_{output}_rise_before": inside}), TT.vdd)
+    with pytest.raises(SpiceError, match=f"mid: {output.upper()} is at"):
+        pulse.real_pulses(timing_values(**{f"mid_{output}_rise_before": past}), TT.vdd)
 
 
 def test_real_pulses_fail_when_p_does_not_return_low():
-    with pytest.raises(SpiceError, match="P ends the run"):
-        pulse.real_pulses(real_values(p_last=0.5), TT.vdd)
+    with pytest.raises(SpiceError, match="between: P ends the run"):
+        pulse.real_pulses(timing_values(between_p_last=0.5), TT.vdd)
 
 
 @pytest.mark.parametrize("name, moment", [
-    ("p_rise_end", pulse.MODEL_EDGES["fall"] + 1e-12),  # past the next edge
-    ("p_rise_start", pulse.MODEL_EDGES["rise"] - 1e-12),  # before its own edge
-    ("pb_fall_end", pulse.MODEL_EDGES["fall"] + 100e-12),  # before its start
+    ("mid_p_rise_end_low", pulse.MODEL_EDGES["fall"] + 1e-12),  # past the next edge
+    ("mid_p_rise_start_low", pulse.MODEL_EDGES["rise"] - 1e-12),  # before its own edge
+    ("between_pb_fall_end_half", pulse.MODEL_EDGES["fall"] + 200e-12),  # before its start
+    ("mid_pb_rise_start_low", 2.1e-9),  # the start's crossings out of order
 ])
-def test_real_pulses_fail_on_a_pulse_out_of_its_window(name, moment):
+def test_real_pulses_fail_on_crossings_out_of_a_whole_pulse(name, moment):
     with pytest.raises(SpiceError, match="no whole pulse"):
-        pulse.real_pulses(real_values(**{name: moment}), TT.vdd)
+        pulse.real_pulses(timing_values(**{name: moment}), TT.vdd)
 
 
-def test_model_pulses_from_the_log():
-    pulses = pulse.model_pulses(model_log())
-    assert pulses[("p", "rise")].start == pytest.approx(180e-12)
-    assert pulses[("p", "fall")].width == pytest.approx(350e-12)
-    assert pulses[("pb", "rise")].start == pytest.approx(280e-12)
+def test_model_pulses_from_the_tt_log():
+    pulses = pulse.model_pulses((INPUTS / "pulse_model_model_tt.txt").read_text())
+    assert pulses[("p", "rise")].start == pytest.approx(127e-12)
+    assert pulses[("p", "fall")].width == pytest.approx(396e-12)
+    assert pulses[("pb", "fall")].start == pytest.approx(284e-12)
 
 
 def test_model_pulses_take_a_change_at_the_edge_as_a_start_of_zero():
@@ -1000,28 +1021,26 @@ def test_model_pulses_take_a_change_at_the_edge_as_a_start_of_zero():
 
 
 def test_model_pulses_fail_on_a_swallowed_pulse():
-    text = "\n".join(line for line in model_log().splitlines() if not line.startswith("p ") or line.startswith("p 1 0.1")
-                     or line.startswith("p 0 0.4"))
-    with pytest.raises(SpiceError, match="P makes no single pulse"):
-        pulse.model_pulses(text)
+    kept = [line for line in model_log().splitlines() if not line.startswith(("p 1 2.", "p 0 2."))]
+    with pytest.raises(SpiceError, match="P makes no single pulse after the CLK rise edge \\(no change\\)"):
+        pulse.model_pulses("\n".join(kept))
 
 
 def test_model_pulses_fail_on_a_second_pulse():
-    extra = "p 1 3.0000\np 0 3.1000\n"
+    text = model_log(extra="p 1 3.0000\np 0 3.1000\n")
     with pytest.raises(SpiceError, match="P makes no single pulse after the CLK rise edge"):
-        pulse.model_pulses(model_log().replace("bench.v", extra + "bench.v"))
-
-
-def test_model_pulses_fail_when_an_output_is_not_at_rest_before_an_edge():
-    text = model_log().replace("p 0 0.4000", "p x 0.4000")
-    with pytest.raises(SpiceError, match="P is not at 0 before the CLK rise edge"):
         pulse.model_pulses(text)
 
 
-@pytest.mark.parametrize("line", ["p 1 2.18ns", "q 1 2.1800", "p 1", "warning: something"])
+def test_model_pulses_fail_when_an_output_is_not_at_rest_before_an_edge():
+    with pytest.raises(SpiceError, match="P is not at 0 before the CLK rise edge"):
+        pulse.model_pulses(model_log().replace("p 0 0.5060", "p x 0.5060"))
+
+
+@pytest.mark.parametrize("line", ["p 1 2.127ns", "q 1 2.1270", "p 1", "warning: something"])
 def test_model_pulses_fail_on_a_garbled_line(line):
     with pytest.raises(SpiceError, match="unreadable line 5"):
-        pulse.model_pulses(model_log().replace("p 1 2.1800", line))
+        pulse.model_pulses(model_log().replace("p 1 2.1270", line))
 
 
 @pytest.mark.parametrize("real, error, share", [
@@ -1030,25 +1049,119 @@ def test_model_pulses_fail_on_a_garbled_line(line):
     (400e-12, 20e-12, 1.0),  # 5% above it
     (400e-12, 20.1e-12, 1.005),
 ])
-def test_model_errors_just_at_and_past_the_tolerance(real, error, share):
+def test_timing_errors_just_at_and_past_the_tolerance(real, error, share):
     for sign in (1, -1):
         real_ends = {("p", "rise"): pulse.Ends(real, 2 * real)}
-        model_ends = {("p", "rise"): pulse.Ends(real + sign * error, 2 * real)}
-        errors = pulse.model_errors(real_ends, model_ends)
+        other = {("p", "rise"): pulse.Ends(real + sign * error, 2 * real)}
+        errors = pulse.timing_errors(real_ends, other, ("start", "end"))
         assert errors["p_rise_start"] == pytest.approx(share)
         assert errors["p_rise_end"] == 0
 
 
+def test_model_errors_take_the_middle_point_only():
+    real = {(point, "p", "rise"): pulse.Ends(100e-12, 400e-12) for point in ("mid", "between")}
+    real[("between", "p", "rise")] = pulse.Ends(300e-12, 900e-12)
+    errors = pulse.model_errors(real, {("p", "rise"): pulse.Ends(100e-12, 400e-12)})
+    assert errors == {"p_rise_start": 0, "p_rise_end": 0, "p_rise_width": 0}
+
+
+def equal_views(real):
+    liberty = dict(real)
+    model = {(output, edge): real[("mid", output, edge)] for _, output, edge in real}
+    return liberty, model
+
+
+@pytest.mark.parametrize("larger, smaller", [(("between", "pb", "rise"), ("mid", "p", "fall")),
+                                             (("mid", "p", "fall"), ("between", "pb", "rise"))])
+def test_timing_lines_take_the_worst_liberty_item(larger, smaller):
+    real = pulse.real_pulses(timing_values(), TT.vdd)
+    liberty, model = equal_views(real)
+    for key, share in ((larger, 3), (smaller, 2)):
+        ends = real[key]
+        liberty[key] = pulse.Ends(ends.start, ends.end, ends.start_slew,
+                                  ends.end_slew + share * pulse.allowance(ends.end_slew))
+    lines = pulse.timing_lines(real, liberty, model)
+    assert "liberty_error = 3.0000" in lines and "model_error = 0.0000" in lines
+
+
 @pytest.mark.parametrize("larger, smaller", [(("pb", "rise"), ("p", "fall")), (("p", "fall"), ("pb", "rise"))])
-def test_model_lines_take_the_worst_item(larger, smaller):
-    real = {(output, edge): pulse.Ends(200e-12, 550e-12) for output in pulse.PULSE_OUTPUTS for edge in pulse.MODEL_EDGES}
-    model = dict(real)
-    # widths 30 ps and 20 ps long, against a tolerance of 17.5 ps
-    model[larger] = pulse.Ends(200e-12, 580e-12)
-    model[smaller] = pulse.Ends(200e-12, 570e-12)
-    lines = pulse.model_lines(real, model)
-    assert "model_error = 1.7143" in lines
-    assert "model_width_rise_ps = 350.00" in lines
+def test_timing_lines_take_the_worst_model_item(larger, smaller):
+    real = pulse.real_pulses(timing_values(), TT.vdd)
+    liberty, model = equal_views(real)
+    for key, error in ((larger, 30e-12), (smaller, 20e-12)):
+        model[key] = pulse.Ends(model[key].start, model[key].end + error)
+    lines = pulse.timing_lines(real, liberty, model)
+    # the width, 30 ps long, has the tightest tolerance of the three figures that move
+    width = real[("mid",) + larger].width
+    assert f"model_error = {30e-12 / (0.05 * width):.4f}" in lines
+
+
+def test_timing_lines_leave_out_the_model_where_it_is_not_run():
+    real = pulse.real_pulses(timing_values(), TT.vdd)
+    lines = pulse.timing_lines(real, equal_views(real)[0])
+    assert [line.split(" = ")[0] for line in lines] == ["width_rise_ps", "width_fall_ps", "liberty_error"]
+
+
+LIBERTY_CELL = """library ("x") {
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  leakage_power_unit : "1nW";
+  capacitive_load_unit (1, "pf");
+  lu_table_template ("delay_template") {
+    variable_1 : "input_net_transition";
+    variable_2 : "total_output_net_capacitance";
+  }
+  cell ("wb_pulsegen_1") {
+%s
+  }
+}
+"""
+
+
+def liberty_pin(name, first, second):
+    """A pin whose tables on both edges are first + 1000*slew + 10000*load (ns, pF), and second + the same."""
+    lines = [f'    pin ("{name}") {{']
+    for kind in ("rising_edge", "falling_edge"):
+        lines += ["      timing () {", '        related_pin : "CLK";', f'        timing_type : "{kind}";']
+        for table, base in (("cell_rise", first), ("rise_transition", 0.05), ("cell_fall", second),
+                            ("fall_transition", 0.06)):
+            rows = ", ".join('"' + ", ".join(f"{base + slew + 10 * load:.6f}" for load in (0.001, 0.002)) + '"'
+                             for slew in (0.05, 0.2))
+            lines += [f'        {table} ("delay_template") {{', '          index_1("0.05, 0.2");',
+                      '          index_2("0.001, 0.002");', f"          values({rows});", "        }"]
+        lines.append("      }")
+    return lines + ["    }"]
+
+
+def test_liberty_pulses_interpolate_each_point(tmp_path):
+    path = tmp_path / "pulse.lib"
+    path.write_text(LIBERTY_CELL % "\n".join(liberty_pin("P", 0.1, 0.5) + liberty_pin("PB", 0.6, 0.2)))
+    pulses = pulse.liberty_pulses(path)
+    for point, (slew, load) in pulse.table_points().items():
+        gain = slew * 1e9 + 10 * load * 1e12
+        assert pulses[(point, "p", "rise")].start == pytest.approx((0.1 + gain) * 1e-9)
+        assert pulses[(point, "p", "fall")].end == pytest.approx((0.5 + gain) * 1e-9)
+        # PB's pulse starts with its fall and ends with its rise
+        assert pulses[(point, "pb", "rise")].start == pytest.approx((0.2 + gain) * 1e-9)
+        assert pulses[(point, "pb", "rise")].end_slew == pytest.approx((0.05 + gain) * 1e-9)
+
+
+def test_liberty_pulses_fail_without_an_arc(tmp_path):
+    path = tmp_path / "pulse.lib"
+    path.write_text(LIBERTY_CELL % "\n".join(liberty_pin("P", 0.1, 0.5)))
+    with pytest.raises(SpiceError, match="no pin PB"):
+        pulse.liberty_pulses(path)
+
+
+def test_liberty_pulses_fail_without_the_file(tmp_path):
+    with pytest.raises(SpiceError, match="no Liberty file"):
+        pulse.liberty_pulses(tmp_path / "absent.lib")
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_liberty_pulses_of_the_committed_libraries(corner):
+    pulses = pulse.liberty_pulses(pulse.LIBERTY / f"wb_{corner}.lib")
+    assert all(0 < ends.start < ends.end for ends in pulses.values())
 
 
 def test_run_model_fails_without_the_model(tmp_path):
@@ -1069,11 +1182,41 @@ def test_run_model_fails_on_a_model_that_does_not_compile(tmp_path):
         pulse.run_model(tmp_path / "run", broken)
 
 
-def test_model_deck_drives_the_table_point():
-    slew, load = pulse.table_point()
-    title, body, control = pulse.model_parts(TT)
-    ramp = slew / 0.6
-    assert f"Cp p 0 {pulse.number(load)}\n" in body and f"Cpb pb 0 {pulse.number(load)}\n" in body
-    assert f"{pulse.exact(pulse.MODEL_EDGES['rise'] - ramp / 2)} 0 " in body
-    assert "meas tran pb_fall_start when v(pb)=0.9 fall=1 td=" in control
-    assert "meas tran p_fall_end when v(p)=0.9 fall=1 td=" in control
+def test_run_model_of_the_committed_model_gives_one_pulse_an_edge(tmp_path):
+    pulses = pulse.model_pulses(pulse.run_model(tmp_path, pulse.MODEL))
+    assert all(0 < ends.start < ends.end for ends in pulses.values())
+
+
+def timing_environment(tmp_path):
+    """Settings of the timing bench, with the tt models and the generator's schematic in place of its extracted
+    netlist."""
+    header = f'* tt_025C_1v80\n.include "{spice.section("tt")}"\n.temp 25\n.param vdd=1.8\n'
+    return bench_environment(tmp_path, header, (pulse.CELLS / "wb_pulsegen_1.spice").read_text())
+
+
+def test_model_main_prints_every_figure_at_the_model_corner(tmp_path, capsys):
+    assert pulse.model_main(timing_environment(tmp_path)) == 0
+    printed = capsys.readouterr()
+    names = [line.split(" = ")[0] for line in printed.out.splitlines()]
+    assert names == ["width_rise_ps", "width_fall_ps", "liberty_error", "model_width_rise_ps", "model_width_fall_ps",
+                     "model_error"]
+    assert "the timed model's worst figure is" in printed.err
+
+
+def test_model_main_runs_no_model_at_another_corner(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(pulse, "MODEL_CORNER", "nokit_corner")
+    assert pulse.model_main(timing_environment(tmp_path)) == 0
+    assert "model_error" not in capsys.readouterr().out
+    assert not (tmp_path / "model").exists()
+
+
+def test_model_main_fails_without_the_corner_liberty(tmp_path, capsys):
+    assert pulse.model_main(timing_environment(tmp_path), liberty=tmp_path) == 1
+    assert "pulse model bench failed: no Liberty file" in capsys.readouterr().err
+
+
+def test_model_main_fails_without_its_settings(tmp_path, capsys):
+    environment = signoff_environment(tmp_path)
+    del environment["SIGNOFF_HEADER"]
+    assert pulse.model_main(environment) == 1
+    assert "$SIGNOFF_HEADER not set" in capsys.readouterr().err

@@ -14,15 +14,22 @@ module wb_pulsegen_1 (
     output reg  P,
     output wire PB
 );
-    parameter real WIDTH = 0.2;
+    // P is high this long after each CLK edge; the timed model's path delays place both ends of its pulse
+    parameter real HOLD = 0.394973;
 
     initial P = 1'b0;
     assign PB = ~P;
 
     always @(CLK) begin
         P = 1'b1;
-        #(WIDTH) P = 1'b0;
+        #(HOLD) P = 1'b0;
     end
+    specify
+        (posedge CLK => (P : CLK)) = (0.126622, 0.506051);
+        (posedge CLK => (PB : CLK)) = (0.591994, 0.167195);
+        (negedge CLK => (P : CLK)) = (0.243616, 0.639579);
+        (negedge CLK => (PB : CLK)) = (0.725681, 0.283895);
+    endspecify
 endmodule
 
 `default_nettype wire

@@ -28,6 +28,8 @@ SLEWS = (0.01, 0.04, 0.15, 0.5, 1.5)
 LOADS = (0.0005, 0.002, 0.006, 0.02, 0.06)
 CONSTRAINT_LOAD = 0.006
 PIN_LOAD = 0.002  # load on the output while input pins are characterised
+# wb_pulsegen_1 is sized for one wb_pulselatch_1, whose P takes 1.2 fF, so its grid spans that load with its wire
+GENERATOR_LOADS = (0.0005, 0.001, 0.0015, 0.002, 0.0025)
 CAPACITANCE_SLEW = 1  # index of the input slew at which pin capacitance is taken
 
 # bench timing (s)
@@ -145,7 +147,7 @@ CELLS = {
         ),
         Cell(
             "wb_pulsegen_1", ("CLK", "VGND", "VNB", "VPB", "VPWR", "P", "PB"), ("CLK",), "P",
-            {"CLK": (0.01, 0.04, 0.1, 0.2, 0.4)}, parts=("pins",),
+            {"CLK": (0.01, 0.04, 0.1, 0.2, 0.4)}, parts=("arcs", "pins"), loads=GENERATOR_LOADS, outputs=("PB",),
         ),
         Cell(
             "wb_detff_1", ("CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"), ("CLK", "D"), "Q", flop_slews(),
@@ -316,6 +318,22 @@ def edge_run(key, vdd, table, params, edge, direction, load, index, out="out"):
     meta = {"table": table, "direction": direction, "index": index, "load": load, "start": start,
             "ramp": duration, "stop": stop, "vdd": vdd}
     return Run(key, "edge", stop, dict(params, load=load), meta, lines)
+
+
+def pulse_run(key, vdd, params, edge, kind, load, index):
+    """Times both ends of the pulse that one CLK edge, (start, ramp), makes on P (node out) and PB."""
+    start, duration = edge
+    stop = start + duration + SETTLE
+    lines = []
+    for output in ("P", "PB"):
+        node = f"out_{output.lower()}" if output == "PB" else "out"
+        for direction in ("rise", "fall"):
+            for name, share in (("half", DELAY_THRESHOLD), ("low", SLEW_LOWER), ("high", SLEW_UPPER)):
+                lines.append(crossing(f"{key}_{output.lower()}_{direction}_{name}", node, share * vdd, direction,
+                                      start))
+        lines.append(f"meas tran {key}_{output.lower()}_final find v({node}) at={number(stop)}")
+    meta = {"kind": kind, "index": index, "load": load, "start": start, "ramp": duration, "stop": stop, "vdd": vdd}
+    return Run(key, "pulse", stop, dict(params, load=load), meta, lines)
 
 
 def pin_run(key, vdd, pin, complements, params, edge, direction, index, output_level):
@@ -890,7 +908,7 @@ def flop_hold_run(cell, vdd, edge, clock, again, early, c_ramp, d_ramp, index, v
 
 
 def generator_plan(cell, vdd):
-    """Pulse generator: the clock pin and leakage; its pulse is judged by the pulse bench."""
+    """Pulse generator: the clock pin and leakage."""
     runs = []
     for slew_index, slew in enumerate(cell.slews["CLK"]):
         duration = ramp(slew * 1e-9)
@@ -905,9 +923,25 @@ def generator_plan(cell, vdd):
     return runs
 
 
+def generator_arcs_plan(cell, vdd):
+    """Pulse generator: the start and end of the pulse on P and PB after each CLK edge, over the slew and load
+    grid. An edge of the other direction OPEN before prepares the clock, so that its own pulse has ended."""
+    runs = []
+    for slew_index, slew in enumerate(cell.slews["CLK"]):
+        duration = ramp(slew * 1e-9)
+        start = QUIET + PREPARE_RAMP + OPEN
+        for edge, clock in (("rise", 1), ("fall", 0)):
+            params = stimulus(start + duration + SETTLE,
+                              clk=(clock, [(QUIET, PREPARE_RAMP, 1 - clock), (start, duration, clock)]))
+            for load_index, load in enumerate(cell.loads):
+                runs.append(pulse_run(f"pulse_{edge}_{slew_index}_{load_index}", vdd, params, (start, duration),
+                                      f"{EDGE_NAMES[edge]}_edge", load * 1e-12, [slew_index, load_index]))
+    return runs
+
+
 def plan(cell, part, vdd):
-    if cell.name == "wb_pulsegen_1" and part == "pins":
-        return generator_plan(cell, vdd)
+    if cell.name == "wb_pulsegen_1":
+        return {"arcs": generator_arcs_plan, "pins": generator_plan}[part](cell, vdd)
     if cell.sense and part == "arcs":
         return gate_plan(cell, vdd)
     if cell.constant is not None and part == "leakage":
@@ -1011,6 +1045,37 @@ def read_edge(run, values):
     return delay, slew, energy / meta.get("switching", 1)
 
 
+# each output's crossings of one pulse in time order, and the edge of each end: P rises first, PB falls first
+PULSE_ORDER = {
+    "P": (("rise", "low"), ("rise", "half"), ("rise", "high"), ("fall", "high"), ("fall", "half"), ("fall", "low")),
+    "PB": (("fall", "high"), ("fall", "half"), ("fall", "low"), ("rise", "low"), ("rise", "half"), ("rise", "high")),
+}
+
+
+def read_pulse(run, values):
+    """Delay and slew of each end of the pulse, by (output, direction).
+
+    Each output must cross its thresholds in the order of one whole pulse and end at its resting rail, P low and
+    PB high."""
+    key, meta = run.key, run.meta
+    ends = {}
+    for output, order in PULSE_ORDER.items():
+        name = output.lower()
+        crossings = require(values, [f"{key}_{name}_{direction}_{level}" for direction, level in order])
+        [final] = require(values, [f"{key}_{name}_final"])
+        check_final(run, final, output == "PB")
+        if crossings != sorted(crossings):
+            shown = ", ".join(f"{direction} {level} {moment * 1e9:.4f} ns"
+                              for (direction, level), moment in zip(order, crossings))
+            raise CharacteriseError(f"{key}: {output} makes no single whole pulse ({shown})")
+        moments = dict(zip(order, crossings))
+        for direction in ("rise", "fall"):
+            delay = moments[(direction, "half")] - (meta["start"] + DELAY_THRESHOLD * meta["ramp"])
+            slew = abs(moments[(direction, "high")] - moments[(direction, "low")])
+            ends[(output, direction)] = (delay, slew)
+    return ends
+
+
 def read_pin(run, values):
     key, meta = run.key, run.meta
     charge, final = require(values, [f"{key}_charge", f"{key}_final"])
@@ -1090,6 +1155,14 @@ def results(cell, part, runs, values):
                                 (f"{meta['direction']}_power", energy * 1e12)):
                 points = table.setdefault(name, grid((len(cell.slews[related]), len(cell.loads))))
                 points[i][j] = value if points[i][j] is None else max(points[i][j], value)
+        elif run.kind == "pulse":
+            i, j = meta["index"]
+            for (output, direction), (delay, slew) in read_pulse(run, values).items():
+                table = tables.setdefault(f"{output}:CLK:{meta['kind']}", {
+                    "related": "CLK", "kind": meta["kind"], "index_1": list(cell.slews["CLK"]),
+                    "index_2": list(cell.loads)})
+                for name, value in ((f"cell_{direction}", delay * 1e9), (f"{direction}_transition", slew * 1e9)):
+                    table.setdefault(name, grid((len(cell.slews["CLK"]), len(cell.loads))))[i][j] = value
         elif run.kind == "pin":
             charges, energy = read_pin(run, values)
             index = meta["index"]

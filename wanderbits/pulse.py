@@ -13,7 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import characterise, spice
+from . import characterise, crosscheck, spice
 
 CELLS = spice.ROOT / "cells"
 RUNS = spice.RUNS / "pulse"
@@ -742,26 +742,30 @@ if __name__ == "__main__":
     sys.exit(main())
 
 
-# Timed model against the extracted generator
+# Liberty and timed model of the generator against its extracted netlist
 
-# CLK edges (50% points) of the model bench; each pulse must end before the next edge
+# CLK edges (50% points) of the timing bench; each pulse must end before the next edge
 MODEL_EDGES = {"rise": 2e-9, "fall": 6e-9}
 MODEL_STOP = 10e-9
 MODEL_STEP = 2e-12
 MODEL = spice.ROOT / "verilog" / "wb_pulsegen_1.v"
-# the Liberty's own tolerance: a delay is right within 5% or 2 ps
+LIBERTY = spice.ROOT / "lib"
+# the corner whose middle table points the timed models carry
+MODEL_CORNER = "tt_025C_1v80"
+# the Liberty's own tolerance: a delay or slew is right within 5% or 2 ps
 MODEL_SHARE = 0.05
 MODEL_FLOOR = 2e-12
 # ends of the pulse on each output: (the start's direction, the end's direction)
 PULSE_OUTPUTS = {"p": ("rise", "fall"), "pb": ("fall", "rise")}
+THRESHOLDS = {"half": characterise.DELAY_THRESHOLD, "low": characterise.SLEW_LOWER, "high": characterise.SLEW_UPPER}
+ENDS = ("start", "end")
 
-MODEL_DECK = """
-* supply, and CLK with straight ramps of the table's slew, whose 50% points are the edges
-Vpwr vpwr 0 {{vdd}}
-Vclk clk 0 PWL({clock})
-Xgen clk 0 0 vpwr vpwr p pb wb_pulsegen_1
-Cp p 0 {load}
-Cpb pb 0 {load}
+TIMING_POINT = """
+* {point}: CLK with straight ramps of {slew} s (20% to 80%), whose 50% points are the edges, and {load} F on P and PB
+Vclk_{point} clk_{point} 0 PWL({clock})
+Xgen_{point} clk_{point} 0 0 vpwr vpwr p_{point} pb_{point} wb_pulsegen_1
+Cp_{point} p_{point} 0 {load}
+Cpb_{point} pb_{point} 0 {load}
 """
 
 MODEL_BENCH = """`timescale 1ns / 1ps
@@ -786,23 +790,32 @@ MODEL_LINE = re.compile(r"^(p|pb) ([01xz]) (-?\d+\.\d+)$")
 
 @dataclass
 class Ends:
-    """Start and end of the pulse on one output after one CLK edge, from the edge's 50% point (s)."""
+    """One pulse on one output after one CLK edge: its start and end from the edge's 50% point, and the
+    transition (20% to 80%) of each, where known (s)."""
     start: float
     end: float
+    start_slew: float = None
+    end_slew: float = None
 
     @property
     def width(self):
         return self.end - self.start
 
 
-def table_point():
-    """CLK slew (20% to 80%) and output load of the middle table point, which the timed model carries."""
+def table_points():
+    """CLK slew (20% to 80%, s) and load (F) of the middle table point, which the timed model carries, and of
+    a point midway between it and the next slew and load up the grid."""
     cell = characterise.CELLS["wb_pulsegen_1"]
     slews, loads = cell.slews["CLK"], cell.loads
-    return slews[len(slews) // 2] * 1e-9, loads[len(loads) // 2] * 1e-12
+    middle = len(slews) // 2, len(loads) // 2
+    return {
+        "mid": (slews[middle[0]] * 1e-9, loads[middle[1]] * 1e-12),
+        "between": ((slews[middle[0]] + slews[middle[0] + 1]) / 2 * 1e-9,
+                    (loads[middle[1]] + loads[middle[1] + 1]) / 2 * 1e-12),
+    }
 
 
-def model_clock(vdd, slew):
+def timing_clock(vdd, slew):
     duration = characterise.ramp(slew)
     points = ["0 0"]
     for edge, moment in MODEL_EDGES.items():
@@ -811,23 +824,26 @@ def model_clock(vdd, slew):
     return " ".join(points)
 
 
-def model_parts(corner):
-    """Title, circuit and control lines of the run of the extracted generator."""
-    slew, load = table_point()
-    half = number(corner.vdd / 2)
-    body = MODEL_DECK.format(clock=model_clock(corner.vdd, slew), load=number(load))
+def timing_parts(corner):
+    """Title, circuit and control lines of the run of the extracted generator at each table point."""
+    body = ["Vpwr vpwr 0 {vdd}"]
     control = ["set numdgt=12", f"tran 1p {number(MODEL_STOP)} 0 {number(MODEL_STEP)}"]
-    for edge, moment in MODEL_EDGES.items():
-        after = moment - characterise.ramp(slew) / 2
-        control.append(f"meas tran clk_{edge} when v(clk)={half} {edge}=1")
-        for output, directions in PULSE_OUTPUTS.items():
-            for end, direction in zip(("start", "end"), directions):
-                control.append(f"meas tran {output}_{edge}_{end} when v({output})={half} {direction}=1 "
-                               f"td={exact(after)}")
-            control.append(f"meas tran {output}_{edge}_before find v({output}) at={exact(after)}")
-    control.append(f"meas tran p_last find v(p) at={number(MODEL_STOP)}")
-    title = f"wb_pulsegen_1 at the table point of its timed model, {corner.name}"
-    return title, body.strip() + "\n", "\n".join(control)
+    for point, (slew, load) in table_points().items():
+        body.append(TIMING_POINT.format(point=point, slew=number(slew), load=number(load),
+                                        clock=timing_clock(corner.vdd, slew)).strip())
+        for edge, moment in MODEL_EDGES.items():
+            after = moment - characterise.ramp(slew) / 2
+            control.append(f"meas tran {point}_clk_{edge} when v(clk_{point})={number(corner.vdd / 2)} {edge}=1")
+            for output, directions in PULSE_OUTPUTS.items():
+                node = f"{output}_{point}"
+                for end, direction in zip(ENDS, directions):
+                    for level, share in THRESHOLDS.items():
+                        control.append(f"meas tran {point}_{output}_{edge}_{end}_{level} when "
+                                       f"v({node})={number(share * corner.vdd)} {direction}=1 td={exact(after)}")
+                control.append(f"meas tran {point}_{output}_{edge}_before find v({node}) at={exact(after)}")
+        control.append(f"meas tran {point}_p_last find v(p_{point}) at={number(MODEL_STOP)}")
+    title = f"wb_pulsegen_1 at two points of its tables, {corner.name}"
+    return title, "\n\n".join(body) + "\n", "\n".join(control)
 
 
 def rests(level, vdd, output):
@@ -837,31 +853,73 @@ def rests(level, vdd, output):
 
 
 def real_pulses(values, vdd):
-    """Ends of the extracted generator's pulses, by (output, edge); each lies whole between its edge and the
-    next one, on an output that rested before it."""
-    names = ["p_last"] + [f"clk_{edge}" for edge in MODEL_EDGES]
-    names += [f"{output}_{edge}_{end}" for output in PULSE_OUTPUTS for edge in MODEL_EDGES
-              for end in ("start", "end", "before")]
+    """Pulses of the extracted generator, by (point, output, edge).
+
+    Each output rests before each edge, crosses its thresholds in the order of one whole pulse, and ends that
+    pulse before the next edge."""
+    names = []
+    for point in table_points():
+        names += [f"{point}_p_last"] + [f"{point}_clk_{edge}" for edge in MODEL_EDGES]
+        names += [f"{point}_{output}_{edge}_{end}_{level}" for output in PULSE_OUTPUTS for edge in MODEL_EDGES
+                  for end in ENDS for level in THRESHOLDS]
+        names += [f"{point}_{output}_{edge}_before" for output in PULSE_OUTPUTS for edge in MODEL_EDGES]
     missing = [name for name in names if name not in values]
     if missing:
         raise spice.SpiceError(f"missing measurement(s): {', '.join(missing[:4])}")
-    if not rests(values["p_last"], vdd, "p"):
-        raise spice.SpiceError(f"P ends the run at {values['p_last']:.3f} V, not low")
 
     pulses = {}
     edges = list(MODEL_EDGES)
-    for index, edge in enumerate(edges):
-        clock = values[f"clk_{edge}"]
-        following = values[f"clk_{edges[index + 1]}"] if index + 1 < len(edges) else MODEL_STOP
-        for output in PULSE_OUTPUTS:
-            before, start, end = (values[f"{output}_{edge}_{name}"] for name in ("before", "start", "end"))
-            if not rests(before, vdd, output):
-                raise spice.SpiceError(f"{output.upper()} is at {before:.3f} V before the CLK {edge} edge")
-            if not clock < start < end < following:
-                raise spice.SpiceError(
-                    f"{output.upper()} makes no whole pulse after the CLK {edge} edge at {clock * 1e9:.4f} ns "
-                    f"(start {start * 1e9:.4f} ns, end {end * 1e9:.4f} ns, next edge {following * 1e9:.4f} ns)")
-            pulses[(output, edge)] = Ends(start - clock, end - clock)
+    for point in table_points():
+        if not rests(values[f"{point}_p_last"], vdd, "p"):
+            raise spice.SpiceError(f"{point}: P ends the run at {values[f'{point}_p_last']:.3f} V, not low")
+        for index, edge in enumerate(edges):
+            clock = values[f"{point}_clk_{edge}"]
+            following = values[f"{point}_clk_{edges[index + 1]}"] if index + 1 < len(edges) else MODEL_STOP
+            for output, directions in PULSE_OUTPUTS.items():
+                prefix = f"{point}_{output}_{edge}"
+                before = values[f"{prefix}_before"]
+                if not rests(before, vdd, output):
+                    raise spice.SpiceError(f"{point}: {output.upper()} is at {before:.3f} V before the CLK {edge} edge")
+
+                # a rising end crosses low, half, high; a falling one high, half, low
+                order = []
+                for end, direction in zip(ENDS, directions):
+                    levels = ("low", "half", "high") if direction == "rise" else ("high", "half", "low")
+                    order += [(end, level) for level in levels]
+                moments = [values[f"{prefix}_{end}_{level}"] for end, level in order]
+                if not (clock < moments[0] and moments == sorted(moments) and moments[-1] < following):
+                    shown = ", ".join(f"{end} {level} {moment * 1e9:.4f} ns" for (end, level), moment in
+                                      zip(order, moments))
+                    raise spice.SpiceError(f"{point}: {output.upper()} makes no whole pulse between the CLK {edge} "
+                                           f"edge at {clock * 1e9:.4f} ns and {following * 1e9:.4f} ns ({shown})")
+                found = dict(zip(order, moments))
+                pulses[(point, output, edge)] = Ends(
+                    found[("start", "half")] - clock, found[("end", "half")] - clock,
+                    abs(found[("start", "high")] - found[("start", "low")]),
+                    abs(found[("end", "high")] - found[("end", "low")]))
+    return pulses
+
+
+def liberty_pulses(path):
+    """Pulses of the Liberty file at `path`, by (point, output, edge), interpolated as a timer does."""
+    library = crosscheck.Library.read(path)
+    cell = library.cell("wb_pulsegen_1")
+    variables = ("input_net_transition", "total_output_net_capacitance")
+    kinds = {"rise": "rising_edge", "fall": "falling_edge"}
+    pulses = {}
+    for output, directions in PULSE_OUTPUTS.items():
+        pin = cell.find("pin", output.upper())
+        for edge, kind in kinds.items():
+            timing = pin.find("timing", related_pin="CLK", timing_type=kind)
+            tables = {}
+            for direction in set(directions):
+                tables[direction] = (library.table(timing, f"cell_{direction}", variables),
+                                     library.table(timing, f"{direction}_transition", variables))
+            for point, (slew, load) in table_points().items():
+                at = slew / library.time, load / library.capacitance
+                (start_delay, start_slew), (end_delay, end_slew) = (
+                    [table.interpolate(*at) * library.time for table in tables[direction]] for direction in directions)
+                pulses[(point, output, edge)] = Ends(start_delay, end_delay, start_slew, end_slew)
     return pulses
 
 
@@ -873,14 +931,14 @@ def model_bench():
 
 
 def model_pulses(text):
-    """Ends of the timed model's pulses, by (output, edge), from the bench's lines of each output change.
+    """Pulses of the timed model, by (output, edge), from the bench's lines of each output change.
 
     Each output must rest at its level before every edge, and change exactly twice between that edge and the
     next one."""
     changes = {output: [] for output in PULSE_OUTPUTS}
     for line_number, line in enumerate(text.splitlines(), 1):
         line = line.strip()
-        if not line or line.startswith("VCD") or "$finish" in line:
+        if not line or "$finish" in line:
             continue
         match = MODEL_LINE.match(line)
         if match is None:
@@ -890,7 +948,7 @@ def model_pulses(text):
 
     pulses = {}
     edges = list(MODEL_EDGES.items())
-    for output, (start_direction, _) in PULSE_OUTPUTS.items():
+    for output in PULSE_OUTPUTS:
         resting = "0" if output == "p" else "1"
         for index, (edge, moment) in enumerate(edges):
             following = edges[index + 1][1] if index + 1 < len(edges) else MODEL_STOP
@@ -898,8 +956,7 @@ def model_pulses(text):
             if not earlier or earlier[-1] != resting:
                 raise spice.SpiceError(f"the model's {output.upper()} is not at {resting} before the CLK {edge} edge")
             inside = [(when, level) for when, level in changes[output] if moment <= when < following]
-            pulse = [level for _, level in inside]
-            if pulse != [str(1 - int(resting)), resting]:
+            if [level for _, level in inside] != [str(1 - int(resting)), resting]:
                 shown = ", ".join(f"{level} at {when * 1e9:.4f} ns" for when, level in inside) or "no change"
                 raise spice.SpiceError(f"the model's {output.upper()} makes no single pulse after the CLK {edge} "
                                        f"edge ({shown})")
@@ -934,50 +991,65 @@ def allowance(real):
     return max(MODEL_FLOOR, MODEL_SHARE * abs(real))
 
 
-def model_errors(real, model):
-    """Each end and width of the model's pulses against the transistors', as a share of the Liberty's tolerance,
-    by name."""
+def timing_errors(real, other, names):
+    """Each named figure of the other view's pulses against the transistors', as a share of the Liberty's
+    tolerance, by the pulse's key and the figure's name joined with '_'."""
     errors = {}
-    for key in sorted(real):
-        output, edge = key
-        for name in ("start", "end", "width"):
-            measured, modelled = getattr(real[key], name), getattr(model[key], name)
-            errors[f"{output}_{edge}_{name}"] = abs(modelled - measured) / allowance(measured)
+    for key in sorted(other):
+        for name in names:
+            measured, given = getattr(real[key], name), getattr(other[key], name)
+            errors["_".join(key + (name,))] = abs(given - measured) / allowance(measured)
     return errors
 
 
-def model_lines(real, model):
-    lines = []
-    for edge in MODEL_EDGES:
-        lines.append(f"width_{edge}_ps = {real[('p', edge)].width * 1e12:.2f}")
-        lines.append(f"model_width_{edge}_ps = {model[('p', edge)].width * 1e12:.2f}")
-        lines.append(f"start_{edge}_ps = {real[('p', edge)].start * 1e12:.2f}")
-        lines.append(f"model_start_{edge}_ps = {model[('p', edge)].start * 1e12:.2f}")
-    errors = model_errors(real, model)
-    lines.append(f"model_error = {max(errors.values()):.4f}")
+def liberty_errors(real, liberty):
+    return timing_errors(real, liberty, ("start", "end", "start_slew", "end_slew"))
+
+
+def model_errors(real, model):
+    """The timed model against the pulses at the middle table point, which it carries."""
+    middle = {(output, edge): ends for (point, output, edge), ends in real.items() if point == "mid"}
+    return timing_errors(middle, model, ("start", "end", "width"))
+
+
+def worst(errors):
+    name = max(errors, key=errors.get)
+    return name, errors[name]
+
+
+def timing_lines(real, liberty_found, model=None):
+    lines = [f"width_{edge}_ps = {real[('mid', 'p', edge)].width * 1e12:.2f}" for edge in MODEL_EDGES]
+    lines.append(f"liberty_error = {worst(liberty_errors(real, liberty_found))[1]:.4f}")
+    if model is not None:
+        lines += [f"model_width_{edge}_ps = {model[('p', edge)].width * 1e12:.2f}" for edge in MODEL_EDGES]
+        lines.append(f"model_error = {worst(model_errors(real, model))[1]:.4f}")
     return lines
 
 
-def model_main(environment=None, model=MODEL):
+def model_main(environment=None, model=MODEL, liberty=LIBERTY):
     environment = os.environ if environment is None else environment
     try:
         setup = spice.signoff_setup(environment, ("wb_pulsegen_1",), "pulse model")
-        say(f"{setup.corner.name}: the extracted wb_pulsegen_1 in {setup.folder / 'cell'}", sys.stderr)
-        output = spice.run(assemble(model_parts(setup.corner), setup=setup), setup.folder / "cell")
+        name = setup.corner.name
+        say(f"{name}: the extracted wb_pulsegen_1 in {setup.folder / 'cell'}", sys.stderr)
+        output = spice.run(assemble(timing_parts(setup.corner), setup=setup), setup.folder / "cell")
         real = real_pulses(spice.read(output), setup.corner.vdd)
-        say(f"{setup.corner.name}: the timed model {model} in {setup.folder / 'model'}", sys.stderr)
-        simulated = model_pulses(run_model(setup.folder / "model", model))
+        found = liberty_pulses(Path(liberty) / f"wb_{name}.lib")
+        simulated = None
+        if name == MODEL_CORNER:
+            say(f"{name}: the timed model {model} in {setup.folder / 'model'}", sys.stderr)
+            simulated = model_pulses(run_model(setup.folder / "model", model))
     except spice.SpiceError as error:
         say(f"pulse model bench failed: {error}", sys.stderr)
         return 1
 
-    # print the figures on stdout and the worst item on stderr
-    for line in model_lines(real, simulated):
+    # print the figures on stdout and the worst item of each view on stderr
+    for line in timing_lines(real, found, simulated):
         print(line, flush=True)
-    errors = model_errors(real, simulated)
-    worst = max(errors, key=errors.get)
-    output, edge, name = worst.split("_")
-    print(f"{setup.corner.name}: the model's worst is the {name} of {output.upper()} at the CLK {edge} edge, "
-          f"{getattr(simulated[(output, edge)], name) * 1e12:.2f} ps against {getattr(real[(output, edge)], name) * 1e12:.2f} ps",
-          file=sys.stderr, flush=True)
+    views = [("Liberty", liberty_errors(real, found))]
+    if simulated is not None:
+        views.append(("timed model", model_errors(real, simulated)))
+    for view, errors in views:
+        item, share = worst(errors)
+        say(f"{name}: the {view}'s worst figure is {item}, {share:.3f} of the tolerance", sys.stderr)
     return 0
