@@ -64,7 +64,7 @@ Stages that are not built yet have no measurement.
      - 25 min 57 s
      - 8 min 11 s
 
-The characterisation runs 63 ngspice processes, one for each cell, part of its plan and corner, on ``JOBS`` cores
+The characterisation runs 66 ngspice processes, one for each cell, part of its plan and corner, on ``JOBS`` cores
 (all of them by default). On 2 cores it now takes 903 s against its budget of 720 s. The processes took 1797 s of
 processor time, so the two cores were busy throughout: 1171 s went to the flip-flop, 265 s to the race stage,
 150 s to the arbiter, 111 s to the pulse latch and 26 s to the launch splitter, whose parts at three corners the

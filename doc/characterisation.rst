@@ -55,7 +55,7 @@ processes over ``JOBS`` cores (default: all). You can run one part alone, for ex
    * - wb_inv_1, wb_inv_2, wb_inv_4, wb_buf_1, wb_buf_4
      - arcs
    * - wb_pulsegen_1
-     - pins
+     - arcs (the pulse on P and PB), pins (CLK, and leakage)
    * - wb_pulselatch_1
      - arcs, constraints
    * - wb_detff_1
@@ -79,6 +79,12 @@ B high (its clear), and B falling with T high (its enable). Its pins T and B are
 has won, so that neither NAND output moves, which gives the two pins equal capacitance. The two held states with
 both inputs high are steered by a ``.nodeset`` on NT and NB, and the output check refuses the other state.
 
+The pulse generator is timed one pulse a run. Each CLK edge starts a pulse, in which P rises and PB falls, and
+ends it, so one run gives four crossings at each of the three thresholds. The edge under test comes 1.5 ns after
+an edge of the other direction, whose own pulse has ended by then. Each output must cross its thresholds in the
+order of one whole pulse and end at its resting rail, P low and PB high. P and PB carry the same load, because
+PB follows P through an inverter, so PB's delays hold P's load as well.
+
 Definitions
 -----------
 
@@ -94,12 +100,14 @@ Definitions
    * - Delay and slew index
      - input slews 0.01, 0.04, 0.15, 0.5 and 1.5 ns (CLK of the flip-flop and generator: 0.01, 0.04, 0.1, 0.2
        and 0.4 ns, P of the latch: 0.01, 0.02, 0.04, 0.08 and 0.15 ns), loads 0.5, 2, 6, 20 and 60 fF, times
-       the drive for the inverters and buffers (up to 240 fF for wb_inv_4 and wb_buf_4)
+       the drive for the inverters and buffers (up to 240 fF for wb_inv_4 and wb_buf_4). P and PB of the
+       generator take 0.5, 1, 1.5, 2 and 2.5 fF each, around the 1.2 fF of one latch's P.
    * - Setup and hold index
      - the first, third and fifth slew of the clock pin and of D
    * - Pin capacitance
      - the charge that the pin's source delivers over one edge, over the supply, at the second slew of the pin's
-       index with 2 fF on the output. P and PB of the latch move together.
+       index with 2 fF on the output (on each output of the cells that have two). P and PB of the latch move
+       together.
    * - Internal energy
      - the energy drawn from VPWR from the start of the input edge until 3 ns after it ends, less the load's
        C V^2 where the output rises. An output's table is the whole energy of the edge that moves it. An input's
@@ -396,9 +404,21 @@ P is high,
 a ``rising_edge`` arc from P to Q, and setup and hold of D against the falling edge of P. PB is an input with a
 capacitance and no arc, since it always moves against P. wb_detff_1 is an ``ff`` group with
 ``clocked_on : "CLK"`` and ``clocked_on_also : "!CLK"``, with ``rising_edge`` and ``falling_edge`` arcs from CLK to Q
-and setup and hold of D on both edges. wb_pulsegen_1 has its CLK pin with capacitance and energy, and P and PB as
-outputs without a function. Its pulse is judged by the bench ``pulse``. The tap and fill cells carry their area
-and supply pins.
+and setup and hold of D on both edges. The tap and fill cells carry their area and supply pins.
+
+wb_pulsegen_1 has its CLK pin with capacitance and energy, and P and PB as outputs without a function, each with
+a ``rising_edge`` and a ``falling_edge`` arc from CLK. In each arc the start of the pulse is one table and its end
+the other: for P, ``cell_rise`` is the start and ``cell_fall`` the end, and for PB the other way round. The CLK
+pin's energy holds the whole pulse with 2 fF on each output, and the output arcs carry no power tables.
+``max_capacitance`` is the top of the generator's load grid, 2.5 fF. OpenSTA propagates no clock through these
+arcs, so a latch that the generator drives has no clock at its P pin unless the design defines a generated clock
+there.
+
+signoff's arcs check cannot simulate these arcs, because it times an output from one settled level to the other
+and the generator's outputs return to their level after every edge. Its logic check wants each output to take two
+settled levels. Both are listed in signoff/pending as 'tool:' items. The bench ``pulse_model`` stands in for both
+(see the flip-flop guide, "Timing views of the pulse generator"). The pulse itself, against the latch's write
+time, is judged by the bench ``pulse``.
 
 The launch splitter has an A to XT and an A to XB arc. The race stage's outputs have the functions
 ``!((C&B)|(!C&T))`` and ``!((C&T)|(!C&B))`` and one timing group for each arc, with its ``when`` and its sense, so
@@ -409,4 +429,9 @@ eight in all, and its timed Verilog model has one conditional path for each. The
 
 The timed Verilog models are the hand-written models of cells/ with a ``specify`` block. Each delay is the middle
 point of its table at tt_025C_1v80, and each ``$setuphold`` takes the larger of the D rising and D falling values
-at the middle point.
+at the middle point. The generator's model has one edge path for each output and clock edge, such as
+``(posedge CLK => (P : CLK)) = (start, end)``. Its body holds P high for ``HOLD`` after each edge, which the
+writer sets midway between the latest start and the earliest end of the four pulses. A simulator drops an output
+pulse that ends before its path delay has passed, so the hold must outlast every start, and the path delays then
+place both ends of the pulse. Without ``specify`` (Icarus without ``-gspecify``) P is high for ``HOLD`` from the
+edge itself.

@@ -3,7 +3,7 @@ Design review table
 
 This table holds every failing case found in the design review of the first architecture (R1 to R14), in the
 review of the race cells and the macro's pulse generator (R15 to R19), in the second review's cases of issue 6
-(S1 to S4), and the finding of the characterisation stage (C1), with its severity, its fix and the test or run
+(S1 to S4), and the findings made after the stages' reviews (C1, C2), with its severity, its fix and the test or run
 that covers it. A row that is not covered yet reads "open" with the stage
 that builds its cover, numbered as in the section "Order of work" of the wander-bits architecture.
 
@@ -51,7 +51,7 @@ review's findings R15 to R19 are added below; wb_pulsegen_4 and its bench ``puls
        a chip. CI runs 8 chips, and a run of 200 is recorded. The first issue of each stage measures its time.
      - CI prints each stage's time, and the study compares its check race with the summed delays. The
        characterisation part is built: ``make characterise`` runs one ngspice process for each cell, part and
-       corner (45 in all), each deck includes the kit library's section of its process rather than the whole
+       corner (66 in all), each deck includes the kit library's section of its process rather than the whole
        library (half a second to load instead of six), and its time on 2 and 8 cores is in the time budget. The
        study part is open, stage 7.
    * - R2
@@ -69,7 +69,8 @@ review's findings R15 to R19 are added below; wb_pulsegen_4 and its bench ``puls
      - The cells are characterised and benched at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95.
      - Locked row pulse_write_margin at all three corners, judged by ``signoff run signoff/wb_cells.toml`` with the
        bench ``pulse`` on the extracted cells (built). The bench's worst margin is 2.136, at ff_n40C_1v95. The
-       Liberty files of the three corners pass signoff's liberty and arcs checks.
+       Liberty files of the three corners pass signoff's liberty and arcs checks, but for the items on the pending
+       list.
    * - R4
      - A via1 landing is wider than a met1 wire, so two nets that drop vias onto neighbouring met1 tracks break the
        met1 spacing. A via1 and another net's via2 on the same met2 track can overlap.
@@ -250,3 +251,9 @@ review's findings R15 to R19 are added below; wb_pulsegen_4 and its bench ``puls
      - The bench ``pulse`` prints ``written_high`` and ``written_low``, the levels that the real pulses leave, and
        its margin is under 1 when the real pulse does not write. On the 16-device generator it gave 0.814, 0.767
        and 0.855 after extraction (tt, ss, ff), and 2.524, 3.151 and 2.136 with the inverter (built).
+   * - C2
+     - The timed model held P for a fixed 200 ps from each CLK edge, half the extracted pulse, and the Liberty gave
+       P no arc.
+     - high
+     - Both pulse ends are characterised into edge arcs, which the model takes.
+     - Bench ``pulse_model`` (built).

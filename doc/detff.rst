@@ -663,7 +663,7 @@ and wb_pulselatch_1, which the bench lists as its cells. It prints the figures b
 
 The bench exits with a non-zero code, and ``signoff`` then takes no figure from it, when a setting or one of the
 three cells is missing, when the supply in the models' header differs from the corner's, or when one of the study's
-checks fails. The same bench stands in for the logic and arcs of wb_pulsegen_1, which has no static function.
+checks fails.
 
 You run the bench alone with::
 
@@ -810,6 +810,68 @@ rising. It lets X rise as soon as A has passed its switching point, but the pull
 follows X down while the pulse lasts. And P falls further behind X than it rises, because X rises slowly. The
 simulation is therefore expected to lie between one and two times the estimate. A simulated pulse twice as long or
 half as long as this one would fall outside that range.
+
+Timing views of the pulse generator
+-----------------------------------
+
+The Liberty gives P and PB of wb_pulsegen_1 a ``rising_edge`` and a ``falling_edge`` arc from CLK, each with the
+start and the end of the pulse that the edge makes (see the characterisation guide, "Liberty"). The timed model
+verilog/wb_pulsegen_1.v takes the middle point of each table at tt_025C_1v80, 0.1 ns of CLK slew and 1.5 fF on P
+and PB, as every timed model does.
+
+signoff's arcs and logic checks cannot judge a pulse (their items are on the pending list), so the bench
+``pulse_model`` of the cell library's configuration compares both views with the extracted generator. It drives
+the cell at two points of its tables, the middle point and the point midway to the next slew and load up the grid
+(0.15 ns and 1.75 fF), with straight CLK ramps whose 50% points are a rising edge at 2 ns and a falling edge at
+6 ns. At every corner it takes the start, the end and their 20% to 80% transitions from the corner's Liberty,
+interpolated as a timer does, and prints the largest error as a share of the Liberty's tolerance of 5% or 2 ps
+(``liberty_error``, row pulse_liberty_error). At tt_025C_1v80 it also runs the timed model in Icarus with its path
+delays and compares the start, end and width of each pulse with those at the middle point (``model_error``, row
+pulse_model_error). Icarus rounds each delay to 1 ps, the model's time precision. The bench fails when an output is
+not at rest before an edge, makes other than one whole pulse between two edges, or when a view is missing, and
+the fault ``pulse_model_without_paths`` of the configuration, a timed model without the path delays, must fail
+pulse_model_error.
+
+The table below is the output of ``signoff sim signoff/wb_cells.toml pulse_model --corner CORNER`` on the
+extracted generator, at the middle point. The start is P's rise and the end P's fall, from the CLK edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Start, CLK rise (ps)
+     - End, CLK rise (ps)
+     - Start, CLK fall (ps)
+     - End, CLK fall (ps)
+     - ``liberty_error``
+     - ``model_error``
+   * - tt_025C_1v80
+     - 126.7
+     - 505.9
+     - 243.6
+     - 639.6
+     - 0.245
+     - 0.052
+   * - ss_100C_1v60
+     - 185.1
+     - 882.3
+     - 354.4
+     - 1079.7
+     - 0.264
+     -
+   * - ff_n40C_1v95
+     - 91.2
+     - 334.6
+     - 184.4
+     - 431.2
+     - 0.194
+     -
+
+PB starts 25 ps (ff_n40C_1v95) to 74 ps (ss_100C_1v60) after P and ends 60 to 148 ps after it. At every corner
+the Liberty's largest error is the start of P at the point between table points. At the middle point it is at
+most 0.17 of the tolerance (PB's start transition at tt_025C_1v80 and ff_n40C_1v95, P's start at ss_100C_1v60). The timed model's pulses are 379 and 396 ps wide, as the cell's
+at that point. These widths differ from those of the bench ``pulse``, whose generator sees CLK through a wb_inv_1
+and drives one latch with its wiring.
 
 Retention
 ---------
@@ -1249,7 +1311,7 @@ pulse has closed the latch. In a shift register, where one flip-flop's Q drives 
 the path from Q to D must be slower than the hold time less the clock-to-Q delay and the clock skew. The test block
 holds such a register of eight flip-flops. ``make block`` routes it with ORFS on the Liberty of ss_100C_1v60 and
 ff_n40C_1v95, whose timing repair inserts wb_buf_1 hold buffers, and writes build/block/hold_ff.txt from OpenROAD
-with the routed parasitics. The run of this stage's landing gave:
+with the routed parasitics. The run of ``make block`` with the generator's timing arcs gave:
 
 .. list-table:: Shift register of the test block, stage shift4 to shift5, the tightest on each edge (ns)
    :header-rows: 1
@@ -1264,43 +1326,46 @@ with the routed parasitics. The run of this stage's landing gave:
    * - ff_n40C_1v95
      - rising
      - 0.178
-     - 0.291
-     - 0.113
-     - 0.207
-     - 0.094
+     - 0.297
+     - 0.123
+     - 0.211
+     - 0.088
    * - ff_n40C_1v95
      - falling
      - 0.255
-     - 0.376
-     - 0.121
-     - 0.207
-     - 0.086
+     - 0.379
+     - 0.127
+     - 0.211
+     - 0.084
    * - ss_100C_1v60
      - rising
-     - 0.437
-     - 0.818
-     - 0.381
-     - 0.454
-     - 0.073
+     - 0.439
+     - 0.826
+     - 0.394
+     - 0.463
+     - 0.070
    * - ss_100C_1v60
      - falling
-     - 0.596
-     - 1.006
-     - 0.410
-     - 0.454
-     - 0.044
+     - 0.598
+     - 1.014
+     - 0.422
+     - 0.463
+     - 0.042
 
 The least Q to D delay is the hold time less the clock-to-Q delay and the clock skew. Over all seven stages, the
-report gives 0.125 ns at ff_n40C_1v95 and 0.417 ns at ss_100C_1v60 (stage shift3 to shift4 on the falling edge,
-with a few picoseconds of skew), so a data path needs at least 0.42 ns from Q to the next D. The falling edge's
+report gives 0.127 ns at ff_n40C_1v95 and 0.422 ns at ss_100C_1v60 (stage shift4 to shift5 on the falling edge,
+with a few picoseconds of skew), so a data path needs at least 0.422 ns from Q to the next D. The falling edge's
 pulse is the longer one, so that edge sets the figure. A direct wire between two flip-flops gives far less, so
 the flow inserts 21 wb_buf_1 hold buffers, three of them on the path from shift4 to shift5. The worst hold slack
-of the block is 0.086 ns at ff_n40C_1v95 and 0.044 ns at ss_100C_1v60, and the worst setup slack at
-ss_100C_1v60 is 0.956 ns with the 8 ns clock.
+of the block is 0.084 ns at ff_n40C_1v95 and 0.042 ns at ss_100C_1v60, and the worst setup slack at
+ss_100C_1v60 is 1.102 ns with the 8 ns clock.
 
-The block's three pulse latches are not timed. The Liberty of wb_pulsegen_1 has no arc from CLK to P, so OpenSTA
-finds no clock at their P pins and leaves their D and Q paths unconstrained. The shared generator is judged by the
-bench ``pulse`` instead.
+The block's four pulse latches, the capture latch of the race chain among them, are not timed. OpenSTA propagates
+no clock through the generator's arcs from CLK to P, so it finds no clock at their P pins and leaves their D and Q
+paths unconstrained. The shared generator drives the four latches, 6.2 fF on P and 5.1 fF on PB with their
+routed wires, over twice its ``max_capacitance`` of 2.5 fF. The flow's final report gives P and PB at the latches
+0.21 and 0.24 ns of slew at ss_100C_1v60, over the latch's ``max_transition`` of 0.15 ns. No bench judges the
+pulse at that load, which is on the pending list.
 
 Layout
 ------

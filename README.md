@@ -32,7 +32,7 @@ about their centre lines, so that the two arms of a race see the same devices an
 ## Use
 
 You need the SKY130 kit under `$PDK_ROOT` (sky130A), OpenROAD-flow-scripts under `$FLOW_HOME` (for the kit's
-high-speed tech LEF and the flow), OpenROAD, Yosys, ngspice, Magic, Netgen and KLayout, Python 3.11, and the
+high-speed tech LEF and the flow), OpenROAD, Yosys, ngspice, Icarus Verilog, Magic, Netgen and KLayout, Python 3.11, and the
 sign-off command `signoff`, which the project needs and does not ship. Only a run whose last line is
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means
 that every failing item is listed in `signoff/pending`.
@@ -65,7 +65,7 @@ datasheet.
 | `wanderbits/build.py` | draws the cells and writes their views |
 | `wanderbits/characterise.py` | delay, slew, energy, pin capacitance, leakage, setup and hold in ngspice |
 | `wanderbits/liberty.py` | Liberty files and timed Verilog models from the characterisation results |
-| `wanderbits/pulse.py`, `benches/pulse.py` | the pulse study and the signoff bench `pulse` |
+| `wanderbits/pulse.py`, `benches/pulse.py`, `benches/pulse_model.py` | the pulse study, the signoff bench `pulse`, and the bench `pulse_model` of the generator's Liberty and timed model against the extracted cell |
 | `wanderbits/paper.py`, `benches/paper.py` | the reference paper's bench, `wb_detff_1` beside the kit's flip-flop |
 | `wanderbits/race.py`, `benches/race.py` | the signoff bench `race` of the race cells and the hand check of its skew |
 | `wanderbits/energy.py` | where the flip-flop's energy goes, and one pulse generator shared by several latches |
