@@ -82,8 +82,9 @@ both inputs high are steered by a ``.nodeset`` on NT and NB, and the output chec
 The pulse generator is timed one pulse a run. Each CLK edge starts a pulse, in which P rises and PB falls, and
 ends it, so one run gives four crossings at each of the three thresholds. The edge under test comes 1.5 ns after
 an edge of the other direction, whose own pulse has ended by then. Each output must cross its thresholds in the
-order of one whole pulse and end at its resting rail, P low and PB high. P and PB carry the same load, because
-PB follows P through an inverter, so PB's delays hold P's load as well.
+order of one whole pulse and end at its resting rail, P low and PB high. P and PB carry the same load, as every
+output of a cell does in signoff's runs. PB follows P through an inverter, so its delays include the time that P
+takes with its load.
 
 Definitions
 -----------
@@ -411,8 +412,8 @@ a ``rising_edge`` and a ``falling_edge`` arc from CLK. In each arc the start of 
 the other: for P, ``cell_rise`` is the start and ``cell_fall`` the end, and for PB the other way round. The CLK
 pin's energy holds the whole pulse with 2 fF on each output, and the output arcs carry no power tables.
 ``max_capacitance`` is the top of the generator's load grid, 2.5 fF. OpenSTA propagates no clock through these
-arcs, so a latch that the generator drives has no clock at its P pin unless the design defines a generated clock
-there.
+arcs, so a latch that the generator drives has no clock at its P pin (see the flip-flop guide, "Use in a
+block").
 
 signoff's arcs check cannot simulate these arcs, because it times an output from one settled level to the other
 and the generator's outputs return to their level after every edge. Its logic check wants each output to take two
@@ -431,7 +432,7 @@ The timed Verilog models are the hand-written models of cells/ with a ``specify`
 point of its table at tt_025C_1v80, and each ``$setuphold`` takes the larger of the D rising and D falling values
 at the middle point. The generator's model has one edge path for each output and clock edge, such as
 ``(posedge CLK => (P : CLK)) = (start, end)``. Its body holds P high for ``HOLD`` after each edge, which the
-writer sets midway between the latest start and the earliest end of the four pulses. A simulator drops an output
-pulse that ends before its path delay has passed, so the hold must outlast every start, and the path delays then
+writer sets midway between the latest start and the earliest end of the four pulses. Icarus drops an output pulse
+that ends before its path delay has passed, so the hold must outlast every start, and the path delays then
 place both ends of the pulse. Without ``specify`` (Icarus without ``-gspecify``) P is high for ``HOLD`` from the
 edge itself.

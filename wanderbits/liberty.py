@@ -409,8 +409,8 @@ def pulse_hold(data):
     """The time that the generator's model holds P after a CLK edge: midway between the last start and the first
     end of a pulse on P and PB at the middle table points.
 
-    A simulator drops an output pulse that ends before its path delay has passed, so the model must hold P past
-    every start; the path delays, and not the hold, then place both ends."""
+    Icarus drops an output pulse that ends before its path delay has passed, so the model must hold P past every
+    start; the path delays, and not the hold, then place both ends."""
     tables = data["tables"]
     starts, ends = [], []
     for kind in ("rising_edge", "falling_edge"):

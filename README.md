@@ -32,8 +32,8 @@ about their centre lines, so that the two arms of a race see the same devices an
 ## Use
 
 You need the SKY130 kit under `$PDK_ROOT` (sky130A), OpenROAD-flow-scripts under `$FLOW_HOME` (for the kit's
-high-speed tech LEF and the flow), OpenROAD, Yosys, ngspice, Icarus Verilog, Magic, Netgen and KLayout, Python 3.11, and the
-sign-off command `signoff`, which the project needs and does not ship. Only a run whose last line is
+high-speed tech LEF and the flow), OpenROAD, Yosys, ngspice, Icarus Verilog, Magic, Netgen and KLayout, Python
+3.11, and the sign-off command `signoff`, which the project needs and does not ship. Only a run whose last line is
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means
 that every failing item is listed in `signoff/pending`.
 
