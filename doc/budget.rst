@@ -69,15 +69,15 @@ processor time, so the two cores were busy throughout: 443 s went to the flip-fl
 to the arbiter, 67 s to the pulse latch, 23 s to the pulse generator (18 s of it the pulse's arcs) and 17 s to the
 launch splitter. At commit cce1b88, without the generator's arcs, the same stage took 903 s on 2 cores and 1797 s
 of processor time, 1171 s of it the flip-flop's parts on the same plans, so that run's machine was about 2.6 times
-slower on them. The stage has no margin for such a machine, which is on the pending list. Two cuts in what it
+slower on them. On such a machine the stage would again be over its budget, which is on the pending list. Two cuts in what it
 simulates, not in what it checks,
 are open: the race stage's C arcs and the launch splitter's arcs each run the same stimulus once for every output,
 though one run could time both outputs (about 70 s of processor time), and the flip-flop's setup and hold searches
 take 12 transients for each point. The inverters, buffers and ties of the previous stage first took it to 838 s on 2 cores,
 past its budget, and about 6 s of every process went to reading the kit's combined model library. Each deck now
 includes only the section of its process (see the characterisation guide), which gives the same Liberty files byte
-for byte and brought the stage to 618 s in that stage's 2-core run. The four parts of the flip-flop's setup and hold at each corner take two thirds of the processor time
-(827 of 1230 s in the 618 s run). On 8 cores the longest single process, a setup or hold part of the flip-flop, sets
+for byte and brought the stage to 618 s in that stage's 2-core run. The four parts of the flip-flop's setup and
+hold at each corner take two thirds of the processor time (827 of 1230 s in the 618 s run). On 8 cores the longest single process, a setup or hold part of the flip-flop, sets
 the stage's time.
 
 The ORFS stage places and routes the test block on ``NUM_CORES`` cores (all by default), writes its reports with
@@ -87,8 +87,9 @@ The unit tests include the second simulations of the flip-flop at tt_025C_1v80 (
 ngspice runs of the spice module, the tie cells and one search deck of the pulse study, and Yosys runs against the
 platform. The cells' ``signoff run`` covers every check of the eighteen cells, the benches ``pulse``, ``paper``,
 ``race`` and ``pulse_model`` at the three corners, the fault ``pulse_model_without_paths`` and the routed block
-among them. The race bench takes 25 to 35 s a corner on one core, and ``pulse_model`` about 3 s. With the three
-race cells and the bench the stage took 435 s on 2 cores at cce1b88, on the slower machine. The paper bench starts five ngspice runs a corner, about 95 s
+among them. The race bench takes 25 to 35 s a corner on one core, and ``pulse_model`` 2.6 s at ss_100C_1v60 with
+``signoff sim``. With the three race cells and the bench the stage took 435 s on 2 cores at cce1b88, on the slower
+machine. The paper bench starts five ngspice runs a corner, about 95 s
 of processor time a corner, and took the stage from 153 s to 234 s on 2 cores. The pulse study itself
 (``python3 -m wanderbits.pulse``, three corners on the schematics), the retention bench, ``make paper`` and ``make
 datasheet`` are not part of CI. ``make datasheet`` took 3 min 21 s on six cores (``taskset -c 2-7 make datasheet

@@ -82,9 +82,9 @@ both inputs high are steered by a ``.nodeset`` on NT and NB, and the output chec
 The pulse generator is timed one pulse a run. Each CLK edge starts a pulse, in which P rises and PB falls, and
 ends it, so one run gives four crossings at each of the three thresholds. The edge under test comes 1.5 ns after
 an edge of the other direction, whose own pulse has ended by then. Each output must cross its thresholds in the
-order of one whole pulse and end at its resting rail, P low and PB high. P and PB carry the same load, as every
-output of a cell does in signoff's runs. PB follows P through an inverter, so its delays include the time that P
-takes with its load.
+order of one whole pulse and end at its resting rail, P low and PB high. P and PB carry the same load, as both
+outputs of the launch splitter do in the decks of signoff's arcs check. PB follows P through an inverter, so its
+delays include the time that P takes with its load.
 
 Definitions
 -----------

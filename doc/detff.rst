@@ -871,7 +871,7 @@ PB starts 25 ps (ff_n40C_1v95) to 74 ps (ss_100C_1v60) after P and ends 60 to 14
 the Liberty's largest error is the start of P at the point between table points. At the middle point it is at
 most 0.17 of the tolerance (PB's start transition at tt_025C_1v80 and ff_n40C_1v95, P's start at ss_100C_1v60).
 The timed model's pulses are 379 and 396 ps wide, as the cell's at that point. These widths differ from those of
-the bench ``pulse``, whose generator sees CLK through a wb_inv_1 and drives one latch with its wiring.
+the bench ``pulse``, whose generator sees CLK through a wb_inv_1 and drives one latch.
 
 Retention
 ---------

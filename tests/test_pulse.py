@@ -925,7 +925,6 @@ def test_bench_script_exits_non_zero_outside_signoff(tmp_path):
     assert "$SIGNOFF_CORNER" in done.stderr
 
 
-
 # timing bench of the Liberty and the timed model
 
 def timing_log():

@@ -846,12 +846,6 @@ def timing_parts(corner):
     return title, "\n\n".join(body) + "\n", "\n".join(control)
 
 
-def rests(level, vdd, output):
-    """An output rests between pulses within SETTLED of its rail: P low, PB high."""
-    share = level / vdd
-    return share <= characterise.SETTLED if output == "p" else share >= 1 - characterise.SETTLED
-
-
 def real_pulses(values, vdd):
     """Pulses of the extracted generator, by (point, output, edge).
 
@@ -870,7 +864,7 @@ def real_pulses(values, vdd):
     pulses = {}
     edges = list(MODEL_EDGES)
     for point in table_points():
-        if not rests(values[f"{point}_p_last"], vdd, "p"):
+        if not characterise.settled(values[f"{point}_p_last"], vdd, 0):
             raise spice.SpiceError(f"{point}: P ends the run at {values[f'{point}_p_last']:.3f} V, not low")
         for index, edge in enumerate(edges):
             clock = values[f"{point}_clk_{edge}"]
@@ -878,7 +872,8 @@ def real_pulses(values, vdd):
             for output, directions in PULSE_OUTPUTS.items():
                 prefix = f"{point}_{output}_{edge}"
                 before = values[f"{prefix}_before"]
-                if not rests(before, vdd, output):
+                # between pulses P rests low and PB high
+                if not characterise.settled(before, vdd, output == "pb"):
                     raise spice.SpiceError(f"{point}: {output.upper()} is at {before:.3f} V before the CLK {edge} edge")
 
                 # a rising end crosses low, half, high; a falling one high, half, low
