@@ -3,7 +3,7 @@ Design review table
 
 This table holds every failing case found in the design review of the first architecture (R1 to R14), in the
 review of the race cells and the macro's pulse generator (R15 to R19), in the second review's cases of issue 6
-(S1 to S4), and the findings made after the stages' reviews (C1, C2), with its severity, its fix and the test or run
+(S1 to S4), and the findings made after the stages' reviews (C1 to C3), with its severity, its fix and the test or run
 that covers it. A row that is not covered yet reads "open" with the stage
 that builds its cover, numbered as in the section "Order of work" of the wander-bits architecture.
 
@@ -257,3 +257,9 @@ review's findings R15 to R19 are added below; wb_pulsegen_4 and its bench ``puls
      - high
      - Both pulse ends are characterised into edge arcs, which the model takes.
      - Bench ``pulse_model`` (built).
+   * - C3
+     - The flip-flop guide claimed its retention bound for every process, its leakage with the clock stopped, and
+       shared generators correct beyond tt_025C_1v80.
+     - medium
+     - Each claim names where it holds.
+     - Documents only, no run.

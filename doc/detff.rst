@@ -47,7 +47,8 @@ bench"). Each row names where its figures come from:
 - characterisation: for wb_detff_1, its Liberty file lib/wb_<corner>.lib (``make characterise``); for dfxtp_1, the
   same plans run on the kit cell's extraction (``python3 -m wanderbits.compare --flop``). Setup and hold are given
   at a CLK and D transition of 0.1 ns, the larger of D rising and falling. Leakage is the mean over the states of
-  CLK, D and Q.
+  CLK, D and Q. It holds while the clock runs. Before the first clock edge after power-up, and after the clock has
+  stopped for longer than the retention time, S lies between the rails and the cell draws far more.
 - kit Liberty: the kit's own Liberty file of the corner, for reference. Its leakage at ss_100C_1v60 comes from
   other models: ngspice with the kit's models gives the extracted dfxtp_1 28.1 pW there, against 14.65 nW in the
   kit's Liberty.
@@ -374,6 +375,11 @@ PB is derived from P through an inverter, as in the paper's generator, and not t
 weak on purpose, because it sets the pulse width, so X rises slowly while P is still high. With PB on X, the gate's
 PMOS, which carries the last part of writing S high, would be only weakly on for most of the pulse, and S would stop
 well short of VPWR. PB follows P one inverter delay later at both ends of the pulse.
+
+wb_pulsegen_1 is sized for one wb_pulselatch_1, as inside wb_detff_1, and its pulse is judged against the latch's
+write time (locked row pulse_write_margin) with that load only. Its Liberty times P and PB up to 2.5 fF, its
+``max_capacitance``, which says where the timing tables hold and not that the pulse writes a latch there. One latch
+loads P with 1.18 fF and PB with 0.79 fF in its Liberty at tt_025C_1v80.
 
 Pulse latch
 -----------
@@ -882,14 +888,15 @@ opposite rail and the off gate leaks S towards it. The retention time is the tim
 (P falling through half the supply) until S reaches half the supply. Every clock edge rewrites S, so the retention
 time sets the slowest clock.
 
-The bench runs the extracted wb_detff_1 at ff process, 1.95 V and 100 C (ff_100C_1v95), where leakage is worst.
-This is not a library corner, so the bench defines it itself. One ngspice run holds four flip-flops, with the clock
-stopped high and stopped low, each storing a one (Q high, S low) and a zero (Q low, S high). Each flip-flop is
-written with the opposite value at a first clock edge and with its own value at the last edge, at 5 ns. D moves to
-the opposite value at 7 ns and stays there. The clock ramps take 100 ps, the data ramps 50 ps, and Q is unloaded.
-The run lasts 2 ms with a largest time step of 1 us. A case fails if P makes no whole pulse after the last edge,
-if P rises above 10% of the supply afterwards, if the last pulse leaves S more than 10% of the supply short of its
-rail, or if S or Q has not passed half the supply by the end of the run.
+The bench runs the extracted wb_detff_1 at ff process, 1.95 V and 100 C (ff_100C_1v95), the fastest process, highest
+supply and highest temperature of the library's three corners. This is not a library corner, so the bench defines it
+itself. One ngspice run holds four flip-flops, with the clock stopped high and stopped low, each storing a one (Q
+high, S low) and a zero (Q low, S high). Each flip-flop is written with the opposite value at a first clock edge and
+with its own value at the last edge, at 5 ns. D moves to the opposite value at 7 ns and stays there. The clock ramps
+take 100 ps, the data ramps 50 ps, and Q is unloaded. The run lasts 2 ms with a largest time step of 1 us. A case
+fails if P makes no whole pulse after the last edge, if P rises above 10% of the supply afterwards, if the last
+pulse leaves S more than 10% of the supply short of its rail, or if S or Q has not passed half the supply by the end
+of the run.
 
 You run the bench with::
 
@@ -948,7 +955,9 @@ stopped low. A stored zero lasts more than 2.5 times as long.
 Note that Q turns over before S reaches half the supply when a one is stored. The output inverter switches when S
 is at 0.877 V to 0.878 V, below half the supply, so a rising S passes it first. In the same worst case Q turns over
 after 56.57 us, which needs a clock of 1 / (2 x 56.57 us) = 8.84 kHz or faster. You should use this bound for the
-cell, because the next stage reads Q and not S. Neither bound carries a margin.
+cell, because the next stage reads Q and not S. Neither bound carries a margin. It is meant for the library's
+corners, each of which has a slower process, a lower supply or a lower temperature than the bench, which does not
+run them. At fs, 1.95 V, 100 C (fast NMOS, slow PMOS) a stored one is lost sooner, and 8.84 kHz fails there.
 
 A run with a largest step of 0.1 us (``--max-step 1e-7``) lengthens each time by 0.17% or less and takes about
 70 s.
@@ -1189,7 +1198,8 @@ sets. The latch with its load takes 12%. The generator pulses at every clock edg
 is the cost that the paper's section "Introduction" gives for explicit-pulsed designs. Each further latch adds about
 6.2 fJ a clock edge to the generator and nothing to the clock driver, so sharing pays quickly. With two latches a
 stored bit costs 60.4 fJ, 0.71 of the extracted dfxtp_1's 84.9 fJ, and with four 40.0 fJ, 0.47 of it. The P pulse
-narrows by 8 ps at four latches and the slowest clock-to-Q grows by 58 ps. Every stored bit is right.
+narrows by 8 ps at four latches and the slowest clock-to-Q grows by 58 ps. Every stored bit is right. These runs
+are at tt_025C_1v80 only. Four latches on one wb_pulsegen_1 are not written at ss, 1.6 V, -40 C.
 
 Most of the generator's energy is the charge of its nodes. In the hand check below, node charge alone accounts
 for 0.91 of the cell's measured energy, and 61.7 fJ of the cell's 73.1 fJ by hand lie on the generator's nodes,

@@ -14,7 +14,7 @@ and the cells that OpenROAD needs, and tiles them into a PUF macro.
 | `wb_tiehi_1`, `wb_tielo_1` | 2 | constant HI = 1 or LO = 0, for synthesis and the flow |
 | `wb_inv_1`, `_2`, `_4` | 2, 4, 8 | Y = !A |
 | `wb_buf_1`, `_4` | 4, 10 | X = A; `wb_buf_4` drives the block's clock tree |
-| `wb_pulsegen_1` | 18 | a pulse on P (PB low) at every CLK edge; long-L NMOS set the width |
+| `wb_pulsegen_1` | 18 | a pulse on P (PB low) at every CLK edge; long-L NMOS set the width; sized for one latch |
 | `wb_pulselatch_1` | 6 | Q follows D while P is high; dynamic storage node |
 | `wb_detff_1` | 24 | dual-edge D flip-flop: `wb_pulsegen_1` and `wb_pulselatch_1` in one cell |
 | `wb_launch_1` | 8 | launch splitter: XT = XB = A through two equal buffers |
