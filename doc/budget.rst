@@ -65,20 +65,22 @@ with the pulse generator's timing arcs. Stages that are not built yet have no me
 
 The characterisation runs 66 ngspice processes, one for each cell, part of its plan and corner, on ``JOBS`` cores
 (all of them by default). On 2 cores it took 412 s against its budget of 720 s. The processes took 818 s of
-processor time, so the two cores were busy throughout: 443 s went to the flip-flop, 147 s to the race stage, 87 s
-to the arbiter, 67 s to the pulse latch, 23 s to the pulse generator (18 s of it the pulse's arcs) and 17 s to the
-launch splitter. At commit cce1b88, without the generator's arcs, the same stage took 903 s on 2 cores and 1797 s
-of processor time, 1171 s of it the flip-flop's parts on the same plans, so that run's machine was about 2.6 times
-slower on them. On such a machine the stage would again be over its budget, which is on the pending list. Two cuts in what it
-simulates, not in what it checks,
-are open: the race stage's C arcs and the launch splitter's arcs each run the same stimulus once for every output,
-though one run could time both outputs (about 70 s of processor time), and the flip-flop's setup and hold searches
-take 12 transients for each point. The inverters, buffers and ties of the previous stage first took it to 838 s on 2 cores,
+processor time, so the two cores were busy throughout: 443 s went to the flip-flop, 147 s to the race stage, 87 s to
+the arbiter, 67 s to the pulse latch, 23 s to the pulse generator (18 s of it the pulse's arcs) and 17 s to the
+launch splitter. At commit cce1b88, without the generator's arcs, the same stage took 903 s on 2 cores and 1797 s of
+processor time, 1171 s of it the flip-flop's parts on the same plans, so that run's machine was about 2.6 times
+slower on them. An 8-core machine of this project, held to two cores at commit 70994f6, which changed only
+documents, took 665 s for the stage and 1324 s of processor time, 707 s of it the flip-flop's, 1.6 times the run in
+the table, and 1111 s for the whole of ``.ci/run``. On a machine as slow as that of cce1b88 the stage would again be
+over its budget, which is on the pending list. Two cuts in what it simulates, not in what it checks, are open: the
+race stage's C arcs and the launch splitter's arcs each run the same stimulus once for every output, though one run
+could time both outputs (about 70 s of processor time), and the flip-flop's setup and hold searches take 12
+transients for each point. The inverters, buffers and ties of the previous stage first took it to 838 s on 2 cores,
 past its budget, and about 6 s of every process went to reading the kit's combined model library. Each deck now
 includes only the section of its process (see the characterisation guide), which gives the same Liberty files byte
-for byte and brought the stage to 618 s in that stage's 2-core run. The four parts of the flip-flop's setup and
-hold at each corner take two thirds of the processor time (827 of 1230 s in the 618 s run). On 8 cores the longest single process, a setup or hold part of the flip-flop, sets
-the stage's time.
+for byte and brought the stage to 618 s in that stage's 2-core run. The four parts of the flip-flop's setup and hold
+at each corner take two thirds of the processor time (827 of 1230 s in the 618 s run). On 8 cores the longest single
+process, a setup or hold part of the flip-flop, sets the stage's time.
 
 The ORFS stage places and routes the test block on ``NUM_CORES`` cores (all by default), writes its reports with
 OpenROAD and checks its tap reach. It routes again only when the platform or flow/block changed.
